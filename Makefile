@@ -1,0 +1,49 @@
+# cuecells: build every netlist and layout, then run the sign-off.
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+KLAYOUT ?= klayout
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+JOBS ?= 2
+
+CELLS := reference
+
+.PHONY: all build venv sizing netlists layout signoff test pending clean
+
+all: build signoff
+
+build: sizing netlists layout
+
+$(PY): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $(PY)
+
+venv: $(PY)
+
+# device fits and sizes
+sizing: $(PY)
+	$(PY) -m cuecells.sizing reference --run-dir build/sizing/reference --jobs $(JOBS)
+
+netlists: $(PY)
+	$(PY) cells/reference/netlist.py
+
+layout: $(PY)
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -r cells/reference/layout.py
+
+signoff:
+	signoff run signoff/regulator.toml
+
+pending:
+	@cat signoff/pending
+
+test: $(PY)
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,216 @@
+"""Placement of the kit's SG13_dev device PCells with their terminals on Metal1.
+
+A transistor is wrapped in a cell of our own that joins its fingers: source columns down to a
+strap below the channel, drain columns up to a strap above, and the gate fingers by a poly strip
+above the channel to a contact pad at the right. Terminal centres lie on the routing pitch from
+the cell's origin, so a router on that pitch lands on each of them. A transistor's body (B) is the
+B terminal of a tap cell: ptap1 for NMOS over the substrate, ntap1 in the PMOS n-well. The table
+and the size checks are plain Python; only the functions that make cells need KLayout.
+"""
+
+from dataclasses import dataclass, field
+
+from cuecells.layout.kit import SG13G2
+
+
+@dataclass(frozen=True)
+class DeviceType:
+    model: str
+    pcell: str
+    polarity: str     # "n" or "p"
+    thick: bool       # in ThickGateOx
+    min_w_um: float   # per finger
+    min_l_um: float
+
+
+DEVICES = {
+    kind.model: kind
+    for kind in (
+        DeviceType("sg13_lv_nmos", "nmos", "n", False, 0.15, 0.13),
+        DeviceType("sg13_lv_pmos", "pmos", "p", False, 0.15, 0.13),
+        DeviceType("sg13_hv_nmos", "nmosHV", "n", True, 0.30, 0.45),
+        DeviceType("sg13_hv_pmos", "pmosHV", "p", True, 0.30, 0.40),
+    )
+}
+
+TAPS = {"ptap1": "p", "ntap1": "n"}
+
+# ntap1 draws nBuLay, which must be 1 um wide (NBL.a); ptap1 is drawn the same size
+TAP_SIZE_UM = 1.0
+
+TERMINALS = ("D", "G", "S", "B")
+
+
+def device_type(model):
+    if model not in DEVICES:
+        raise ValueError(f"unknown device {model!r}; the kit table has {', '.join(sorted(DEVICES))}")
+    return DEVICES[model]
+
+
+def check_size(model, w_um, l_um, ng, tech=SG13G2):
+    """Raise ValueError for a size that the PCell would draw broken or that the kit does not model."""
+    kind = device_type(model)
+    if not isinstance(ng, int) or ng < 1:
+        raise ValueError(f"{model}: ng must be a positive integer, not {ng!r}")
+    if not (w_um > 0 and l_um > 0):
+        raise ValueError(f"{model}: w and l must be positive (w={w_um}, l={l_um})")
+    finger_nm = w_um / ng / tech.dbu_um
+    if finger_nm + 1e-6 < kind.min_w_um / tech.dbu_um:
+        raise ValueError(f"{model}: finger width {w_um / ng:.4g} um is under the minimum {kind.min_w_um} um")
+    if l_um + 1e-9 < kind.min_l_um:
+        raise ValueError(f"{model}: l = {l_um} um is under the minimum {kind.min_l_um} um")
+    if abs(finger_nm - round(finger_nm / tech.grid_nm) * tech.grid_nm) > 1e-6:
+        raise ValueError(f"{model}: finger width {w_um / ng:.6g} um is off the {tech.grid_nm} nm grid")
+    if abs(l_um / tech.dbu_um - tech.nm(l_um)) > 1e-6:
+        raise ValueError(f"{model}: l = {l_um} um is off the {tech.grid_nm} nm grid")
+    # The PCell places no contacts on such a finger and still draws the device.
+    if finger_nm < 300 and round(finger_nm) % 10:
+        raise ValueError(f"{model}: a finger of {w_um / ng:.4g} um under 0.3 um must be a multiple of 10 nm")
+    return kind
+
+
+def um_string(value_um):
+    """A PCell length parameter such as '2u'."""
+    return f"{value_um:.6g}u"
+
+
+@dataclass
+class Device:
+    """A device cell: its terminals and every Metal1 box, by terminal, relative to its origin (nm)."""
+
+    cell: object
+    model: str
+    terminals: dict                               # terminal name: (x0, y0, x1, y1)
+    metal: list = field(default_factory=list)     # (terminal name, (x0, y0, x1, y1)) on Metal1
+    box: tuple = (0, 0, 0, 0)                     # every layer
+    well: tuple | None = None                     # NWell bounding box, if any
+    body: str = "substrate"                       # "substrate" or "nwell"
+
+
+def _ceil(value, step):
+    return -(-value // step) * step
+
+
+def _floor(value, step):
+    return value // step * step
+
+
+def _boxes(db, cell, layer):
+    region = db.Region(cell.begin_shapes_rec(layer)).merged()
+    return sorted(((box.left, box.bottom, box.right, box.top) for box in (poly.bbox() for poly in region.each())),
+                  key=lambda b: (b[0], b[1]))
+
+
+def _library(db, tech):
+    library = db.Library.library_by_name(tech.library, tech.technology_name)
+    if library is None:
+        raise RuntimeError(f"the {tech.library} PCell library is not loaded; run in klayout with KLAYOUT_PATH "
+                           f"pointing at the kit's libs.tech/klayout")
+    return library
+
+
+def _pcell(db, layout, tech, name, parameters):
+    _library(db, tech)
+    cell = layout.create_cell(name, tech.library, parameters)
+    if cell is None:
+        raise RuntimeError(f"the {tech.library} library has no PCell {name!r}")
+    return cell
+
+
+def mos(layout, model, w_um, l_um, ng=1, pitch=500, tech=SG13G2):
+    """A transistor cell with S and D straps and a G pad on Metal1, all centred on the pitch."""
+    import klayout.db as db
+
+    kind = check_size(model, w_um, l_um, ng, tech)
+    name = f"{kind.pcell}_w{w_um:g}_l{l_um:g}_ng{ng}".replace(".", "p")
+    existing = layout.cell(name)
+    inner = _pcell(db, layout, tech, kind.pcell, {"w": um_string(w_um), "l": um_string(l_um), "ng": ng})
+    cell = existing or layout.create_cell(name)
+
+    def layer(layer_name):
+        entry = tech.layer(layer_name)
+        return layout.layer(entry.number, entry.datatype)
+
+    active = _boxes(db, inner, layer("Activ"))
+    columns = _boxes(db, inner, layer("Metal1"))
+    gates = _boxes(db, inner, layer("GatPoly"))
+    if len(columns) != ng + 1 or len(gates) != ng:
+        raise RuntimeError(f"{kind.pcell} drew {len(columns)} contact columns and {len(gates)} gates for ng={ng}")
+    bottom, right, top = min(b[1] for b in active), max(b[2] for b in active), max(b[3] for b in active)
+
+    pad = tech.rule("Cnt.a") // 2 + tech.rule("Cnt.d")          # half size of the gate pad
+    strap = pad                                                  # half height of the straps
+    contact = tech.rule("Cnt.a") // 2
+    gate_x = _ceil(max(columns[-1][2] + tech.rule("M1.b") + pad, right + tech.rule("Cnt.e") + contact), pitch)
+    gate_y = _ceil(top + tech.rule("Gat.d") + pad, pitch)
+    drain_y = gate_y + pitch
+    source_y = _floor(bottom - tech.rule("M1.b") - strap, pitch)
+    if drain_y - strap - (gate_y + pad) < tech.rule("M1.b"):
+        raise ValueError(f"pitch {pitch} nm is too fine for the gate pad and the drain strap")
+    strap_x0, strap_x1 = columns[0][0], columns[-1][2]
+
+    shapes = {layer_name: cell.shapes(layer(layer_name)) for layer_name in ("GatPoly", "Cont", "Metal1", "ThickGateOx")}
+    if not existing:
+        cell.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
+        # gate: finger extensions, strip, contact pad
+        for gate in gates:
+            shapes["GatPoly"].insert(db.Box(gate[0], gate[3], gate[2], gate_y))
+        shapes["GatPoly"].insert(db.Box(gates[0][0], gate_y - pad, gate_x + pad, gate_y + pad))
+        shapes["Cont"].insert(db.Box(gate_x - contact, gate_y - contact, gate_x + contact, gate_y + contact))
+        shapes["Metal1"].insert(db.Box(gate_x - pad, gate_y - pad, gate_x + pad, gate_y + pad))
+        # source columns down to their strap, drain columns up to theirs
+        for index, column in enumerate(columns):
+            if index % 2:
+                shapes["Metal1"].insert(db.Box(column[0], column[3], column[2], drain_y))
+            else:
+                shapes["Metal1"].insert(db.Box(column[0], source_y, column[2], column[1]))
+        shapes["Metal1"].insert(db.Box(strap_x0, drain_y - strap, strap_x1, drain_y + strap))
+        shapes["Metal1"].insert(db.Box(strap_x0, source_y - strap, strap_x1, source_y + strap))
+        if kind.thick:
+            oxide = db.Region(inner.begin_shapes_rec(layer("ThickGateOx"))).bbox()
+            grown = db.Box(gates[0][0], gate_y - pad, gate_x + pad, gate_y + pad).enlarged(tech.rule("TGO.a"))
+            shapes["ThickGateOx"].insert(oxide + grown)
+
+    terminals = {
+        "S": (strap_x0, source_y - strap, strap_x1, source_y + strap),
+        "D": (strap_x0, drain_y - strap, strap_x1, drain_y + strap),
+        "G": (gate_x - pad, gate_y - pad, gate_x + pad, gate_y + pad),
+    }
+    metal = [("S" if index % 2 == 0 else "D", column) for index, column in enumerate(columns)]
+    metal += [("S", (column[0], source_y, column[2], column[1])) for column in columns[0::2]]
+    metal += [("D", (column[0], column[3], column[2], drain_y)) for column in columns[1::2]]
+    metal += [(terminal, box) for terminal, box in terminals.items()]
+    whole = cell.bbox()
+    well_region = db.Region(cell.begin_shapes_rec(layer("NWell")))
+    well = None if well_region.is_empty() else tuple(getattr(well_region.bbox(), side) for side in ("left", "bottom", "right", "top"))
+    return Device(cell, model, terminals, metal, (whole.left, whole.bottom, whole.right, whole.top), well,
+                  "nwell" if kind.polarity == "p" else "substrate")
+
+
+def tap(layout, model, tech=SG13G2):
+    """A ptap1 (substrate tie) or ntap1 (n-well tie) of TAP_SIZE_UM, its Metal1 as terminal B."""
+    import klayout.db as db
+
+    if model not in TAPS:
+        raise ValueError(f"unknown tap {model!r}; the kit table has {', '.join(sorted(TAPS))}")
+    size = um_string(TAP_SIZE_UM)
+    cell = _pcell(db, layout, tech, model, {"w": size, "l": size})
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("Metal1").pair))).bbox()
+    box = (metal.left, metal.bottom, metal.right, metal.top)
+    whole = cell.bbox()
+    well = None
+    if TAPS[model] == "n":
+        nwell = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("NWell").pair))).bbox()
+        well = (nwell.left, nwell.bottom, nwell.right, nwell.top)
+    return Device(cell, model, {"B": box}, [("B", box)], (whole.left, whole.bottom, whole.right, whole.top), well,
+                  "nwell" if TAPS[model] == "n" else "substrate")
+
+
+def place(layout, model, w_um=None, l_um=None, ng=1, pitch=500, tech=SG13G2):
+    """The cell for one entry of the kit table: a transistor model name or a tap."""
+    if model in TAPS:
+        return tap(layout, model, tech)
+    device_type(model)
+    if w_um is None or l_um is None:
+        raise ValueError(f"{model} needs w and l")
+    return mos(layout, model, w_um, l_um, ng, pitch, tech)

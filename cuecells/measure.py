@@ -1,0 +1,103 @@
+"""Box-method temperature coefficient of a swept vref, standard library only."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+NOMINAL_C = 27.0
+TC_TOLERANCE_PPM = 1.0
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_sweep(path) -> list[tuple[float, float]]:
+    """(temperature in C, vref in V) rows of a wrdata file, sorted by temperature.
+
+    wrdata repeats the scale before every vector it writes, so every column but
+    the last must equal the first.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"sweep file missing: {path}")
+
+    rows = []
+    width = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            fields = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
+        if width is None:
+            width = len(fields)
+        if len(fields) != width or width < 2:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {width or 2} or more")
+        if not all(math.isfinite(value) for value in fields):
+            raise MeasureError(f"{path}:{number}: non-finite value")
+        if any(not math.isclose(value, fields[0], rel_tol=1e-9, abs_tol=1e-12) for value in fields[1:-1]):
+            raise MeasureError(f"{path}:{number}: more than one data column")
+        rows.append((fields[0], fields[-1]))
+
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: needs two or more rows, found {len(rows)}")
+    rows.sort()
+    for (first, _), (second, _) in zip(rows, rows[1:]):
+        if first == second:
+            raise MeasureError(f"{path}: temperature {first} C appears twice")
+    return rows
+
+
+def value_at(rows, temp_c: float) -> float:
+    """Linear interpolation between the two points around temp_c."""
+    if not rows[0][0] <= temp_c <= rows[-1][0]:
+        raise MeasureError(f"{temp_c} C is outside the sweep ({rows[0][0]} C to {rows[-1][0]} C)")
+    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
+        if t0 <= temp_c <= t1:
+            return v0 + (v1 - v0) * (temp_c - t0) / (t1 - t0)
+    raise MeasureError(f"{temp_c} C not bracketed")
+
+
+def box_tc_ppm(rows) -> float:
+    """(vmax - vmin) / (vnom * (tmax - tmin)) in ppm/C, vnom at 27 C."""
+    temperatures = [t for t, _ in rows]
+    values = [v for _, v in rows]
+    nominal = value_at(rows, NOMINAL_C)
+    if not nominal > 0:
+        raise MeasureError(f"vref at {NOMINAL_C} C is {nominal} V, the TC needs a positive value")
+    return (max(values) - min(values)) / (nominal * (max(temperatures) - min(temperatures))) * 1e6
+
+
+def check_tc(deck_ppm: float, recomputed_ppm: float) -> None:
+    """Raise when the deck's tc_ppm and the recomputed one differ by more than TC_TOLERANCE_PPM."""
+    if not (math.isfinite(deck_ppm) and math.isfinite(recomputed_ppm)):
+        raise MeasureError(f"non-finite TC: deck {deck_ppm}, recomputed {recomputed_ppm}")
+    if abs(deck_ppm - recomputed_ppm) > TC_TOLERANCE_PPM:
+        raise MeasureError(
+            f"deck tc_ppm {deck_ppm:.3f} and recomputed {recomputed_ppm:.3f} ppm/C differ by more than {TC_TOLERANCE_PPM} ppm/C"
+        )
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m cuecells.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    tc = commands.add_parser("tc", help="recompute the box TC of a temperature sweep")
+    tc.add_argument("file")
+    tc.add_argument("--deck-value", type=float, required=True, help="tc_ppm printed by the deck")
+    arguments = parser.parse_args(argv)
+
+    try:
+        recomputed = box_tc_ppm(read_sweep(arguments.file))
+        print(f"tc_recomputed_ppm = {recomputed:.4f}")
+        check_tc(arguments.deck_value, recomputed)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

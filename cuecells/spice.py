@@ -1,0 +1,137 @@
+"""Batch ngspice runs for benches and sizing.
+
+Every deck runs in its own folder beside a copy of the kit's .spiceinit, with
+PDK set and one thread. A run fails loudly: a non-zero exit, an error line in
+ngspice's output, or a missing or unreadable output file raises SpiceError.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+PDK = "ihp-sg13g2"
+DECK_NAME = "deck.sp"
+LOG_NAME = "ngspice.log"
+
+_THREAD_LINE = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    deck: str
+    folder: Path
+    outputs: tuple[str, ...] = ()
+
+
+def kit_spiceinit() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SpiceError(f"kit .spiceinit not found at {path}")
+    return path
+
+
+def _control_block(deck: str) -> str:
+    match = re.search(r"^\s*\.control\b(.*?)^\s*\.endc\b", deck, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    return match.group(1) if match else ""
+
+
+def _error_lines(text: str) -> list[str]:
+    return [line for line in text.splitlines() if "Error" in line or "error:" in line]
+
+
+def read_wrdata(path) -> np.ndarray:
+    """Columns of numbers as written by wrdata, one row per line."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"output file missing: {path}")
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
+        if rows and len(row) != len(rows[0]):
+            raise SpiceError(f"{path}:{number}: {len(row)} columns, expected {len(rows[0])}")
+        rows.append(row)
+
+    if not rows:
+        raise SpiceError(f"output file empty: {path}")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise SpiceError(f"{path}: non-finite value")
+    return table
+
+
+def run_deck(deck: str, folder, outputs=()) -> dict[str, np.ndarray]:
+    """Run one deck in folder and return its wrdata outputs by file name."""
+    if not _THREAD_LINE.search(_control_block(deck)):
+        raise SpiceError("deck has no 'set num_threads=1' in its .control block")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit_spiceinit(), folder / ".spiceinit")
+    (folder / DECK_NAME).write_text(deck)
+
+    # stale outputs from an earlier run must not pass for new ones
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+
+    env = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", DECK_NAME],
+            cwd=folder,
+            env=env,
+            capture_output=True,
+            text=True,
+        )
+    except FileNotFoundError:
+        raise SpiceError("ngspice not found on PATH") from None
+
+    log = result.stdout + result.stderr
+    (folder / LOG_NAME).write_text(log)
+
+    errors = _error_lines(log)
+    if result.returncode != 0:
+        tail = errors or log.strip().splitlines()[-3:]
+        raise SpiceError(f"ngspice exited with {result.returncode} in {folder}: " + " | ".join(tail[:5]))
+    if errors:
+        raise SpiceError(f"ngspice reported errors in {folder}: " + " | ".join(errors[:5]))
+
+    return {name: read_wrdata(folder / name) for name in outputs}
+
+
+def run_many(jobs, workers: int) -> list[dict[str, np.ndarray]]:
+    """Run jobs with at most `workers` ngspice processes at a time, results in job order."""
+    jobs = list(jobs)
+    if workers < 1:
+        raise ValueError(f"workers must be at least 1, got {workers}")
+    folders = [Path(job.folder).resolve() for job in jobs]
+    if len(set(folders)) != len(folders):
+        raise ValueError("every job needs its own folder")
+
+    # each thread only waits on its own ngspice child, so threads bound the process count
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_deck, job.deck, job.folder, job.outputs) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise

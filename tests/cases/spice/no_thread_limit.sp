@@ -1,0 +1,10 @@
+* resistor divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+
+.control
+dc v1 0 1 0.5
+wrdata out.txt v(b)
+.endc
+.end

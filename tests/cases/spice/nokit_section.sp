@@ -1,0 +1,12 @@
+* resistor divider
+.lib cornerMOSlv.lib nokit
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+
+.control
+set num_threads=1
+dc v1 0 1 0.5
+wrdata out.txt v(b)
+.endc
+.end

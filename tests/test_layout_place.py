@@ -1,0 +1,70 @@
+import pytest
+
+from cuecells.layout.place import Footprint, place_rows
+
+PITCH = 500
+TAPS = {"ptap": Footprint("ptap", "ptap", (0, 0, 1000, 1000)),
+        "ntap": Footprint("ntap", "ntap", (0, 0, 1000, 1000), well=(-240, -240, 1240, 1240))}
+
+
+def nmos(name, group="", width=2000):
+    return Footprint(name, "nmos", (-100, -700, width, 1800), group=group)
+
+
+def pmos(name, body, group=""):
+    return Footprint(name, "pmos", (-300, -700, 2000, 1800), well=(-310, -310, 1630, 1310), group=group, body=body)
+
+
+def test_rows_hold_taps_at_both_ends_and_origins_on_pitch():
+    placement = place_rows([nmos("a"), nmos("b"), pmos("c", "vdd")], TAPS, "vss", pitch=PITCH)
+
+    assert [row.kind for row in placement.rows] == ["nmos", "pmos"]
+    for row in placement.rows:
+        assert placement.kinds[row.names[0]] in ("ptap", "ntap")
+        assert placement.kinds[row.names[-1]] == placement.kinds[row.names[0]]
+    assert all(x % PITCH == 0 and y % PITCH == 0 for x, y in placement.origins.values())
+    assert placement.bodies[placement.rows[0].names[0]] == "vss"
+    assert placement.bodies[placement.rows[1].names[0]] == "vdd"
+
+
+def test_devices_keep_the_rule_gap():
+    placement = place_rows([nmos("a"), nmos("b")], TAPS, "vss", pitch=PITCH, gap=1000)
+
+    xa = placement.origins["a"][0] + nmos("a").box[2]
+    xb = placement.origins["b"][0] + nmos("b").box[0]
+    assert xb - xa >= 1000
+
+
+def test_a_group_stays_in_one_row():
+    footprints = [nmos("x1", "x"), nmos("x2", "x"), nmos("y1", "y"), nmos("y2", "y"), nmos("y3", "y")]
+
+    placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, row_width=16000)
+
+    rows = [set(row.names) for row in placement.rows]
+    assert any({"y1", "y2", "y3"} <= row for row in rows)
+    assert any({"x1", "x2"} <= row for row in rows)
+
+
+def test_wells_of_two_nets_get_their_own_rows():
+    placement = place_rows([pmos("p1", "vin_low"), pmos("p2", "vout"), pmos("p3", "vin_low")], TAPS, "vss", pitch=PITCH)
+
+    rows = [(row.body, set(row.names)) for row in placement.rows]
+    assert ("vin_low", {"p1", "p3"}) == (rows[0][0], rows[0][1] & {"p1", "p2", "p3"})
+    assert rows[1][0] == "vout"
+    first, second = placement.rows[0].well, placement.rows[1].well
+    assert second[1] - first[3] >= 1800
+
+
+def test_pmos_without_well_net_is_refused():
+    with pytest.raises(ValueError, match="well"):
+        place_rows([pmos("p1", "")], TAPS, "vss")
+
+
+def test_device_wider_than_a_row_is_refused():
+    with pytest.raises(ValueError, match="does not fit"):
+        place_rows([nmos("wide", width=40000)], TAPS, "vss", row_width=30000)
+
+
+def test_duplicate_names_are_refused():
+    with pytest.raises(ValueError, match="unique"):
+        place_rows([nmos("a"), nmos("a")], TAPS, "vss")
