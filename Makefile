@@ -8,6 +8,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= 2
+# one thread per worker: the sizing runs JOBS ngspice and fit processes at once
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 
 CELLS := reference
 

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -81,18 +82,57 @@ def check_tc(deck_ppm: float, recomputed_ppm: float) -> None:
         )
 
 
+def read_deck_value(path, name: str) -> float:
+    """The value of one `name = number` line that a deck wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"deck value file missing: {path}")
+    values = []
+    for line in path.read_text().splitlines():
+        key, sep, value = line.partition("=")
+        if sep and key.strip() == name:
+            try:
+                values.append(float(value))
+            except ValueError:
+                raise MeasureError(f"{path}: {name} is not a number: {value.strip()!r}") from None
+    if len(values) != 1:
+        raise MeasureError(f"{path}: expected one {name} line, found {len(values)}")
+    return values[0]
+
+
+def bench_check(folder) -> tuple[float, float]:
+    """Recomputed TC of a reftemp run folder and its distance from the deck's tc_ppm."""
+    folder = Path(folder)
+    recomputed = box_tc_ppm(read_sweep(folder / "reftemp_tc.dat"))
+    deck = read_deck_value(folder / "reftemp_tc.txt", "tc_ppm")
+    if not math.isfinite(deck):
+        raise MeasureError(f"deck tc_ppm is {deck}")
+    return recomputed, abs(deck - recomputed)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m cuecells.measure")
     commands = parser.add_subparsers(dest="command", required=True)
     tc = commands.add_parser("tc", help="recompute the box TC of a temperature sweep")
     tc.add_argument("file")
     tc.add_argument("--deck-value", type=float, required=True, help="tc_ppm printed by the deck")
+    bench = commands.add_parser("reftemp", help="check a reftemp run folder, $SIGNOFF_DIR by default")
+    bench.add_argument("folder", nargs="?")
     arguments = parser.parse_args(argv)
 
     try:
-        recomputed = box_tc_ppm(read_sweep(arguments.file))
-        print(f"tc_recomputed_ppm = {recomputed:.4f}")
-        check_tc(arguments.deck_value, recomputed)
+        if arguments.command == "tc":
+            recomputed = box_tc_ppm(read_sweep(arguments.file))
+            print(f"tc_recomputed_ppm = {recomputed:.4f}")
+            check_tc(arguments.deck_value, recomputed)
+        else:
+            folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
+            recomputed, difference = bench_check(folder)
+            print(f"tc_recomputed_ppm = {recomputed:.4f}")
+            print(f"tc_agreement_ppm = {difference:.4f}")
+            check_tc(recomputed + difference, recomputed)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

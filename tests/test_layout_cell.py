@@ -136,3 +136,47 @@ def test_long_row_split_by_the_placer_passes(tmp_path):
 
     assert result.returncode == 0, result.stderr
     assert gds.exists()
+
+
+def test_long_row_with_tie_strips_passes_lu_b(tmp_path):
+    gds = tmp_path / "long.gds"
+
+    result = run_build(CASES / "layout_long_row.toml", gds, "-rd", "row_width=90", "-rd", "tie_strips=1")
+
+    assert result.returncode == 0, result.stderr
+    assert gds.exists()
+
+
+TURNED = """
+import sys
+sys.path.insert(0, root)
+import klayout.db as db
+from cuecells.layout import devices
+from cuecells.layout.kit import SG13G2
+layout = db.Layout()
+layout.dbu = SG13G2.dbu_um
+flat = devices.mos(layout, "sg13_lv_nmos", 0.5, 16.0)
+device = devices.turned(layout, flat)
+metal = db.Region(device.cell.begin_shapes_rec(layout.layer(8, 0))).merged()
+for terminal, box in sorted(device.terminals.items()):
+    inside = (db.Region(db.Box(*box)) - metal).is_empty()
+    centre = ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+    print(terminal, inside, centre[0] % 500 == 0 or terminal != "G", centre[1] % 500 == 0 or terminal != "G")
+bbox = device.cell.bbox()
+print("box", device.box == (bbox.left, bbox.bottom, bbox.right, bbox.top))
+print("upright", bbox.height() > bbox.width())
+"""
+
+
+def test_turned_device_keeps_its_terminals_on_its_metal(tmp_path):
+    script = tmp_path / "turned.py"
+    script.write_text(TURNED)
+
+    result = subprocess.run(["klayout", "-zz", "-rd", f"root={CASES.parent.parent}", "-r", str(script)],
+                            env={**os.environ, "KLAYOUT_PATH": str(KIT)}, capture_output=True, text=True, timeout=300)
+
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split()[0] for line in lines[:3]] == ["D", "G", "S"]
+    assert all(line.split()[1:] == ["True", "True", "True"] for line in lines[:3])
+    assert "box True" in lines and "upright True" in lines

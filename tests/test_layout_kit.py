@@ -58,3 +58,12 @@ def test_fingers_that_share_width_off_grid_are_refused():
         devices.check_size("sg13_lv_nmos", 1.0, 1.0, 3)
     with pytest.raises(ValueError, match="positive integer"):
         devices.check_size("sg13_lv_nmos", 1.0, 1.0, 0)
+
+
+def test_taps_under_their_minimum_are_refused_before_the_pcell():
+    with pytest.raises(ValueError, match="0.78"):
+        devices.tap(None, "ptap1", 20.0, 0.775)
+    with pytest.raises(ValueError, match="NBL.a"):
+        devices.tap(None, "ntap1", 0.995, 20.0)
+    with pytest.raises(ValueError, match="nokit"):
+        devices.tap(None, "nokit")

@@ -68,3 +68,31 @@ def test_device_wider_than_a_row_is_refused():
 def test_duplicate_names_are_refused():
     with pytest.raises(ValueError, match="unique"):
         place_rows([nmos("a"), nmos("a")], TAPS, "vss")
+
+
+def test_tie_strips_run_above_and_below_each_nmos_row():
+    placement = place_rows([nmos("a"), nmos("b"), pmos("c", "vdd")], TAPS, "vss", pitch=PITCH, strip=1000)
+
+    nmos_row, pmos_row = placement.rows
+    assert nmos_row.names == ["a", "b"]
+    below, above = nmos_row.strips
+    assert below[3] + 1000 <= nmos_row.box[1] and above[1] - 1000 >= nmos_row.box[3]
+    assert all(strip[0] <= nmos_row.box[0] and strip[2] >= nmos_row.box[2] for strip in nmos_row.strips)
+    assert all(value % PITCH == 0 for strip in nmos_row.strips for value in strip[:3])
+    assert pmos_row.strips == [] and placement.kinds[pmos_row.names[0]] == "ntap"
+    assert pmos_row.well[1] - above[3] >= 4000
+
+
+def test_tie_strips_keep_a_long_group_whole():
+    units = [nmos(f"u{k}", "units") for k in range(12)]
+
+    split = place_rows(units, TAPS, "vss", pitch=PITCH, row_width=16000)
+    whole = place_rows(units + [nmos("lone")], TAPS, "vss", pitch=PITCH, row_width=16000, strip=1000)
+
+    assert len(split.rows) > 1
+    assert [set(row.names) for row in whole.rows] == [{f"u{k}" for k in range(12)}, {"lone"}]
+
+
+def test_negative_strip_is_refused():
+    with pytest.raises(ValueError, match="strip"):
+        place_rows([nmos("a")], TAPS, "vss", strip=-5)

@@ -52,11 +52,14 @@ def validate(devices, ports, substrate="vss", tech=SG13G2):
     return entries
 
 
-def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=None, row_width=30.0, tech=SG13G2):
+def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=None, row_width=30.0, tie_strips=False,
+          turn_length=None, tech=SG13G2):
     """Write the layout of devices to path (GDS) with ports labelled in the top cell; returns the path.
 
     Lengths are in um: the routing pitch, the longest row, and in widths a wire width for any net
-    that needs more than the minimum. Devices keep two pitches apart and rows eight.
+    that needs more than the minimum. Devices keep two pitches apart and rows eight. With
+    tie_strips, every NMOS row gets substrate ties along it and keeps its groups whole. Every
+    device of a group with a gate longer than turn_length stands upright, with its channel across the row.
     """
     entries = validate(devices, ports, substrate, tech)
     pitch, row_width = tech.nm(pitch), tech.nm(row_width)
@@ -69,12 +72,17 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
     top = layout.create_cell(name or os.path.splitext(os.path.basename(path))[0])
 
     # device cells
+    upright = set()
+    if turn_length is not None:
+        upright = {entry["group"] or entry["name"] for entry in entries if float(entry["l"]) > turn_length}
     cells, footprints = {}, []
     for entry in entries:
         kind = kit_devices.device_type(entry["model"])
-        key = (entry["model"], float(entry["w"]), float(entry["l"]), entry["ng"])
+        key = _cell_key(entry, upright)
         if key not in cells:
-            cells[key] = kit_devices.place(layout, *key, pitch=pitch, tech=tech)
+            cells[key] = kit_devices.place(layout, *key[:4], pitch=pitch, tech=tech)
+            if key[4]:
+                cells[key] = kit_devices.turned(layout, cells[key])
         device = cells[key]
         footprints.append(Footprint(entry["name"], "nmos" if kind.polarity == "n" else "pmos", device.box,
                                     device.well, entry["group"], entry["b"] if kind.polarity == "p" else ""))
@@ -85,20 +93,26 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
     # The kit derives nBuLay inside every NWell of 3 um or more; a tap's own nBuLay that pokes out
     # of it leaves a neck under NBL.a, so the row's well takes each tap well deep inside.
     tap_well = _ceil(tech.rule("NBL.gen.inset") + tech.rule("NW.e"), pitch)
+    strip = tech.nm(kit_devices.TAP_SIZE_UM) if tie_strips else 0
     placement = place_rows(footprints, tap_prints, substrate, pitch=pitch, row_width=row_width,
-                           gap=2 * pitch, channel=8 * pitch, tap_well=tap_well)
+                           gap=2 * pitch, channel=8 * pitch, tap_well=tap_well, strip=strip)
     by_name = {entry["name"]: entry for entry in entries}
     placed = []   # (device, origin, nets by terminal)
     for item, origin in placement.origins.items():
         if item in by_name:
             entry = by_name[item]
-            device = cells[(entry["model"], float(entry["w"]), float(entry["l"]), entry["ng"])]
+            device = cells[_cell_key(entry, upright)]
             nets = {"D": entry["d"], "G": entry["g"], "S": entry["s"]}
         else:
             device = taps[placement.kinds[item]]
             nets = {"B": placement.bodies[item]}
         top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(db.Point(*origin))))
         placed.append((device, origin, nets))
+    for row in placement.rows:
+        for x0, y0, x1, y1 in row.strips:
+            device = kit_devices.tap(layout, "ptap1", (x1 - x0) * tech.dbu_um, (y1 - y0) * tech.dbu_um, tech)
+            top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(db.Point(x0, y0))))
+            placed.append((device, (x0, y0), {"B": substrate}))
     nwell = layout.layer(*tech.layer("NWell").pair)
     for row in placement.rows:
         if row.well:
@@ -134,6 +148,11 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
     check_ties(layout, top, tech)
     layout.write(path)
     return path
+
+
+def _cell_key(entry, upright):
+    turn = (entry["group"] or entry["name"]) in upright
+    return entry["model"], float(entry["w"]), float(entry["l"]), entry["ng"], turn
 
 
 def check_ties(layout, cell, tech=SG13G2):

@@ -37,6 +37,7 @@ TAPS = {"ptap1": "p", "ntap1": "n"}
 
 # ntap1 draws nBuLay, which must be 1 um wide (NBL.a); ptap1 is drawn the same size
 TAP_SIZE_UM = 1.0
+TAP_MIN_UM = 0.78   # the PCells silently widen a smaller tap
 
 TERMINALS = ("D", "G", "S", "B")
 
@@ -187,14 +188,38 @@ def mos(layout, model, w_um, l_um, ng=1, pitch=500, tech=SG13G2):
                   "nwell" if kind.polarity == "p" else "substrate")
 
 
-def tap(layout, model, tech=SG13G2):
-    """A ptap1 (substrate tie) or ntap1 (n-well tie) of TAP_SIZE_UM, its Metal1 as terminal B."""
+def turned(layout, device):
+    """The device turned by 90 degrees (drain strap left, source right, gate pad top left).
+
+    Terminal centres on the pitch stay on it.
+    """
     import klayout.db as db
 
+    name = f"{device.cell.name}_r90"
+    cell = layout.cell(name)
+    if cell is None:
+        cell = layout.create_cell(name)
+        cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+
+    def rotated(box):
+        return (-box[3], box[0], -box[1], box[2])
+
+    return Device(cell, device.model, {terminal: rotated(box) for terminal, box in device.terminals.items()},
+                  [(terminal, rotated(box)) for terminal, box in device.metal], rotated(device.box),
+                  rotated(device.well) if device.well else None, device.body)
+
+
+def tap(layout, model, w_um=TAP_SIZE_UM, l_um=TAP_SIZE_UM, tech=SG13G2):
+    """A ptap1 (substrate tie) or ntap1 (n-well tie), its Metal1 as terminal B; its Activ starts at the origin."""
     if model not in TAPS:
         raise ValueError(f"unknown tap {model!r}; the kit table has {', '.join(sorted(TAPS))}")
-    size = um_string(TAP_SIZE_UM)
-    cell = _pcell(db, layout, tech, model, {"w": size, "l": size})
+    if min(w_um, l_um) + 1e-9 < TAP_SIZE_UM and TAPS[model] == "n":
+        raise ValueError(f"an ntap1 must be {TAP_SIZE_UM} um wide or more (NBL.a), not {w_um} by {l_um} um")
+    if min(w_um, l_um) + 1e-9 < TAP_MIN_UM:
+        raise ValueError(f"a {model} must be {TAP_MIN_UM} um wide or more, not {w_um} by {l_um} um")
+    import klayout.db as db
+
+    cell = _pcell(db, layout, tech, model, {"w": um_string(w_um), "l": um_string(l_um)})
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("Metal1").pair))).bbox()
     box = (metal.left, metal.bottom, metal.right, metal.top)
     whole = cell.bbox()
@@ -209,7 +234,7 @@ def tap(layout, model, tech=SG13G2):
 def place(layout, model, w_um=None, l_um=None, ng=1, pitch=500, tech=SG13G2):
     """The cell for one entry of the kit table: a transistor model name or a tap."""
     if model in TAPS:
-        return tap(layout, model, tech)
+        return tap(layout, model, tech=tech)
     device_type(model)
     if w_um is None or l_um is None:
         raise ValueError(f"{model} needs w and l")

@@ -7,6 +7,13 @@ row, in the order given, so a matched group is never split while it fits a row:
     [tap] A1 A2 B1 B2 B3 [tap]      NMOS row, groups A and B
     [tap] C1 C2 [tap]               PMOS row, well net vin_low
 
+With tie strips, an NMOS row has a substrate tie along its whole length above and below it
+instead of its end taps, and a group longer than a row keeps a row of its own:
+
+    =============================   substrate tie strip
+    A1 A2 B1 B2 B3 B4 B5 B6 B7 B8   NMOS row, groups A and B
+    =============================
+
 Origins are on the routing pitch, so terminals that lie on the pitch in a device stay on it.
 """
 
@@ -32,6 +39,7 @@ class Row:
     names: list
     box: tuple = (0, 0, 0, 0)
     well: tuple | None = None
+    strips: list = field(default_factory=list)   # tie strip boxes, corners on the pitch
 
 
 @dataclass
@@ -43,6 +51,7 @@ class Placement:
 
     def box(self):
         boxes = [row.box for row in self.rows] + [row.well for row in self.rows if row.well]
+        boxes += [strip for row in self.rows for strip in row.strips]
         return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
@@ -50,8 +59,9 @@ def _ceil(value, step):
     return -(-value // step) * step
 
 
-def _rows_of(footprints, width, gap, tap_width):
-    """Split a family into rows of groups; a group longer than a row is split over rows."""
+def _rows_of(footprints, width, gap, tap_width, split=True):
+    """Split a family into rows of groups; a group longer than a row is split over rows, or else
+    takes a row of its own."""
     groups = {}
     for footprint in footprints:
         groups.setdefault(footprint.group or footprint.name, []).append(footprint)
@@ -62,6 +72,10 @@ def _rows_of(footprints, width, gap, tap_width):
         if current and used + size > available:
             rows.append(current)
             current, used = [], 0
+        if not split:
+            current += members
+            used += size
+            continue
         for member in members:
             step = member.box[2] - member.box[0] + gap
             if step > available:
@@ -76,10 +90,11 @@ def _rows_of(footprints, width, gap, tap_width):
     return rows
 
 
-def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000, channel=4000, tap_well=0):
+def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000, channel=4000, tap_well=0, strip=0):
     """Place footprints in rows; taps maps 'ptap' and 'ntap' to their Footprint.
 
-    A PMOS row's n-well reaches tap_well beyond each n-tap's own well on every side.
+    A PMOS row's n-well reaches tap_well beyond each n-tap's own well on every side. A strip
+    height above zero gives every NMOS row tie strips of that height, a gap above and below it.
     """
     names = [f.name for f in footprints]
     if len(set(names)) != len(names):
@@ -91,6 +106,8 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
             raise ValueError(f"PMOS {footprint.name} has no well net")
     if gap % pitch or channel % pitch:
         raise ValueError("the gap and the channel must be multiples of the pitch")
+    if strip < 0:
+        raise ValueError(f"the tie strip height must not be negative, not {strip}")
 
     families = [("nmos", substrate, [f for f in footprints if f.kind == "nmos"])]
     wells = []
@@ -105,15 +122,19 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
         if not members:
             continue
         tap = taps["ptap" if kind == "nmos" else "ntap"]
-        tap_width = tap.box[2] - tap.box[0] + gap
-        for row_members in _rows_of(members, row_width, gap, tap_width):
+        stripped = kind == "nmos" and strip > 0
+        tap_width = 0 if stripped else tap.box[2] - tap.box[0] + gap
+        for row_members in _rows_of(members, row_width, gap, tap_width, split=not stripped):
             # a colon keeps tap names apart from any instance name
-            ends = [Footprint(f"{tap.kind}:{count + side}", tap.kind, tap.box, tap.well, body=body) for side in (0, 1)]
-            count += 2
+            ends = [] if stripped else [Footprint(f"{tap.kind}:{count + side}", tap.kind, tap.box, tap.well, body=body)
+                                        for side in (0, 1)]
+            count += len(ends)
             placement.bodies.update({end.name: body for end in ends})
-            items = [ends[0], *row_members, ends[1]]
+            items = [*ends[:1], *row_members, *ends[1:]]
             reach = tap_well if kind == "pmos" else 0
-            origin_y = _ceil(baseline - min(min(f.box[1] for f in items), tap.box[1] - reach), pitch)
+            floor = _ceil(baseline, pitch) + _ceil(strip, pitch) + gap if stripped else baseline
+            lowest = min(f.box[1] for f in items) if stripped else min(min(f.box[1] for f in items), tap.box[1] - reach)
+            origin_y = _ceil(floor - lowest, pitch)
             cursor = 0
             for item in items:
                 origin_x = _ceil(cursor - item.box[0], pitch)
@@ -122,12 +143,16 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
                 cursor = origin_x + item.box[2] + gap
             boxes = [_moved(item.box, placement.origins[item.name]) for item in items]
             row = Row(kind, body, [item.name for item in items], _union(boxes))
+            if stripped:
+                left, right = row.box[0] - row.box[0] % pitch, _ceil(row.box[2], pitch)
+                for bottom in (_ceil(baseline, pitch), _ceil(row.box[3] + gap, pitch)):
+                    row.strips.append((left, bottom, right, bottom + strip))
             if kind == "pmos":
                 wells = [_moved(item.well, placement.origins[item.name]) for item in items if item.well]
                 wells += [_grown(_moved(end.well, placement.origins[end.name]), tap_well) for end in ends]
                 row.well = _union(wells)
             placement.rows.append(row)
-            top = max(row.box[3], row.well[3] if row.well else row.box[3])
+            top = max([row.box[3]] + [box[3] for box in [row.well, *row.strips] if box])
             baseline = top + channel
     if not placement.rows:
         raise ValueError("there is no device to place")

@@ -1,11 +1,12 @@
-"""Weak-inversion fits of the kit's MOS models over process corners and temperature.
+"""Weak- and moderate-inversion fits of the kit's MOS models over corners and temperature.
 
-Each (device, W, L, corner) gets one ngspice run in its own folder, which sweeps
-the gate at every temperature with the source on the bulk and the drain at a
-fixed voltage, and repeats the sweep at a lower drain voltage and with the
-source lifted above the bulk. The bulk-referred EKV weak-inversion law is fitted
-to the first sweeps in log-current inside a window that each sweep chooses for
-itself, and the other two are only compared with the fitted law.
+Each (device, W, L, ng, corner) gets one ngspice run in its own folder, which
+sweeps the gate at every temperature for a grid of source lifts and drain-source
+voltages. A bulk-referred charge-based law is fitted to all sweeps in log-current,
+each sweep inside a window that it chooses for itself, with every residual
+weighted by the sweep's local slope so that the fit works in gate millivolts.
+The current per square depends on the drawn width, so a law holds only for the
+W, L and ng that it was fitted at.
 """
 
 import math
@@ -14,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
+from scipy.special import lambertw
 
 from cuecells import spice
 from cuecells.sizing import devices
@@ -23,25 +25,32 @@ CHARGE = 1.602176634e-19
 T_REF = 300.15
 
 TEMPERATURES_C = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)
-GATE_START, GATE_STOP, GATE_STEP = -1.3, 1.3, 0.005
-
-FIT_VDS = 0.2
-CHECK_VDS = 0.1
-CHECK_VSB = 0.2
-
-# I0, Vth0 and alpha are not separable (Vth0 + d, alpha + d/T_REF and a matching
-# I0 give the same current at constant eta), so I0 is fixed and Vth(T) is the gate
-# voltage at which the extrapolated weak-inversion current reaches I0 (T/T_REF)^m
-# per square. m is weakly determined as well, because ln T is close to a mix of 1
-# and 1/T from -40 C to 125 C, so m and alpha must be read together.
-I0 = 100e-9
+GATE_START, GATE_STOP, GATE_STEP = -0.6, 1.2, 0.005
+SOURCE_VOLTAGES = (0.0, 0.1, 0.2, 0.3)
+DRAIN_VOLTAGES = (0.08, 0.15, 0.3, 0.5)
 
 # fit window, per sweep
-LEAKAGE_MARGIN = 20.0
-FALLOFF_RISE = 1.10
-FALLOFF_MARGIN = 10.0
-MAX_DECADES = 3.0
+LEAKAGE_MARGIN = 50.0
+FALLOFF_RISE = 2.0
+CURRENT_CEILING = 200e-9
+SLOPE_TOLERANCE = 0.005
+PEAK_MARGIN = 10.0
 MIN_DECADES = 0.5
+
+# starting point: about 1 uA per square of specific current and a typical slope
+START_CURRENT_PER_SQUARE = 1e-6
+START_ETA = 1.3
+
+# below this forward argument the charge relation is its weak-inversion limit
+WEAK_LIMIT = -30.0
+
+PARAMETERS = (
+    "log_is", "m", "vth0", "alpha", "alpha2",
+    "eta", "eta_slope", "eta_curve", "eta_gate", "eta_gate2", "eta_gate3", "eta_gate_slope",
+    "body", "body_slope",
+    "dibl", "dibl_slope", "dibl_drain", "dibl_source", "dibl_gate",
+)
+FIRST_STAGE = ("log_is", "m", "vth0", "alpha", "eta", "eta_slope")
 
 
 class FitError(RuntimeError):
@@ -52,115 +61,161 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (np.asarray(temp_c, dtype=float) + 273.15) / CHARGE
 
 
+def forward_current(x):
+    """Normalised forward current q^2 + q, where 2q + ln q = x."""
+    x = np.asarray(x, dtype=float)
+    weak = np.exp(np.minimum(x, WEAK_LIMIT))
+    charge = lambertw(2.0 * np.exp(np.clip(x, WEAK_LIMIT, 500.0))).real / 2.0
+    charge = np.where(x > WEAK_LIMIT, charge, weak)
+    return charge * charge + charge
+
+
+def log_current(p, vg, vs, vd, temp_c):
+    """ln of the drain current for the parameter vector p, in PARAMETERS order.
+
+    The gate voltage is lifted by a share of the source voltage (the part of the
+    body effect that the slope factor does not carry, seen as interface states in
+    the kit's models) and by a DIBL term in V_DS, then divided by a slope factor
+    that depends on temperature and on the gate voltage above threshold.
+    """
+    (log_is, m, vth0, alpha, alpha2, eta, eta_slope, eta_curve, eta_gate, eta_gate2, eta_gate3, eta_gate_slope,
+     body, body_slope, dibl, dibl_slope, dibl_drain, dibl_source, dibl_gate) = p
+    temp_k = np.asarray(temp_c, dtype=float) + 273.15
+    delta = temp_k - T_REF
+    ut = thermal_voltage(temp_c)
+    vds = vd - vs
+
+    gate = vg - (vth0 + alpha * delta + alpha2 * delta**2)
+    lowering = dibl + dibl_slope * delta + dibl_drain * vds + dibl_source * vs + dibl_gate * gate
+    overdrive = gate + (body + body_slope * delta) * vs + lowering * vds
+    slope = (
+        eta + eta_slope * delta + eta_curve * delta**2
+        + (eta_gate + eta_gate_slope * delta) * gate + eta_gate2 * gate**2 + eta_gate3 * gate**3
+    )
+    pinch = overdrive / slope
+
+    channel = forward_current((pinch - vs) / ut) - forward_current((pinch - vd) / ut)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return log_is + m * np.log(temp_k / T_REF) + np.log(channel)
+
+
 @dataclass(frozen=True)
 class SubthresholdFit:
-    """Fitted law of one device geometry at one corner; sizes in um, voltages in V."""
+    """Fitted law of one drawn device at one corner; sizes in um, voltages in V."""
 
     device: str
     w: float
     l: float
+    ng: int
     corner: str
-    vds: float
-    eta: float
-    eta_slope: float
+    log_is: float
+    m: float
     vth0: float
     alpha: float
-    i0: float
-    m: float
-    window: tuple[tuple[float, float, float], ...]
+    alpha2: float
+    eta: float
+    eta_slope: float
+    eta_curve: float
+    eta_gate: float
+    eta_gate2: float
+    eta_gate3: float
+    eta_gate_slope: float
+    body: float
+    body_slope: float
+    dibl: float
+    dibl_slope: float
+    dibl_drain: float
+    dibl_source: float
+    dibl_gate: float
+    window: tuple[tuple[float, float, float, float, float], ...]
     worst_error_pct: float
-    drain_error_pct: float
-    body_error_pct: float
+    worst_error_mv: float
 
-    def eta_at(self, temp_c):
-        return self.eta + self.eta_slope * (np.asarray(temp_c, dtype=float) + 273.15 - T_REF)
+    @property
+    def parameters(self) -> np.ndarray:
+        return np.array([getattr(self, name) for name in PARAMETERS])
 
-    def vth(self, temp_c):
-        return self.vth0 + self.alpha * (np.asarray(temp_c, dtype=float) + 273.15 - T_REF)
-
-    def current(self, vg, vs, vd, temp_c, w, l):
-        """Drain current magnitude, terminal voltages referred to the bulk.
+    def current(self, vg, vs, vd, temp_c):
+        """Drain current magnitude of the drawn device, terminal voltages referred to the bulk.
 
         PMOS voltages are given as they are (gate below the bulk to turn on) and
         mirrored here. The result is positive when the channel carries current
         from drain to source in an NMOS or from source to drain in a PMOS.
         """
-        if not (w > 0 and l > 0):
-            raise ValueError(f"w and l must be positive, got {w}, {l}")
         sign = devices.device(self.device).sign
         vg, vs, vd = (sign * np.asarray(v, dtype=float) for v in (vg, vs, vd))
-        temp_k = np.asarray(temp_c, dtype=float) + 273.15
-        ut = thermal_voltage(temp_c)
+        if np.any(vd < vs):
+            raise ValueError("the law holds for V_DS >= 0 only, swap drain and source")
+        return np.exp(log_current(self.parameters, vg, vs, vd, temp_c))
 
-        gate = np.exp((vg - self.vth(temp_c)) / (self.eta_at(temp_c) * ut))
-        channel = np.exp(-vs / ut) - np.exp(-vd / ut)
-        return self.i0 * (w / l) * (temp_k / T_REF) ** self.m * gate * channel
+    def gate_error_mv(self, vg, vs, vd, temp_c, current):
+        """Gate-voltage error of the law at the given currents, in mV, positive where the law gives more current."""
+        sign = devices.device(self.device).sign
+        step = 1e-4
+        log_model = np.log(self.current(vg, vs, vd, temp_c))
+        rise = np.log(self.current(np.asarray(vg) + sign * step, vs, vd, temp_c)) - np.log(
+            self.current(np.asarray(vg) - sign * step, vs, vd, temp_c)
+        )
+        return (log_model - np.log(current)) / (rise / (2 * step)) * 1e3
 
 
 @dataclass(frozen=True)
-class Sweeps:
-    """Bulk-referred gate voltage (mirrored for PMOS) and current, one array pair per temperature."""
-
-    main: dict
-    drain: dict
-    body: dict
+class Sweep:
+    temp_c: float
+    vsb: float
+    vds: float
+    vg: np.ndarray
+    current: np.ndarray
 
 
 def gate_points() -> int:
     return int(round((GATE_STOP - GATE_START) / GATE_STEP)) + 1
 
 
-def run_folder(run_dir, name: str, w: float, l: float, corner: str) -> Path:
-    return Path(run_dir) / f"{name}_w{w:g}_l{l:g}_{corner}"
+def run_folder(run_dir, name: str, w: float, l: float, corner: str, ng: int = 1) -> Path:
+    return Path(run_dir) / f"{name}_w{w:g}_l{l:g}_ng{ng}_{corner}"
 
 
-def _temperature_label(temp_c) -> str:
-    return f"{temp_c:g}"
+def sweep_name(temp_c, vsb: float, vds: float) -> str:
+    return f"vsb{vsb:g}_vds{vds:g}_{temp_c:g}.txt"
 
 
 def sweep_files(temperatures) -> tuple[str, ...]:
-    return tuple(f"{kind}_{_temperature_label(t)}.txt" for t in temperatures for kind in ("main", "drain", "body"))
+    return tuple(sweep_name(t, vsb, vds) for t in temperatures for vsb in SOURCE_VOLTAGES for vds in DRAIN_VOLTAGES)
 
 
-def sweep_deck(name: str, w: float, l: float, corner: str, temperatures=TEMPERATURES_C, vds: float = FIT_VDS) -> str:
+def sweep_deck(name: str, w: float, l: float, corner: str, temperatures=TEMPERATURES_C, ng: int = 1) -> str:
     part = devices.device(name)
     devices.check_section(corner)
-    if not vds > 0:
-        raise ValueError(f"vds must be positive, got {vds}")
     sign = part.sign
     current = "-i(vd)" if sign > 0 else "i(vd)"
-    labels = " ".join(_temperature_label(t) for t in temperatures)
-
-    def sweep(source: float, drain: float, kind: str) -> list[str]:
-        return [
-            f"  alter vs dc={sign * source:g}",
-            f"  alter vd dc={sign * drain:g}",
-            f"  dc vg {GATE_START:g} {GATE_STOP:g} {GATE_STEP:g}",
-            f"  let id = {current}",
-            f"  wrdata {kind}_{{$t}}.txt id",
-        ]
+    labels = " ".join(f"{t:g}" for t in temperatures)
 
     lines = [
-        f"* weak-inversion sweeps of {name} W/L {w:g}/{l:g} um at {corner}",
+        f"* gate sweeps of {name} W/L {w:g}/{l:g} um ng={ng} at {corner}",
         devices.library_line(name, corner),
         "",
         "vg g 0 0",
         "vs s 0 0",
-        f"vd d 0 {sign * vds:g}",
+        "vd d 0 0",
         "vb b 0 0",
-        devices.instance("x1", "d", "g", "s", "b", name, w, l),
+        devices.instance("x1", "d", "g", "s", "b", name, w, l, ng),
         "",
         ".control",
         "set num_threads=1",
         f"foreach t {labels}",
         "  option temp=$t",
-        *sweep(0.0, vds, "main"),
-        *sweep(0.0, CHECK_VDS, "drain"),
-        *sweep(CHECK_VSB, CHECK_VSB + vds, "body"),
-        "end",
-        ".endc",
-        ".end",
     ]
+    for vsb in SOURCE_VOLTAGES:
+        for vds in DRAIN_VOLTAGES:
+            lines += [
+                f"  alter vs dc={sign * vsb:g}",
+                f"  alter vd dc={sign * (vsb + vds):g}",
+                f"  dc vg {sign * GATE_START:g} {sign * GATE_STOP:g} {sign * GATE_STEP:g}",
+                f"  let id = {current}",
+                f"  wrdata vsb{vsb:g}_vds{vds:g}_{{$t}}.txt id",
+            ]
+    lines += ["end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -168,25 +223,24 @@ def _read_sweep(path: Path, sign: int):
     table = spice.read_wrdata(path)
     if table.shape != (gate_points(), 2):
         raise FitError(f"{path}: expected {gate_points()} rows of 2 columns, got {table.shape}")
-    grid = np.linspace(GATE_START, GATE_STOP, gate_points())
+    grid = sign * np.linspace(GATE_START, GATE_STOP, gate_points())
     if not np.allclose(table[:, 0], grid, atol=1e-6):
         raise FitError(f"{path}: gate column does not match the sweep")
     if np.any(table[:, 1] <= 0):
         raise FitError(f"{path}: non-positive drain current")
-
-    vg = sign * table[:, 0]
-    order = np.argsort(vg)
-    return vg[order], table[order, 1]
+    return sign * table[:, 0], table[:, 1]
 
 
-def read_sweeps(folder, name: str, temperatures=TEMPERATURES_C) -> Sweeps:
+def read_sweeps(folder, name: str, temperatures=TEMPERATURES_C) -> list[Sweep]:
     sign = devices.device(name).sign
     folder = Path(folder)
-    kinds = {"main": {}, "drain": {}, "body": {}}
+    sweeps = []
     for temp_c in temperatures:
-        for kind, table in kinds.items():
-            table[temp_c] = _read_sweep(folder / f"{kind}_{_temperature_label(temp_c)}.txt", sign)
-    return Sweeps(**kinds)
+        for vsb in SOURCE_VOLTAGES:
+            for vds in DRAIN_VOLTAGES:
+                vg, current = _read_sweep(folder / sweep_name(temp_c, vsb, vds), sign)
+                sweeps.append(Sweep(float(temp_c), vsb, vds, vg, current))
+    return sweeps
 
 
 def ideality(vg, current, temp_c):
@@ -198,139 +252,171 @@ def ideality(vg, current, temp_c):
         return 1.0 / (slope * thermal_voltage(temp_c))
 
 
-def choose_window(vg, current, temp_c) -> tuple[float, float]:
-    """Current limits of the weak-inversion window of one sweep, in A.
+def choose_window(vg, current, temp_c, ceiling: float = CURRENT_CEILING) -> tuple[float, float]:
+    """Current limits of the fit window of one sweep, in A.
 
-    The floor is the sweep's least current (junction and gate-induced leakage),
-    and the window starts LEAKAGE_MARGIN above it. The top is FALLOFF_MARGIN
-    below the current at which the local eta finally rises more than
-    FALLOFF_RISE above its least value, and the window spans at most MAX_DECADES.
+    The window starts LEAKAGE_MARGIN above the sweep's least current (junction,
+    tunnel and gate-induced leakage) and ends where the local eta has risen to
+    FALLOFF_RISE times its weak-inversion least, or at the ceiling current. Below the
+    least, the slope factor of a channel only grows toward low current. Where it
+    falls again (the HV models show this near 1 pA when hot) the current is no
+    longer the channel's alone, so the window starts PEAK_MARGIN above that point.
     """
     floor_index = int(np.argmin(current))
-    low = LEAKAGE_MARGIN * current[floor_index]
-
     eta = ideality(vg, current, temp_c)
-    above = np.arange(len(current)) > floor_index
-    candidates = above & (current > low) & np.isfinite(eta) & (eta > 0)
-    if not np.any(candidates):
-        raise FitError(f"no weak-inversion region above the leakage floor at {temp_c} C")
-    least = np.min(eta[candidates])
+    index = np.arange(len(current))
+    usable = (index > floor_index) & (current > LEAKAGE_MARGIN * current[floor_index]) & np.isfinite(eta) & (eta > 0)
+    if not np.any(usable):
+        raise FitError(f"no channel current above the leakage floor at {temp_c:g} C")
 
-    # humps of eta at low current stay in the window, the falloff is where it last rises
-    flat = np.nonzero(candidates & (eta <= FALLOFF_RISE * least))[0]
-    if flat[-1] + 1 >= len(current):
-        raise FitError(f"log-slope never falls off in the sweep at {temp_c} C")
-    high = current[flat[-1] + 1] / FALLOFF_MARGIN
+    # from the ceiling down, eta falls to its weak-inversion least, then rises
+    below_ceiling = np.nonzero(usable & (current <= ceiling))[0]
+    if len(below_ceiling) == 0:
+        raise FitError(f"no usable point below {ceiling:g} A at {temp_c:g} C")
+    highest = int(below_ceiling[-1])
+    start = highest
+    while start - 1 >= 0 and usable[start - 1] and eta[start - 1] <= eta[start] + SLOPE_TOLERANCE:
+        start -= 1
+    least_index = start + int(np.argmin(eta[start:highest + 1]))
+    least = eta[least_index]
 
-    low = max(low, high / 10**MAX_DECADES)
+    while start - 1 >= 0 and usable[start - 1] and eta[start - 1] >= eta[start] - SLOPE_TOLERANCE:
+        start -= 1
+    low = current[start]
+    if start - 1 >= 0 and usable[start - 1]:
+        low *= PEAK_MARGIN
+
+    top = least_index
+    while top + 1 < len(current) and usable[top + 1] and eta[top + 1] <= FALLOFF_RISE * least and current[top + 1] <= ceiling:
+        top += 1
+
+    high = current[top]
     if not high > 10**MIN_DECADES * low:
-        raise FitError(f"weak-inversion window under {MIN_DECADES} decade at {temp_c} C ({low:.3g} A to {high:.3g} A)")
-    return low, high
+        raise FitError(f"fit window under {MIN_DECADES} decade at {temp_c:g} C ({low:.3g} A to {high:.3g} A)")
+    return float(low), float(high)
 
 
-def _points(sweep: dict, windows: dict):
-    vg, current, temp = [], [], []
-    for temp_c, (gate, drain_current) in sweep.items():
-        low, high = windows[temp_c]
-        above_floor = np.arange(len(gate)) > np.argmin(drain_current)
-        inside = above_floor & (drain_current >= low) & (drain_current <= high)
-        vg.append(gate[inside])
-        current.append(drain_current[inside])
-        temp.append(np.full(np.count_nonzero(inside), float(temp_c)))
-    return np.concatenate(vg), np.concatenate(current), np.concatenate(temp)
+def _inside(sweep: Sweep, low: float, high: float) -> np.ndarray:
+    above_floor = np.arange(len(sweep.current)) > np.argmin(sweep.current)
+    return above_floor & (sweep.current >= low) & (sweep.current <= high)
 
 
-def _worst_error_pct(fit: SubthresholdFit, sweep: dict, windows: dict, vs: float, vd: float, w: float, l: float) -> float:
-    vg, current, temp = _points(sweep, windows)
+def _points(sweeps, windows):
+    columns = [[] for _ in range(6)]
+    for sweep, (low, high) in zip(sweeps, windows):
+        inside = _inside(sweep, low, high)
+        count = np.count_nonzero(inside)
+        # local slope in gate millivolts per neper, from the sweep itself
+        with np.errstate(divide="ignore"):
+            millivolts = 1e3 / np.gradient(np.log(sweep.current), sweep.vg)
+        for column, values in zip(columns, (sweep.vg[inside], np.full(count, sweep.vsb), np.full(count, sweep.vsb + sweep.vds),
+                                            np.full(count, sweep.temp_c), sweep.current[inside], millivolts[inside])):
+            column.append(values)
+    return [np.concatenate(column) for column in columns]
+
+
+def window_errors(law: SubthresholdFit, sweeps, windows=None, scale: float = 1.0) -> tuple[float, float]:
+    """Worst error of scale times a law, in percent of current and in gate millivolts, inside each sweep's window."""
+    if windows is None:
+        windows = [(low, high) for (_, _, _, low, high) in law.window]
+    if len(windows) != len(sweeps):
+        raise FitError(f"{len(sweeps)} sweeps for {len(windows)} windows")
+    vg, vs, vd, temp_c, current, _ = _points(sweeps, windows)
     if len(vg) == 0:
-        raise FitError("no check points inside the window")
-    sign = devices.device(fit.device).sign
-    model = fit.current(sign * vg, sign * vs, sign * vd, temp, w, l)
-    return float(np.max(np.abs(model / current - 1.0)) * 100.0)
+        raise FitError("no check points inside the windows")
+    sign = devices.device(law.device).sign
+    model = scale * law.current(sign * vg, sign * vs, sign * vd, temp_c)
+    millivolts = law.gate_error_mv(sign * vg, sign * vs, sign * vd, temp_c, current / scale)
+    return float(np.max(np.abs(model / current - 1.0)) * 100.0), float(np.max(np.abs(millivolts)))
 
 
-def scaling_error_pct(fit: SubthresholdFit, sweeps: Sweeps, w: float, l: float) -> float:
-    """Worst error of a fit against the main sweeps of another geometry, in their own window."""
-    windows = {temp_c: choose_window(*sweeps.main[temp_c], temp_c) for temp_c in sweeps.main}
-    return _worst_error_pct(fit, sweeps.main, windows, 0.0, fit.vds, w, l)
+def _start(sweeps, w: float, l: float) -> dict:
+    """Starting values, with the threshold where the unlifted sweep nearest 27 C reaches 0.6 Is."""
+    log_is = math.log(START_CURRENT_PER_SQUARE * w / l)
+    reference = min((s for s in sweeps if s.vsb == 0.0), key=lambda s: (abs(s.temp_c - 27.0), s.vds))
+    order = np.argsort(reference.current)
+    vth0 = float(np.interp(math.log(0.6 * math.exp(log_is)), np.log(reference.current[order]), reference.vg[order]))
+    start = dict.fromkeys(PARAMETERS, 0.0)
+    start.update(log_is=log_is, m=1.5, vth0=vth0, alpha=-1e-3, eta=START_ETA)
+    return start
 
 
-def fit_sweeps(name: str, w: float, l: float, corner: str, sweeps: Sweeps, vds: float = FIT_VDS) -> SubthresholdFit:
+def fit_sweeps(name: str, w: float, l: float, corner: str, sweeps, ng: int = 1, ceiling: float = CURRENT_CEILING) -> SubthresholdFit:
     devices.device(name)
     devices.check_section(corner)
-    try:
-        windows = {temp_c: choose_window(*sweeps.main[temp_c], temp_c) for temp_c in sweeps.main}
-    except FitError as error:
-        raise FitError(f"{name} {w:g}/{l:g} um at {corner}: {error}") from error
-    vg, current, temp_c = _points(sweeps.main, windows)
-    if len(set(temp_c)) < 3:
-        raise FitError("a temperature fit needs sweeps at three temperatures or more")
+    if not (w > 0 and l > 0):
+        raise ValueError(f"w and l must be positive, got {w}, {l}")
+    if not ceiling > 0:
+        raise ValueError(f"ceiling must be a positive current, got {ceiling}")
+    if len({s.temp_c for s in sweeps}) < 4:
+        raise FitError("a temperature fit needs sweeps at four temperatures or more")
+    label = f"{name} {w:g}/{l:g} um ng={ng} at {corner}"
+    windows = []
+    for sweep in sweeps:
+        try:
+            windows.append(choose_window(sweep.vg, sweep.current, sweep.temp_c, ceiling))
+        except FitError as error:
+            raise FitError(f"{label}, V_SB {sweep.vsb:g} V, V_DS {sweep.vds:g} V: {error}") from error
+    vg, vs, vd, temp_c, current, millivolts = _points(sweeps, windows)
+    log_measured = np.log(current)
 
-    temp_k = temp_c + 273.15
-    ut = thermal_voltage(temp_c)
-    delta = temp_k - T_REF
-    target = np.log(current) - np.log(I0 * w / l) - np.log(1.0 - np.exp(-vds / ut))
+    def solve(start: dict, free) -> dict:
+        def residual(values):
+            p = dict(start, **dict(zip(free, values)))
+            return (log_current([p[n] for n in PARAMETERS], vg, vs, vd, temp_c) - log_measured) * millivolts
 
-    # for a given eta(T) the law is linear in m, vth0 and alpha
-    def linear_part(eta_pair):
-        scale = (eta_pair[0] + eta_pair[1] * delta) * ut
-        basis = np.column_stack([np.log(temp_k / T_REF), -1.0 / scale, -delta / scale])
-        rest = target - vg / scale
-        coefficients = np.linalg.lstsq(basis, rest, rcond=None)[0]
-        return coefficients, basis @ coefficients - rest
+        solution = least_squares(residual, [start[n] for n in free], x_scale="jac", method="trf", max_nfev=200 * len(free))
+        if not solution.success or not np.all(np.isfinite(solution.fun)):
+            raise FitError(f"fit of {label} did not converge: {solution.message}")
+        return dict(start, **dict(zip(free, solution.x)))
 
-    # start from the log-slope of each temperature's points
-    temps = np.array(sorted(set(temp_c)))
-    etas = []
-    for t in temps:
-        pick = temp_c == t
-        slope = np.polyfit(vg[pick], target[pick], 1)[0]
-        etas.append(1.0 / (slope * thermal_voltage(t)))
-    start = np.polyfit(temps + 273.15 - T_REF, etas, 1)[::-1]
+    # threshold and slope first, then every term
+    first = solve(_start(sweeps, w, l), FIRST_STAGE)
+    final = solve(first, PARAMETERS)
 
-    solution = least_squares(lambda pair: linear_part(pair)[1], start, x_scale=[0.1, 1e-3])
-    if not solution.success:
-        raise FitError(f"fit of {name} {w:g}/{l:g} at {corner} did not converge: {solution.message}")
-    eta, eta_slope = (float(value) for value in solution.x)
-    m, vth0, alpha = (float(value) for value in linear_part(solution.x)[0])
-
-    fit = SubthresholdFit(
-        device=name,
-        w=w,
-        l=l,
-        corner=corner,
-        vds=vds,
-        eta=eta,
-        eta_slope=eta_slope,
-        vth0=vth0,
-        alpha=alpha,
-        i0=I0,
-        m=m,
-        window=tuple((float(t), low * l / w, high * l / w) for t, (low, high) in sorted(windows.items())),
+    law = SubthresholdFit(
+        device=name, w=w, l=l, ng=ng, corner=corner,
+        **{n: float(final[n]) for n in PARAMETERS},
+        window=tuple((s.temp_c, s.vsb, s.vds, low, high) for s, (low, high) in zip(sweeps, windows)),
         worst_error_pct=math.nan,
-        drain_error_pct=math.nan,
-        body_error_pct=math.nan,
+        worst_error_mv=math.nan,
     )
-    return replace(
-        fit,
-        worst_error_pct=_worst_error_pct(fit, sweeps.main, windows, 0.0, vds, w, l),
-        drain_error_pct=_worst_error_pct(fit, sweeps.drain, windows, 0.0, CHECK_VDS, w, l),
-        body_error_pct=_worst_error_pct(fit, sweeps.body, windows, CHECK_VSB, CHECK_VSB + vds, w, l),
-    )
+    worst_pct, worst_mv = window_errors(law, sweeps, windows)
+    return replace(law, worst_error_pct=worst_pct, worst_error_mv=worst_mv)
 
 
-def fit_folder(folder, name: str, w: float, l: float, corner: str, temperatures=TEMPERATURES_C, vds: float = FIT_VDS) -> SubthresholdFit:
+def fit_folder(folder, name: str, w: float, l: float, corner: str, temperatures=TEMPERATURES_C, ng: int = 1,
+               ceiling: float = CURRENT_CEILING) -> SubthresholdFit:
     """Fit from sweep files already in folder."""
-    return fit_sweeps(name, w, l, corner, read_sweeps(folder, name, temperatures), vds)
+    return fit_sweeps(name, w, l, corner, read_sweeps(folder, name, temperatures), ng, ceiling)
 
 
-def fit_devices(requests, run_dir, workers: int, corners=devices.CORNERS, temperatures=TEMPERATURES_C, vds: float = FIT_VDS) -> list[SubthresholdFit]:
-    """Simulate and fit every (device, w, l) of requests at every corner, in request then corner order."""
+@dataclass(frozen=True)
+class Request:
+    """One drawn device to fit; ceiling is the highest current the fit window takes, in A."""
+
+    device: str
+    w: float
+    l: float
+    ng: int = 1
+    ceiling: float = CURRENT_CEILING
+
+
+def fit_devices(requests, run_dir, workers: int, corners=devices.CORNERS, temperatures=TEMPERATURES_C) -> list[SubthresholdFit]:
+    """Simulate and fit every request at every corner, in request then corner order.
+
+    A request is a Request or a tuple of its fields, (device, w, l) at least.
+    """
+    requests = [request if isinstance(request, Request) else Request(*request) for request in requests]
     cases = []
-    for name, w, l in requests:
+    for request in requests:
         for corner in corners:
-            deck = sweep_deck(name, w, l, corner, temperatures, vds)
-            cases.append((name, w, l, corner, spice.Job(deck, run_folder(run_dir, name, w, l, corner), sweep_files(temperatures))))
+            deck = sweep_deck(request.device, request.w, request.l, corner, temperatures, request.ng)
+            folder = run_folder(run_dir, request.device, request.w, request.l, corner, request.ng)
+            cases.append((request, corner, spice.Job(deck, folder, sweep_files(temperatures))))
 
-    spice.run_many([case[-1] for case in cases], workers)
-    return [fit_folder(job.folder, name, w, l, corner, temperatures, vds) for name, w, l, corner, job in cases]
+    spice.run_many([job for _, _, job in cases], workers)
+    return [
+        fit_folder(job.folder, request.device, request.w, request.l, corner, temperatures, request.ng, request.ceiling)
+        for request, corner, job in cases
+    ]

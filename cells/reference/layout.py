@@ -1,0 +1,23 @@
+# Reference layout from cells/reference/sizes.toml; klayout -zz -r cells/reference/layout.py [-rd sizes=F -rd gds=F]
+import os
+import sys
+import tomllib
+
+root = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, root)
+
+from cuecells.layout.cell import build  # noqa: E402
+from cuecells.sizing.reference_circuit import NAME, PORTS  # noqa: E402
+
+sizes_path = globals().get("sizes") or os.path.join(root, "cells", "reference", "sizes.toml")
+gds_path = globals().get("gds") or os.path.join(root, "build", "gds", f"{NAME}.gds")
+
+with open(sizes_path, "rb") as handle:
+    listed = tomllib.load(handle)
+if not listed.get("device"):
+    raise ValueError(f"{sizes_path} lists no devices")
+
+# Units longer than 5 um stand upright to keep the 16 um PTAT units in a short row, and tie
+# strips along every NMOS row hold LU.b without splitting a matched group.
+os.makedirs(os.path.dirname(os.path.abspath(gds_path)), exist_ok=True)
+build(listed["device"], list(PORTS), gds_path, name=NAME, row_width=60.0, tie_strips=True, turn_length=5.0)
