@@ -14,7 +14,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 CELLS := reference
 
-.PHONY: all build venv sizing netlists layout signoff test pending clean
+.PHONY: all build venv sizing netlists layout signoff test pending crossings clean
 
 all: build signoff
 
@@ -50,3 +50,7 @@ test: $(PY)
 
 clean:
 	rm -rf build
+
+# crossings that CI does not run, once per release
+crossings: $(PY)
+	$(PY) cells/reference/crossings.py

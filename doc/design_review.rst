@@ -128,3 +128,61 @@ Findings of the plan's review
      - Sized for the time it has; the start-up bench runs both tap orders. The second review
        (case 5 below) corrects the time to about 3 ns.
      - Driver and regulator issues (``startup_peak`` pending).
+
+Cases from the second review of the plan
+----------------------------------------
+
+A second review read the plan and the specification and raised six cases. Cases 5 and 6 were
+checked here by a hand calculation and a one-block simulation; the others concern blocks that
+are not built, were checked by reading the plan, and held. Each rule below is carried in the
+reason of the pending row that the block will close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - rule for the block
+     - state
+   * - 1
+     - With the over-voltage path active, the pass gate sits at ``vin_high``, so the LV sink's
+       drain, which is the same node, sees 1.7 V and 1.9 V at ripple peaks, above its 1.65 V
+       limit. No row checks device stress.
+     - An HV NMOS cascode between the LV sink and the pass gate keeps the sink's drain under
+       1.65 V; the driver bench reports that drain with the over-voltage path on at 1.9 V.
+     - Driver not built; in ``cuecells:cell:driver``.
+   * - 2
+     - Settling is judged against ``vout``'s own final value, so a regulator stuck at 0 V or
+       0.4 V passes ``startup_settle`` and ``startup_peak``.
+     - The start-up bench prints ``settle_us`` only when ``vout`` ends between 1.029 V and
+       1.071 V in both tap orders at the trimmed code, and fails otherwise.
+     - Regulator not built; in ``regulator:spec:startup_settle``.
+   * - 3
+     - ``vout`` is trimmed and judged at 50 µA only; at 5 µA and 125 °C the amplifier output must
+       move about 85 mV and ``vout`` about 17 mV, outside the ±2 mV budget term.
+     - The ``dc`` bench holds the trimmed code and includes 5 µA and 100 µA loads at every
+       temperature in ``vout_min_v`` and ``vout_max_v``; ``ignd_ua`` stays at 50 µA.
+     - Regulator not built; in ``regulator:spec:vout_low`` and ``vout_high``.
+   * - 4
+     - A probe in series with the one ``vout`` port of the extracted regulator measures an
+       impedance ratio, not loop gain, because divider and compensation join inside the cell.
+     - The regulator cell gets a sense port carrying the divider, the compensation capacitor and
+       every feedback connection, joined to ``vout`` outside the cell with the probe in that joint.
+     - Regulator not built; in ``regulator:spec:phase_margin``.
+   * - 5
+     - 125 µA into 4 pF is 31 V/µs, not 1.7 V/µs, so ``vout`` passes from 1.12 V to 1.2 V in
+       2.6 ns (hand calculation: 0.08 V × 4 pF / 125 µA), not 47 ns.
+     - Soft start limits the slew of ``vout`` so that the over-voltage path's real delay fits in
+       80 mV in both tap orders; the start-up bench runs at 5 µA and 100 µA.
+     - Held; regulator not built; in ``regulator:spec:startup_peak``. R19's 47 ns is wrong.
+   * - 6
+     - R2's gate voltage (about 0.42 V at its ZTC point) cannot come from a branch on
+       ``vin_low``: it leaves 30 mV for the current source. In a one-block run (tt, 27 °C, an LV
+       PMOS source at V_SG = 0.3 V into a 0.3/20 µm LV NMOS diode at 0.424 V, deck
+       ``benches/studies/r2_gate_from_vin_low.sp``), the diode moved
+       from 0.411 V to 0.485 V as ``vin_low`` went from 0.433 V to 0.567 V, 0.55 V/V.
+     - R2's control branch runs from ``vout`` with a start-up path from ``vin_low`` that turns
+       R2 on before ``vout`` is up. The reference cell does not hold it, since its ``vref`` is
+       about 160 mV; it belongs to the divider.
+     - Held; decided with the reference; divider not built; in ``cuecells:cell:divider``.

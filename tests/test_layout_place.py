@@ -1,5 +1,6 @@
 import pytest
 
+from cuecells.layout.checks import farthest_from_ties
 from cuecells.layout.place import Footprint, place_rows
 
 PITCH = 500
@@ -96,3 +97,89 @@ def test_tie_strips_keep_a_long_group_whole():
 def test_negative_strip_is_refused():
     with pytest.raises(ValueError, match="strip"):
         place_rows([nmos("a")], TAPS, "vss", strip=-5)
+
+
+
+def tall(name, group="", width=2000):
+    return Footprint(name, "nmos", (0, -700, width, 30000), group=group)
+
+
+def farthest(placement, footprints):
+    """The largest distance from a placed device box to the nearest tie strip or column."""
+    boxes = []
+    for footprint in footprints:
+        x, y = placement.origins[footprint.name]
+        boxes.append((footprint.box[0] + x, footprint.box[1] + y, footprint.box[2] + x, footprint.box[3] + y))
+    ties = [tie for row in placement.rows for tie in row.strips + row.columns]
+    return farthest_from_ties(boxes, ties, step=100)[1]
+
+
+def test_tall_group_is_framed_by_tie_columns_within_reach():
+    footprints = [tall(f"t{k}", "units") for k in range(4)] + [nmos("s0", "short"), nmos("s1", "short")]
+
+    placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, strip=1000, reach=19500)
+
+    row, = placement.rows
+    left, right = row.columns
+    assert left[2] <= placement.origins["t0"][0] and right[0] >= placement.origins["t3"][0] + 2000
+    assert right[2] <= placement.origins["s0"][0]
+    assert all(value % PITCH == 0 for column in row.columns for value in column)
+    assert farthest(placement, footprints) <= 19500
+
+
+def test_short_rows_get_no_columns():
+    placement = place_rows([nmos("a"), nmos("b")], TAPS, "vss", pitch=PITCH, strip=1000, reach=19500)
+
+    assert placement.rows[0].columns == []
+
+
+def test_a_wide_tall_group_is_cut_into_runs_of_equal_count():
+    units = [tall(f"t{k}", "units") for k in range(4)]
+
+    # four units with their gaps and rounding span 15 um between two columns
+    whole = place_rows(units, TAPS, "vss", pitch=PITCH, strip=1000, reach=7500)
+    halves = place_rows(units, TAPS, "vss", pitch=PITCH, strip=1000, reach=7495)
+
+    assert len(whole.rows[0].columns) == 2
+    assert len(halves.rows[0].columns) == 3
+    middle = halves.rows[0].columns[1]
+    assert halves.origins["t1"][0] < middle[0] < halves.origins["t2"][0]
+    assert farthest(halves, units) <= 7495
+
+
+@pytest.mark.parametrize("widths, columns", [((4000, 2000, 2000), 4), ((2000, 2000, 4000), 3)])
+def test_the_widest_run_decides_the_cut(widths, columns):
+    units = [tall(f"t{k}", "units", width) for k, width in enumerate(widths)]
+
+    placement = place_rows(units, TAPS, "vss", pitch=PITCH, strip=1000, reach=4000)
+
+    assert len(placement.rows[0].columns) == columns
+    assert farthest(placement, units) <= 4000
+
+
+def test_a_tall_group_joins_a_tall_row_but_no_short_one():
+    short_first = place_rows([nmos("s0", "s"), tall("t0", "t"), nmos("u0", "u")], TAPS, "vss", pitch=PITCH,
+                             row_width=60000, strip=1000, reach=19500)
+    tall_first = place_rows([tall("t0", "t"), nmos("s0", "s"), tall("t1", "v")], TAPS, "vss", pitch=PITCH,
+                            row_width=60000, strip=1000, reach=19500)
+
+    assert [row.names for row in short_first.rows] == [["s0"], ["t0", "u0"]]
+    assert [row.names for row in tall_first.rows] == [["t0", "s0", "t1"]]
+
+
+def test_neighbouring_tall_groups_share_a_column():
+    footprints = [tall("a0", "a"), tall("a1", "a"), tall("b0", "b")]
+
+    placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, strip=1000, reach=19500)
+
+    assert len(placement.rows[0].columns) == 3
+
+
+def test_device_beyond_reach_of_any_tie_is_refused():
+    with pytest.raises(ValueError, match="too large"):
+        place_rows([tall("big", width=40000)], TAPS, "vss", pitch=PITCH, row_width=60000, strip=1000, reach=19500)
+
+
+def test_reach_without_room_for_a_device_is_refused():
+    with pytest.raises(ValueError, match="reach"):
+        place_rows([nmos("a")], TAPS, "vss", pitch=PITCH, strip=1000, reach=1500)

@@ -1,8 +1,7 @@
 import os
+import re
 import subprocess
 from pathlib import Path
-
-import pytest
 
 from test_layout_cell import KIT, PROBE, read_gds
 
@@ -17,14 +16,11 @@ def run_layout(gds, sizes=SIZES):
                           capture_output=True, text=True, timeout=300)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the committed sizes give mh a width of 0.25 um, under the sg13_hv_nmos minimum of 0.3 um")
-def test_reference_from_committed_sizes_has_its_ports_on_grid(tmp_path):
-    gds = tmp_path / "reference.gds"
-    probe = tmp_path / "probe.py"
+def ports_on_grid(gds, sizes=SIZES):
+    probe = gds.parent / "probe.py"
     probe.write_text(PROBE)
 
-    result = run_layout(gds)
+    result = run_layout(gds, sizes)
     assert result.returncode == 0, result.stderr
     lines = read_gds(gds, probe).splitlines()
 
@@ -32,6 +28,21 @@ def test_reference_from_committed_sizes_has_its_ports_on_grid(tmp_path):
     labels = {line.split()[1] for line in lines if line.startswith("label")}
     assert labels == PORTS
     assert "off_grid 0" in lines
+
+
+def test_reference_from_committed_sizes_has_its_ports_on_grid(tmp_path):
+    ports_on_grid(tmp_path / "reference.gds")
+
+
+def test_reference_with_as_many_mf_as_mr_units_builds(tmp_path):
+    devices = SIZES.read_text().split("[[device]]")
+    references = sum('name = "mr' in device for device in devices)
+    kept = [device for device in devices if int((re.findall(r'name = "mf(\d+)"', device) or [0])[0]) <= references]
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text("[[device]]".join(kept))
+    assert sum('name = "mf' in device for device in kept) == references
+
+    ports_on_grid(tmp_path / "reference.gds", sizes)
 
 
 def test_unknown_model_writes_no_gds(tmp_path):

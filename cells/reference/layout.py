@@ -17,7 +17,7 @@ with open(sizes_path, "rb") as handle:
 if not listed.get("device"):
     raise ValueError(f"{sizes_path} lists no devices")
 
-# Units longer than 5 um stand upright to keep the 16 um PTAT units in a short row, and tie
-# strips along every NMOS row hold LU.b without splitting a matched group.
+# Groups with gates longer than 5 um stand upright in a tall row, framed by tie columns for LU.b,
+# so the 64 um PTAT units stay side by side; tie strips run along every NMOS row.
 os.makedirs(os.path.dirname(os.path.abspath(gds_path)), exist_ok=True)
-build(listed["device"], list(PORTS), gds_path, name=NAME, row_width=60.0, tie_strips=True, turn_length=5.0)
+build(listed["device"], list(PORTS), gds_path, name=NAME, row_width=80.0, tie_strips=True, turn_length=5.0)

@@ -58,8 +58,9 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
 
     Lengths are in um: the routing pitch, the longest row, and in widths a wire width for any net
     that needs more than the minimum. Devices keep two pitches apart and rows eight. With
-    tie_strips, every NMOS row gets substrate ties along it and keeps its groups whole. Every
-    device of a group with a gate longer than turn_length stands upright, with its channel across the row.
+    tie_strips, every NMOS row gets substrate ties along it and keeps its groups whole, and a group
+    too tall for the strips to reach gets tie columns beside it. Every device of a group with a
+    gate longer than turn_length stands upright, with its channel across the row.
     """
     entries = validate(devices, ports, substrate, tech)
     pitch, row_width = tech.nm(pitch), tech.nm(row_width)
@@ -94,8 +95,10 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
     # of it leaves a neck under NBL.a, so the row's well takes each tap well deep inside.
     tap_well = _ceil(tech.rule("NBL.gen.inset") + tech.rule("NW.e"), pitch)
     strip = tech.nm(kit_devices.TAP_SIZE_UM) if tie_strips else 0
+    # a pitch of margin covers the sampling of check_ties
+    reach = tech.rule("LU.b") - pitch if tie_strips else None
     placement = place_rows(footprints, tap_prints, substrate, pitch=pitch, row_width=row_width,
-                           gap=2 * pitch, channel=8 * pitch, tap_well=tap_well, strip=strip)
+                           gap=2 * pitch, channel=8 * pitch, tap_well=tap_well, strip=strip, reach=reach)
     by_name = {entry["name"]: entry for entry in entries}
     placed = []   # (device, origin, nets by terminal)
     for item, origin in placement.origins.items():
@@ -109,7 +112,7 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
         top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(db.Point(*origin))))
         placed.append((device, origin, nets))
     for row in placement.rows:
-        for x0, y0, x1, y1 in row.strips:
+        for x0, y0, x1, y1 in row.strips + row.columns:
             device = kit_devices.tap(layout, "ptap1", (x1 - x0) * tech.dbu_um, (y1 - y0) * tech.dbu_um, tech)
             top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(db.Point(x0, y0))))
             placed.append((device, (x0, y0), {"B": substrate}))

@@ -14,6 +14,13 @@ instead of its end taps, and a group longer than a row keeps a row of its own:
     A1 A2 B1 B2 B3 B4 B5 B6 B7 B8   NMOS row, groups A and B
     =============================
 
+A device too tall for the strip below it to reach its top gets tie columns across the row on both
+sides of its group, and a group wider than two reaches is cut into runs of equal count:
+
+    ================================
+    | T1 T2 T3 T4 | T5 T6 T7 T8 | C1   tall group T in two runs, short group C
+    ================================
+
 Origins are on the routing pitch, so terminals that lie on the pitch in a device stay on it.
 """
 
@@ -39,7 +46,8 @@ class Row:
     names: list
     box: tuple = (0, 0, 0, 0)
     well: tuple | None = None
-    strips: list = field(default_factory=list)   # tie strip boxes, corners on the pitch
+    strips: list = field(default_factory=list)    # tie strip boxes, corners on the pitch
+    columns: list = field(default_factory=list)   # tie column boxes, corners on the pitch
 
 
 @dataclass
@@ -51,7 +59,7 @@ class Placement:
 
     def box(self):
         boxes = [row.box for row in self.rows] + [row.well for row in self.rows if row.well]
-        boxes += [strip for row in self.rows for strip in row.strips]
+        boxes += [tie for row in self.rows for tie in row.strips + row.columns]
         return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
@@ -59,19 +67,71 @@ def _ceil(value, step):
     return -(-value // step) * step
 
 
-def _rows_of(footprints, width, gap, tap_width, split=True):
+@dataclass(frozen=True)
+class _Columns:
+    """Tie columns of a stripped NMOS family: which devices need them and how a group is cut."""
+
+    bottom: int   # lowest box edge in the family
+    width: int    # column width on the pitch
+    gap: int
+    pitch: int
+    reach: int
+
+    def tall(self, footprint):
+        # the strip below lies a gap and up to a pitch of rounding under the row
+        return footprint.box[3] - self.bottom + self.gap + self.pitch > self.reach
+
+    def runs(self, members):
+        """The fewest runs of near-equal count that each keep every point within reach of a column."""
+        for count in range(1, len(members) + 1):
+            sizes = [len(members) // count + (k < len(members) % count) for k in range(count)]
+            starts = [sum(sizes[:k]) for k in range(count)]
+            runs = [members[start:start + size] for start, size in zip(starts, sizes)]
+            spans = [sum(f.box[2] - f.box[0] + self.gap + self.pitch for f in run) + self.gap for run in runs]
+            if max(spans) <= 2 * self.reach:
+                return runs
+        widest = max(members, key=lambda f: f.box[2] - f.box[0])
+        raise ValueError(f"device {widest.name} is too large to lie within {self.reach / 1000:g} um of a tie")
+
+    def framed(self, items, column):
+        """Items with column on both sides of every run of a tall group; neighbours share one."""
+        groups = []
+        for item in items:
+            key = item.group or item.name
+            if groups and groups[-1][0] == key:
+                groups[-1][1].append(item)
+            else:
+                groups.append((key, [item]))
+        framed = []
+        for _, members in groups:
+            if not any(self.tall(f) for f in members):
+                framed += members
+                continue
+            for run in self.runs(members):
+                if not framed or framed[-1] is not column:
+                    framed.append(column)
+                framed += run + [column]
+        return framed
+
+
+def _rows_of(footprints, width, gap, tap_width, split=True, columns=None):
     """Split a family into rows of groups; a group longer than a row is split over rows, or else
-    takes a row of its own."""
+    takes a row of its own. A tall group counts the tie columns that frame its runs and never
+    joins a row of short groups, which would grow to its height."""
     groups = {}
     for footprint in footprints:
         groups.setdefault(footprint.group or footprint.name, []).append(footprint)
     available = width - 2 * tap_width
-    rows, current, used = [], [], 0
+    rows, current, used, tall_row = [], [], 0, False
     for members in groups.values():
         size = sum(f.box[2] - f.box[0] + gap for f in members)
-        if current and used + size > available:
+        tall = columns is not None and any(columns.tall(f) for f in members)
+        if tall:
+            size += (len(columns.runs(members)) + 1) * (columns.width + gap)
+        if current and (used + size > available or tall and not tall_row):
             rows.append(current)
-            current, used = [], 0
+            current, used, tall_row = [], 0, False
+        tall_row = tall_row or tall
         if not split:
             current += members
             used += size
@@ -90,11 +150,14 @@ def _rows_of(footprints, width, gap, tap_width, split=True):
     return rows
 
 
-def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000, channel=4000, tap_well=0, strip=0):
+def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000, channel=4000, tap_well=0, strip=0,
+               reach=None):
     """Place footprints in rows; taps maps 'ptap' and 'ntap' to their Footprint.
 
     A PMOS row's n-well reaches tap_well beyond each n-tap's own well on every side. A strip
     height above zero gives every NMOS row tie strips of that height, a gap above and below it.
+    With a reach as well (the farthest a device may lie from a tie), a device too tall for the
+    strip below it gets its group framed by tie columns as wide as the strip.
     """
     names = [f.name for f in footprints]
     if len(set(names)) != len(names):
@@ -108,6 +171,8 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
         raise ValueError("the gap and the channel must be multiples of the pitch")
     if strip < 0:
         raise ValueError(f"the tie strip height must not be negative, not {strip}")
+    if reach is not None and reach <= gap + pitch:
+        raise ValueError(f"a tie reach of {reach} nm leaves no room for a device")
 
     families = [("nmos", substrate, [f for f in footprints if f.kind == "nmos"])]
     wells = []
@@ -124,25 +189,33 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
         tap = taps["ptap" if kind == "nmos" else "ntap"]
         stripped = kind == "nmos" and strip > 0
         tap_width = 0 if stripped else tap.box[2] - tap.box[0] + gap
-        for row_members in _rows_of(members, row_width, gap, tap_width, split=not stripped):
+        columns = None
+        if stripped and reach is not None:
+            columns = _Columns(min(f.box[1] for f in members), _ceil(strip, pitch), gap, pitch, reach)
+        for row_members in _rows_of(members, row_width, gap, tap_width, not stripped, columns):
             # a colon keeps tap names apart from any instance name
             ends = [] if stripped else [Footprint(f"{tap.kind}:{count + side}", tap.kind, tap.box, tap.well, body=body)
                                         for side in (0, 1)]
             count += len(ends)
             placement.bodies.update({end.name: body for end in ends})
             items = [*ends[:1], *row_members, *ends[1:]]
-            reach = tap_well if kind == "pmos" else 0
+            margin = tap_well if kind == "pmos" else 0
             floor = _ceil(baseline, pitch) + _ceil(strip, pitch) + gap if stripped else baseline
-            lowest = min(f.box[1] for f in items) if stripped else min(min(f.box[1] for f in items), tap.box[1] - reach)
+            lowest = min(f.box[1] for f in items) if stripped else min(min(f.box[1] for f in items), tap.box[1] - margin)
             origin_y = _ceil(floor - lowest, pitch)
-            cursor = 0
-            for item in items:
+            column = Footprint("column", "ptap", (0, _ceil(lowest, pitch), _ceil(strip, pitch),
+                                                  max(f.box[3] for f in items) // pitch * pitch))
+            cursor, boxes, ties = 0, [], []
+            for item in columns.framed(items, column) if columns else items:
                 origin_x = _ceil(cursor - item.box[0], pitch)
+                cursor = origin_x + item.box[2] + gap
+                if item is column:
+                    ties.append(_moved(item.box, (origin_x, origin_y)))
+                    continue
                 placement.origins[item.name] = (origin_x, origin_y)
                 placement.kinds[item.name] = item.kind
-                cursor = origin_x + item.box[2] + gap
-            boxes = [_moved(item.box, placement.origins[item.name]) for item in items]
-            row = Row(kind, body, [item.name for item in items], _union(boxes))
+                boxes.append(_moved(item.box, (origin_x, origin_y)))
+            row = Row(kind, body, [item.name for item in items], _union(boxes + ties), columns=ties)
             if stripped:
                 left, right = row.box[0] - row.box[0] % pitch, _ceil(row.box[2], pitch)
                 for bottom in (_ceil(baseline, pitch), _ceil(row.box[3] + gap, pitch)):
