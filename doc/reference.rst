@@ -97,3 +97,63 @@ Sizing
    40 ppm/°C.
 
 The sizing fails when the chosen sizing leaves a pair device under 4 U_T.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/regulator.toml`` on the extracted layout
+(Magic, C only), at the sizing that ``make sizing`` wrote to ``cells/reference/sizes.toml``:
+K = 3 (six ``mf`` units over two ``mr`` units) and ``mh`` 0.30/0.45 µm (K' = 0.25). The sizing's
+own schematic figures, with the model's prediction beside them, are in the ``[design]`` table of
+that file.
+
+=================  ==========  ===========  =============  ===========  ============
+corner             vref 27 °C  TC (ppm/°C)  line (mV/V)    I at 27 °C   I at 125 °C
+=================  ==========  ===========  =============  ===========  ============
+``tt``             159.9 mV    47.9         9.5            6.7 nA       30.1 nA
+``ss_low_hot``     166.9 mV    51.3         11.4           3.4 nA       19.0 nA
+``ff_high_cold``   151.7 mV    91.1         8.1            11.9 nA      52.4 nA
+``sf_low_cold``    163.1 mV    51.8         10.4           4.8 nA       23.8 nA
+``fs_high_hot``    155.9 mV    59.1         8.7            9.0 nA       38.5 nA
+=================  ==========  ===========  =============  ===========  ============
+
+* The specification's limit on the TC is 150 ppm/°C. The 40 Monte Carlo samples at ``tt`` gave
+  27 to 124 ppm/°C (mean 63), and ``vref`` 158.1 mV with a sigma of 3.8 mV.
+* ``vref``'s spread over the five corners at 27 °C is 15.2 mV. With 4 sigma of mismatch, the
+  divider's trim must cover about 45 mV of ``vref``, times its error gain at ``vout``.
+* ``vref`` at the end of a 2 s start-up transient from zero lies within 0.16 mV of its DC value
+  at every corner (worst at ``sf_low_cold``). At -40 °C the CTAT branch charges about 1 pF of
+  ``mf`` gate with picoamperes, so a shorter transient does not settle: 20 ms left 54 mV.
+* The box TC recomputed from the bench's swept data by ``cuecells.measure`` agrees with the
+  deck's within 0.003 ppm/°C.
+* The line sensitivity is 8 to 11 mV/V against the 3 mV/V design target, so that target is
+  not met.
+* The design target of 50 ppm/°C at ``tt`` is met (47.9). The supply current stays under the
+  100 nA target at ``fs_high_hot`` (38.5 nA at 125 °C); the sign-off's ``reference_current``
+  row reads the 27 °C value, and the bench prints the 125 °C value as ``iref_hot_na``.
+* The layout is 67.8 µm x 100.8 µm (6830 µm²), most of it the 64 µm PTAT units.
+
+After extraction the TC at ``ff_high_cold`` rose from 68.5 ppm/°C (schematic) to 91.1 ppm/°C.
+Magic gives the capacitor ``ma1``, whose source and drain are both on ``vref``, a source area
+of 173 µm² and perimeter of 1.2 mm, and the junction leakage of that area pulls ``vref`` down
+at 125 °C. We have not yet looked for the layout feature that Magic counts there.
+
+Crossings
+---------
+
+``make crossings`` runs the sizing's deck at every process with ``vin_low`` at both 0.45 V and
+0.55 V, which the specification's corners do not combine. On the schematic:
+
+=======  ==========  ==========  ==========  ==========  ==========
+vin_low  ``tt``      ``ss``      ``ff``      ``sf``      ``fs``
+=======  ==========  ==========  ==========  ==========  ==========
+0.45 V   43.0        58.6        112.0       24.7        75.0
+0.55 V   108.5       236.5       68.5        162.3       77.0
+=======  ==========  ==========  ==========  ==========  ==========
+
+(box TC in ppm/°C; every pair device keeps 4 U_T in all ten cases). The slow and
+slow-fast processes at 0.55 V break the 150 ppm/°C limit. At -40 °C the CTAT branch carries a
+few picoamperes at these corners, and gate tunnelling from ``vin_low`` through the drain overlap
+of the wide cascode ``mct`` into node ``a`` grows with ``vin_low``. A shorter cascode would
+leak less for its strength, but at 0.13 µm to 0.5 µm the sizing grid found no sizing that keeps
+4 U_T on ``mc``. The case stays listed in ``signoff/pending`` (``cuecells:study:crossings``).

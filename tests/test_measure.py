@@ -73,3 +73,41 @@ def test_command_line():
 
     for name in ("no_such_file.txt", "tc_garbled.txt"):
         assert _command(str(CASES / name), "--deck-value", "40").returncode != 0
+
+
+# reftemp run folders, as the sign-off's post step sees them
+
+def run_folder(tmp_path, deck_line="tc_ppm = 100.0", sweep=None):
+    sweep = sweep or "-40 0.1620\n27 0.1600\n125 0.1594\n"
+    (tmp_path / "reftemp_tc.dat").write_text(sweep)
+    if deck_line is not None:
+        (tmp_path / "reftemp_tc.txt").write_text(deck_line + "\n")
+    return tmp_path
+
+
+def test_bench_check_recomputes_the_deck_tc(tmp_path):
+    # (0.1620 - 0.1594) / (0.1600 * 165) = 98.485 ppm/C
+    recomputed, difference = measure.bench_check(run_folder(tmp_path))
+    assert recomputed == pytest.approx(98.485, abs=1e-3)
+    assert difference == pytest.approx(1.515, abs=1e-3)
+
+
+@pytest.mark.parametrize("deck, code", [("tc_ppm = 99.4", 0), ("tc_ppm = 99.5", 1), ("tc_ppm = 97.4", 1)])
+def test_bench_command_fails_just_past_one_ppm(tmp_path, deck, code):
+    assert measure.main(["reftemp", str(run_folder(tmp_path, deck))]) == code
+
+
+@pytest.mark.parametrize("deck", [None, "tc_ppm = lots", "tc_ppm = 1\ntc_ppm = 2", "tc_ppm = nan"])
+def test_bench_check_fails_on_a_missing_or_garbled_deck_value(tmp_path, deck):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_check(run_folder(tmp_path, deck))
+
+
+def test_bench_check_fails_on_a_garbled_sweep(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_check(run_folder(tmp_path, sweep="-40 0.16\n27 oops\n"))
+
+
+def test_bench_command_without_a_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["reftemp"]) == 1

@@ -16,7 +16,9 @@ are in `doc/design_review.rst`.
     make test     # the unit tests
 
 Both install the Python packages they need into `.venv` from `pyproject.toml`. Other targets are
-`sizing`, `netlists`, `layout`, `signoff` and `pending`.
+`sizing`, `netlists`, `layout`, `signoff`, `pending` (prints the open rows) and `crossings` (the
+corner crossings that CI does not run). `JOBS=N` sets how many ngspice and fit processes the
+sizing runs at once.
 
 ## Tools
 
