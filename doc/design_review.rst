@@ -1,8 +1,8 @@
 Design review
 =============
 
-The regulator plan was reviewed before any design work. Each finding of that review has a row
-below with its failing case, severity, fix, and the test or run that covers it. Where the block
+The design review of the regulator plan raised the findings below before any design work. Each
+has a row with its failing case, severity, fix, and the test or run that covers it. Where the block
 is not built yet, the row names the block that will cover it, and its specification rows stay
 in ``signoff/pending``.
 
@@ -186,3 +186,25 @@ reason of the pending row that the block will close.
        R2 on before ``vout`` is up. The reference cell does not hold it, since its ``vref`` is
        about 160 mV; it belongs to the divider.
      - Held; decided with the reference; divider not built; in ``cuecells:cell:divider``.
+
+CI time
+-------
+
+``.ci/run`` was timed on a clean clone of main with an empty HOME, once on all eight cores of
+the development machine and once held to two of them with ``taskset -c 0,1``. The steps' times
+come from the sign-off's own report and pytest; the build is the rest.
+
+=========================================================  ==========  ==========
+step                                                       8 cores     2 cores
+=========================================================  ==========  ==========
+venv, sizing (fits and the 650-run grid), netlist, layout  about 180 s about 270 s
+unit tests                                                 83 s        80 s
+sign-off: DRC, LVS, extraction of the reference            9 s         19 s
+sign-off: ``reftemp`` at five corners and 40 samples       9 s         36 s
+sign-off: the ``k_equals_one`` fault (sizing again)        170 s       300 s
+total                                                      453 s       716 s
+=========================================================  ==========  ==========
+
+The 60-minute limit on two cores leaves 48 minutes for the blocks to come; with 25 % margin
+the total may grow to 45 minutes. The sizing is the largest part, twice over, because the fault
+repeats it.
