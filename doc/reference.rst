@@ -154,6 +154,16 @@ vin_low  ``tt``      ``ss``      ``ff``      ``sf``      ``fs``
 (box TC in ppm/°C; every pair device keeps 4 U_T in all ten cases). The slow and
 slow-fast processes at 0.55 V break the 150 ppm/°C limit. At -40 °C the CTAT branch carries a
 few picoamperes at these corners, and gate tunnelling from ``vin_low`` through the drain overlap
-of the wide cascode ``mct`` into node ``a`` grows with ``vin_low``. A shorter cascode would
-leak less for its strength, but at 0.13 µm to 0.5 µm the sizing grid found no sizing that keeps
-4 U_T on ``mc``. The case stays listed in ``signoff/pending`` (``cuecells:study:crossings``).
+of the wide cascode ``mct`` into node ``a`` grows with ``vin_low``. Two attempts to mend it
+were run with ``cells/reference/crossings.py --grid L``, which solves the sizing grid over the
+ten crossings alone:
+
+* with the 1 µm cascode, the best sizing over all ten cases still reaches 174.5 ppm/°C
+  (K = 3, ``mh`` 0.325 µm);
+* a shorter cascode would leak less for its strength, but at 0.5 µm (and at 0.3 µm and
+  0.13 µm in the exploration before) no sizing of the grid keeps 4 U_T on ``mc``, because the
+  shorter device's higher threshold weakens the cascode.
+
+The case stays listed in ``signoff/pending`` (``cuecells:study:crossings``). Mending it needs a
+change at node ``a``: a cascode gate that is not on ``a``, or more CTAT current per unit of
+cascode width.
