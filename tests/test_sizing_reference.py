@@ -102,7 +102,7 @@ def tt_laws(tmp_path_factory):
     sizing = committed_sizing()
     k_one = sizing.with_solution(sizing.ptat_reference_units, sizing.hv_width_um)
     folder = tmp_path_factory.mktemp("laws")
-    laws = reference_model.fit_laws([sizing, k_one], folder, workers(), sections=("mos_tt",))
+    laws = reference_model.fit_laws([sizing, k_one], folder, workers(), sections=("mos_tt", "mos_ff"))
     return sizing, k_one, laws
 
 
@@ -114,6 +114,15 @@ def test_predicted_tc_is_within_20_percent_of_simulation_at_tt(tt_laws, tmp_path
     sizing, _, laws = tt_laws
     predicted = reference_model.predict_tc(laws, sizing, corners=("tt",))["tt"]
     simulated = simulate([sizing], tmp_path, workers(), corners=("tt",))[0]["tt"].tc_ppm
+    assert predicted == pytest.approx(simulated, rel=0.2)
+
+
+@pytest.mark.xfail(strict=True, reason="at ff_high_cold the laws predict 139 ppm/C where ngspice gives 68.5; "
+                   "the cause is not found yet")
+def test_predicted_tc_is_within_20_percent_of_simulation_at_ff_high_cold(tt_laws, tmp_path):
+    sizing, _, laws = tt_laws
+    predicted = reference_model.predict_tc(laws, sizing, corners=("ff_high_cold",))["ff_high_cold"]
+    simulated = simulate([sizing], tmp_path, workers(), corners=("ff_high_cold",))[0]["ff_high_cold"].tc_ppm
     assert predicted == pytest.approx(simulated, rel=0.2)
 
 
