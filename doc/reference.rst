@@ -92,7 +92,9 @@ Sizing
    DIBL terms), predict ``vref(T)`` for the same K at three HV widths and at the chosen one. The
    report gives the model's TC beside the simulated one. The choice rests on the simulation,
    because a 1 mV error in ``vref`` is already 40 ppm/°C here and the laws miss the gate current
-   that flows into ``a`` at -40 °C.
+   that flows into ``a`` at -40 °C. At the chosen sizing the model gives 52.5 ppm/°C at ``tt``
+   against 45.4 simulated, but 139 against 68.5 at ``ff_high_cold`` (the ``[design]`` table of
+   ``sizes.toml``); the second is a listed test miss.
 #. The code recomputes the paper's figure, 0.34 mV over -40 °C to 130 °C on 50 mV, as
    40 ppm/°C.
 
