@@ -112,33 +112,36 @@ that file.
 =================  ==========  ===========  =============  ===========  ============
 corner             vref 27 °C  TC (ppm/°C)  line (mV/V)    I at 27 °C   I at 125 °C
 =================  ==========  ===========  =============  ===========  ============
-``tt``             159.9 mV    47.9         9.5            6.7 nA       30.1 nA
-``ss_low_hot``     166.9 mV    51.3         11.4           3.4 nA       19.0 nA
-``ff_high_cold``   151.7 mV    91.1         8.1            11.9 nA      52.4 nA
-``sf_low_cold``    163.1 mV    51.8         10.4           4.8 nA       23.8 nA
+``tt``             159.9 mV    48.0         9.5            6.7 nA       30.1 nA
+``ss_low_hot``     166.9 mV    49.3         11.5           3.4 nA       19.0 nA
+``ff_high_cold``   151.7 mV    91.2         8.1            11.9 nA      52.4 nA
+``sf_low_cold``    163.1 mV    51.9         10.4           4.8 nA       23.8 nA
 ``fs_high_hot``    155.9 mV    59.1         8.7            9.0 nA       38.5 nA
 =================  ==========  ===========  =============  ===========  ============
 
 * The specification's limit on the TC is 150 ppm/°C. The 40 Monte Carlo samples at ``tt`` gave
-  27 to 124 ppm/°C (mean 63), and ``vref`` 158.1 mV with a sigma of 3.8 mV.
+  26 to 116 ppm/°C (mean 63), and ``vref`` 157.9 mV with a sigma of 4.1 mV.
 * ``vref``'s spread over the five corners at 27 °C is 15.2 mV. With 4 sigma of mismatch, the
-  divider's trim must cover about 45 mV of ``vref``, times its error gain at ``vout``.
-* ``vref`` at the end of a 2 s start-up transient from zero lies within 0.16 mV of its DC value
+  divider's trim must cover about 48 mV of ``vref``, times its error gain at ``vout``.
+* ``vref`` at the end of a 2 s start-up transient from zero lies within 0.06 mV of its DC value
   at every corner (worst at ``sf_low_cold``). At -40 °C the CTAT branch charges about 1 pF of
   ``mf`` gate with picoamperes, so a shorter transient does not settle: 20 ms left 54 mV.
 * The box TC recomputed from the bench's swept data by ``cuecells.measure`` agrees with the
   deck's within 0.003 ppm/°C.
 * The line sensitivity is 8 to 11 mV/V against the 3 mV/V design target, so that target is
   not met.
-* The design target of 50 ppm/°C at ``tt`` is met (47.9). The supply current stays under the
+* The design target of 50 ppm/°C at ``tt`` is met (48.0). The supply current stays under the
   100 nA target at ``fs_high_hot`` (38.5 nA at 125 °C); the sign-off's ``reference_current``
   row reads the 27 °C value, and the bench prints the 125 °C value as ``iref_hot_na``.
-* The layout is 67.8 µm x 100.8 µm (6830 µm²), most of it the 64 µm PTAT units.
+* The layout is 38.8 µm x 114.3 µm (4431 µm²), most of it the 64 µm PTAT units.
 
-After extraction the TC at ``ff_high_cold`` rose from 68.5 ppm/°C (schematic) to 91.1 ppm/°C.
-Magic gives the capacitor ``ma1``, whose source and drain are both on ``vref``, a source area
-of 173 µm² and perimeter of 1.2 mm, and the junction leakage of that area pulls ``vref`` down
-at 125 °C. We have not yet looked for the layout feature that Magic counts there.
+After extraction the TC at ``ff_high_cold`` rose from 68.5 ppm/°C (schematic) to 91.2 ppm/°C,
+and we have not yet found which extracted parameter moves it. One part is known: Magic gives
+the capacitors ``ma1`` and ``ma2``, whose source and drain share a net, the Metal1 area and
+perimeter of that whole net as their source area and perimeter (167 µm² and 1.16 mm on
+``vref``). With their drawn values put back by hand in the five corner decks, the TC moved by
+1 to 4 ppm/°C (92.6 at ``ff_high_cold``), so this extraction artefact is not the cause. The
+layout cannot avoid it, because a capacitor's source and drain must be one net for LVS.
 
 Crossings
 ---------

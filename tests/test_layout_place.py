@@ -119,11 +119,11 @@ def test_tall_group_is_framed_by_tie_columns_within_reach():
 
     placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, strip=1000, reach=19500)
 
-    row, = placement.rows
-    left, right = row.columns
+    tall_row, short_row = placement.rows
+    left, right = tall_row.columns
     assert left[2] <= placement.origins["t0"][0] and right[0] >= placement.origins["t3"][0] + 2000
-    assert right[2] <= placement.origins["s0"][0]
-    assert all(value % PITCH == 0 for column in row.columns for value in column)
+    assert short_row.names == ["s0", "s1"] and short_row.columns == []
+    assert all(value % PITCH == 0 for column in tall_row.columns for value in column)
     assert farthest(placement, footprints) <= 19500
 
 
@@ -157,14 +157,65 @@ def test_the_widest_run_decides_the_cut(widths, columns):
     assert farthest(placement, units) <= 4000
 
 
-def test_a_tall_group_joins_a_tall_row_but_no_short_one():
+def test_tall_and_short_groups_never_share_a_row():
     short_first = place_rows([nmos("s0", "s"), tall("t0", "t"), nmos("u0", "u")], TAPS, "vss", pitch=PITCH,
                              row_width=60000, strip=1000, reach=19500)
     tall_first = place_rows([tall("t0", "t"), nmos("s0", "s"), tall("t1", "v")], TAPS, "vss", pitch=PITCH,
                             row_width=60000, strip=1000, reach=19500)
 
-    assert [row.names for row in short_first.rows] == [["s0"], ["t0", "u0"]]
-    assert [row.names for row in tall_first.rows] == [["t0", "s0", "t1"]]
+    assert [row.names for row in short_first.rows] == [["s0", "u0"], ["t0"]]
+    assert [row.names for row in tall_first.rows] == [["t0", "t1"], ["s0"]]
+
+
+def test_a_group_of_tall_and_short_devices_parts_by_height():
+    footprints = [nmos("b0", "bias"), tall("b1", "bias"), nmos("b2", "bias"), tall("u0", "units")]
+
+    placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, strip=1000, reach=19500)
+
+    assert [row.names for row in placement.rows] == [["b0", "b2"], ["b1", "u0"]]
+    assert farthest(placement, footprints) <= 19500
+
+
+# The tall row holds two 2 um column steps and four 3 um unit steps, 16 um; the short row two pairs
+# of 3.5 um steps and one of 2, 2.5 or 3.5 um.
+@pytest.mark.parametrize("row_width, width, rows", [(8000, 900, [4, 5]), (8000, 1400, [4, 4, 1]),
+                                                    (17000, 1400, [4, 5]), (17000, 2400, [4, 4, 1])])
+def test_short_rows_are_as_long_as_the_tall_row_or_the_row_width(row_width, width, rows):
+    units = [tall(f"t{k}", "units") for k in range(4)]
+    shorts = [nmos(f"s{k}", f"pair{k // 2}") for k in range(4)] + [nmos("last", width=width)]
+
+    placement = place_rows(units + shorts, TAPS, "vss", pitch=PITCH, row_width=row_width, strip=1000, reach=19500)
+
+    assert [len(row.names) for row in placement.rows] == rows
+
+
+# steps of 3.5 um for a and 5.5 um for b, 18 um in all
+@pytest.mark.parametrize("row_width, rows", [(18000, [["a0", "a1", "b0", "b1"]]),
+                                             (17500, [["a0", "a1"], ["b0", "b1"]]),
+                                             (13000, [["a0", "a1"], ["b0", "b1"]])])
+def test_a_long_group_is_cut_only_between_runs_of_identical_devices(row_width, rows):
+    footprints = [nmos("a0", "g"), nmos("a1", "g"), nmos("b0", "g", 4000), nmos("b1", "g", 4000)]
+
+    placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, row_width=row_width, strip=1000)
+
+    assert [row.names for row in placement.rows] == rows
+
+
+def test_stacked_nmos_rows_share_the_strip_between_them():
+    footprints = [nmos("a0", "a"), nmos("a1", "a"), nmos("b0", "b", 6000), pmos("p0", "vdd")]
+
+    placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, row_width=8000, strip=1000)
+
+    lower, upper, pmos_row = placement.rows
+    assert [lower.names, upper.names] == [["a0", "a1"], ["b0"]]
+    assert len(lower.strips) == 2 and len(upper.strips) == 1
+    shared = lower.strips[1]
+    assert lower.box[3] + 1000 <= shared[1] and shared[3] + 1000 <= upper.box[1]
+    assert upper.box[1] - lower.box[3] < 4000
+    assert shared[0] <= min(lower.box[0], upper.box[0]) and shared[2] >= max(lower.box[2], upper.box[2])
+    assert pmos_row.well[1] - upper.strips[0][3] >= 4000
+    # half a 2.5 um row, a gap and at most a pitch of rounding
+    assert farthest(placement, footprints[:3]) <= 2750
 
 
 def test_neighbouring_tall_groups_share_a_column():

@@ -17,7 +17,8 @@ with open(sizes_path, "rb") as handle:
 if not listed.get("device"):
     raise ValueError(f"{sizes_path} lists no devices")
 
-# Groups with gates longer than 5 um stand upright in a tall row, framed by tie columns for LU.b,
-# so the 64 um PTAT units stay side by side; tie strips run along every NMOS row.
+# Groups with gates longer than 5 um stand upright. The 64 um units share one tall row framed by
+# tie columns for LU.b, and the other NMOS devices fill rows as long as it, or 40 um, which keeps
+# the mc and mh runs side by side whatever the PTAT unit count.
 os.makedirs(os.path.dirname(os.path.abspath(gds_path)), exist_ok=True)
-build(listed["device"], list(PORTS), gds_path, name=NAME, row_width=80.0, tie_strips=True, turn_length=5.0)
+build(listed["device"], list(PORTS), gds_path, name=NAME, row_width=40.0, tie_strips=True, turn_length=5.0)

@@ -58,9 +58,10 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
 
     Lengths are in um: the routing pitch, the longest row, and in widths a wire width for any net
     that needs more than the minimum. Devices keep two pitches apart and rows eight. With
-    tie_strips, every NMOS row gets substrate ties along it and keeps its groups whole, and a group
-    too tall for the strips to reach gets tie columns beside it. Every device of a group with a
-    gate longer than turn_length stands upright, with its channel across the row.
+    tie_strips, NMOS rows get substrate ties along them, one strip between two rows, and a group
+    is cut only between runs of identical devices; devices too tall for the strips to reach stand
+    in one row of their own with tie columns beside them. Every device of a group with a gate
+    longer than turn_length stands upright, with its channel across the row.
     """
     entries = validate(devices, ports, substrate, tech)
     pitch, row_width = tech.nm(pitch), tech.nm(row_width)

@@ -7,19 +7,28 @@ row, in the order given, so a matched group is never split while it fits a row:
     [tap] A1 A2 B1 B2 B3 [tap]      NMOS row, groups A and B
     [tap] C1 C2 [tap]               PMOS row, well net vin_low
 
-With tie strips, an NMOS row has a substrate tie along its whole length above and below it
-instead of its end taps, and a group longer than a row keeps a row of its own:
+With tie strips, NMOS rows have a substrate tie along their whole length instead of end taps,
+one strip between two rows, and a group too long for a row is cut only between its runs of
+identical devices:
 
-    =============================   substrate tie strip
-    A1 A2 B1 B2 B3 B4 B5 B6 B7 B8   NMOS row, groups A and B
-    =============================
+    ===========================   substrate tie strip
+    A1 A2 A3 A4 B1 B2 B3          NMOS row, groups A and B
+    ===========================   one strip between two rows
+    C1 C2 C3 C4                   group C, cut between its runs
+    ===========================   of identical devices C and c
+    c1 c2 c3 c4 c5 c6
+    ===========================
 
 A device too tall for the strip below it to reach its top gets tie columns across the row on both
-sides of its group, and a group wider than two reaches is cut into runs of equal count:
+sides of its run, and a run wider than two reaches is cut into runs of equal count. Tall devices
+share one row, however long, and leave the short members of their groups to the short rows,
+since devices of unequal height are never matched units. Short rows are as long as the tall row:
 
-    ================================
-    | T1 T2 T3 T4 | T5 T6 T7 T8 | C1   tall group T in two runs, short group C
-    ================================
+    ==================================
+    | T1 T2 T3 T4 | T5 T6 T7 T8 | U2 |   group T in two runs, the tall member of group U
+    ==================================
+    U1 U3 S1 S2                          the short members of group U, group S
+    ==================================
 
 Origins are on the routing pitch, so terminals that lie on the pitch in a device stay on it.
 """
@@ -114,40 +123,66 @@ class _Columns:
         return framed
 
 
-def _rows_of(footprints, width, gap, tap_width, split=True, columns=None):
-    """Split a family into rows of groups; a group longer than a row is split over rows, or else
-    takes a row of its own. A tall group counts the tie columns that frame its runs and never
-    joins a row of short groups, which would grow to its height."""
-    groups = {}
+def _same(first, second):
+    return (first.kind, first.box, first.well, first.body) == (second.kind, second.box, second.well, second.body)
+
+
+def _rows_of(footprints, width, gap, tap_width, pitch, split=True, columns=None):
+    """Split a family into rows of groups, in the order of their first members.
+
+    Without tie columns a group longer than a row is split over rows (with split, anywhere; else
+    only between runs of identical devices). With tie columns, a group's tall and short members
+    part, since devices of unequal height are never matched units. Every tall part goes into one
+    tall row, and the short parts fill rows as long as the tall row or width, whichever is longer.
+    """
+    parts = {}
     for footprint in footprints:
-        groups.setdefault(footprint.group or footprint.name, []).append(footprint)
-    available = width - 2 * tap_width
-    rows, current, used, tall_row = [], [], 0, False
-    for members in groups.values():
-        size = sum(f.box[2] - f.box[0] + gap for f in members)
-        tall = columns is not None and any(columns.tall(f) for f in members)
-        if tall:
-            size += (len(columns.runs(members)) + 1) * (columns.width + gap)
-        if current and (used + size > available or tall and not tall_row):
-            rows.append(current)
-            current, used, tall_row = [], 0, False
-        tall_row = tall_row or tall
-        if not split:
-            current += members
-            used += size
+        tall = columns is not None and columns.tall(footprint)
+        parts.setdefault((footprint.group or footprint.name, tall), []).append(footprint)
+
+    def step(footprint):
+        return _ceil(footprint.box[2] - footprint.box[0] + gap, pitch)
+
+    def pieces(members):
+        if split:
+            return [[footprint] for footprint in members]
+        runs = []
+        for footprint in members:
+            if runs and _same(runs[-1][-1], footprint):
+                runs[-1].append(footprint)
+            else:
+                runs.append([footprint])
+        return runs
+
+    # tall row
+    rows, length = [], width - 2 * tap_width
+    tall = [(order, members) for order, ((_, high), members) in enumerate(parts.items()) if high]
+    if tall:
+        rows.append((tall[0][0], [footprint for _, members in tall for footprint in members]))
+        frames = (1 + sum(len(columns.runs(members)) for _, members in tall)) * (columns.width + gap)
+        length = max(length, frames + sum(step(footprint) for footprint in rows[0][1]))
+
+    # short rows
+    current, used = [], 0
+    for order, ((_, high), members) in enumerate(parts.items()):
+        if high:
             continue
-        for member in members:
-            step = member.box[2] - member.box[0] + gap
-            if step > available:
-                raise ValueError(f"device {member.name} ({step / 1000:g} um with its gap) does not fit a row of {width / 1000:g} um")
-            if current and used + step > available:
-                rows.append(current)
+        if current and used + sum(step(footprint) for footprint in members) > length:
+            rows.append((current[0][0], [footprint for _, footprint in current]))
+            current, used = [], 0
+        for piece in pieces(members):
+            size = sum(step(footprint) for footprint in piece)
+            if split and size > length:
+                raise ValueError(f"device {piece[0].name} ({size / 1000:g} um with its gap) does not fit a row "
+                                 f"of {width / 1000:g} um")
+            if current and used + size > length:
+                rows.append((current[0][0], [footprint for _, footprint in current]))
                 current, used = [], 0
-            current.append(member)
-            used += step
+            current += [(order, footprint) for footprint in piece]
+            used += size
     if current:
-        rows.append(current)
-    return rows
+        rows.append((current[0][0], [footprint for _, footprint in current]))
+    return [members for _, members in sorted(rows, key=lambda row: row[0])]
 
 
 def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000, channel=4000, tap_well=0, strip=0,
@@ -155,9 +190,10 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
     """Place footprints in rows; taps maps 'ptap' and 'ntap' to their Footprint.
 
     A PMOS row's n-well reaches tap_well beyond each n-tap's own well on every side. A strip
-    height above zero gives every NMOS row tie strips of that height, a gap above and below it.
-    With a reach as well (the farthest a device may lie from a tie), a device too tall for the
-    strip below it gets its group framed by tie columns as wide as the strip.
+    height above zero gives every NMOS row tie strips of that height, a gap above and below it,
+    and two NMOS rows one strip between them. With a reach as well (the farthest a device may lie
+    from a tie), devices too tall for the strip below them go to the tall row, framed by tie
+    columns as wide as the strip.
     """
     names = [f.name for f in footprints]
     if len(set(names)) != len(names):
@@ -192,7 +228,7 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
         columns = None
         if stripped and reach is not None:
             columns = _Columns(min(f.box[1] for f in members), _ceil(strip, pitch), gap, pitch, reach)
-        for row_members in _rows_of(members, row_width, gap, tap_width, not stripped, columns):
+        for row_members in _rows_of(members, row_width, gap, tap_width, pitch, not stripped, columns):
             # a colon keeps tap names apart from any instance name
             ends = [] if stripped else [Footprint(f"{tap.kind}:{count + side}", tap.kind, tap.box, tap.well, body=body)
                                         for side in (0, 1)]
@@ -200,7 +236,11 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
             placement.bodies.update({end.name: body for end in ends})
             items = [*ends[:1], *row_members, *ends[1:]]
             margin = tap_well if kind == "pmos" else 0
-            floor = _ceil(baseline, pitch) + _ceil(strip, pitch) + gap if stripped else baseline
+            # an NMOS row on top of another shares the tie strip between them
+            shared = placement.rows[-1] if stripped and placement.rows and placement.rows[-1].strips else None
+            floor = baseline
+            if stripped:
+                floor = (shared.strips[-1][1] if shared else _ceil(baseline, pitch)) + _ceil(strip, pitch) + gap
             lowest = min(f.box[1] for f in items) if stripped else min(min(f.box[1] for f in items), tap.box[1] - margin)
             origin_y = _ceil(floor - lowest, pitch)
             column = Footprint("column", "ptap", (0, _ceil(lowest, pitch), _ceil(strip, pitch),
@@ -218,8 +258,13 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
             row = Row(kind, body, [item.name for item in items], _union(boxes + ties), columns=ties)
             if stripped:
                 left, right = row.box[0] - row.box[0] % pitch, _ceil(row.box[2], pitch)
-                for bottom in (_ceil(baseline, pitch), _ceil(row.box[3] + gap, pitch)):
-                    row.strips.append((left, bottom, right, bottom + strip))
+                if shared:
+                    x0, y0, x1, y1 = shared.strips[-1]
+                    shared.strips[-1] = (min(x0, left), y0, max(x1, right), y1)
+                else:
+                    row.strips.append((left, _ceil(baseline, pitch), right, _ceil(baseline, pitch) + strip))
+                bottom = _ceil(row.box[3] + gap, pitch)
+                row.strips.append((left, bottom, right, bottom + strip))
             if kind == "pmos":
                 wells = [_moved(item.well, placement.origins[item.name]) for item in items if item.well]
                 wells += [_grown(_moved(end.well, placement.origins[end.name]), tap_well) for end in ends]
