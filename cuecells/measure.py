@@ -101,13 +101,13 @@ def read_deck_value(path, name: str) -> float:
 
 
 def bench_check(folder) -> tuple[float, float]:
-    """Recomputed TC of a reftemp run folder and its distance from the deck's tc_ppm."""
+    """The deck's tc_ppm of a reftemp run folder and the TC recomputed from its sweep."""
     folder = Path(folder)
     recomputed = box_tc_ppm(read_sweep(folder / "reftemp_tc.dat"))
     deck = read_deck_value(folder / "reftemp_tc.txt", "tc_ppm")
     if not math.isfinite(deck):
         raise MeasureError(f"deck tc_ppm is {deck}")
-    return recomputed, abs(deck - recomputed)
+    return deck, recomputed
 
 
 def main(argv=None) -> int:
@@ -129,10 +129,10 @@ def main(argv=None) -> int:
             folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
             if not folder:
                 raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
-            recomputed, difference = bench_check(folder)
+            deck, recomputed = bench_check(folder)
             print(f"tc_recomputed_ppm = {recomputed:.4f}")
-            print(f"tc_agreement_ppm = {difference:.4f}")
-            check_tc(recomputed + difference, recomputed)
+            print(f"tc_agreement_ppm = {abs(deck - recomputed):.4f}")
+            check_tc(deck, recomputed)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

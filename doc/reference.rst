@@ -139,7 +139,7 @@ After extraction the TC at ``ff_high_cold`` rose from 68.5 ppm/°C (schematic) t
 and we have not yet found which extracted parameter moves it. One part is known: Magic gives
 the capacitors ``ma1`` and ``ma2``, whose source and drain share a net, the Metal1 area and
 perimeter of that whole net as their source area and perimeter (167 µm² and 1.16 mm on
-``vref``). With their drawn values put back by hand in the five corner decks, the TC moved by
+``vref``). With their drawn values written back into the extracted netlist of the five corner decks, the TC moved by
 1 to 4 ppm/°C (92.6 at ``ff_high_cold``), so this extraction artefact is not the cause. The
 layout cannot avoid it, because a capacitor's source and drain must be one net for LVS.
 

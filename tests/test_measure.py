@@ -87,9 +87,9 @@ def run_folder(tmp_path, deck_line="tc_ppm = 100.0", sweep=None):
 
 def test_bench_check_recomputes_the_deck_tc(tmp_path):
     # (0.1620 - 0.1594) / (0.1600 * 165) = 98.485 ppm/C
-    recomputed, difference = measure.bench_check(run_folder(tmp_path))
+    deck, recomputed = measure.bench_check(run_folder(tmp_path))
     assert recomputed == pytest.approx(98.485, abs=1e-3)
-    assert difference == pytest.approx(1.515, abs=1e-3)
+    assert deck == 100.0
 
 
 @pytest.mark.parametrize("deck, code", [("tc_ppm = 99.4", 0), ("tc_ppm = 99.5", 1), ("tc_ppm = 97.4", 1)])

@@ -7,7 +7,7 @@ import pytest
 
 from cuecells.sizing import reference_model, reference_solve
 from cuecells.sizing.reference_circuit import ReferenceSizing, devices, subcircuit
-from cuecells.sizing.reference_sim import CornerRun, simulate
+from cuecells.sizing.reference_sim import CornerRun, simulate, worst_tc
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "cells" / "reference" / "sizes.toml"
@@ -44,8 +44,8 @@ def test_margin_is_the_least_over_temperature_in_either_order():
 def test_worst_corner_is_the_largest_tc_in_either_order():
     flat = corner_run([0.160, 0.160, 0.160])
     tilted = corner_run([0.162, 0.160, 0.158])
-    assert reference_solve._worst({"a": flat, "b": tilted}) == pytest.approx(tilted.tc_ppm)
-    assert reference_solve._worst({"a": tilted, "b": flat}) == pytest.approx(tilted.tc_ppm)
+    assert worst_tc({"a": flat, "b": tilted}) == pytest.approx(tilted.tc_ppm)
+    assert worst_tc({"a": tilted, "b": flat}) == pytest.approx(tilted.tc_ppm)
 
 
 def test_solution_fails_when_solved_margins_are_not_met():

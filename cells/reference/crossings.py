@@ -12,8 +12,9 @@ from pathlib import Path
 here = Path(__file__).resolve().parent
 sys.path.insert(0, str(here.parents[1]))
 
-from cuecells.sizing import reference_sim, reference_solve  # noqa: E402
+from cuecells.sizing import reference_solve  # noqa: E402
 from cuecells.sizing.reference_circuit import ReferenceSizing  # noqa: E402
+from cuecells.sizing.reference_sim import least_margin, simulate, worst_tc  # noqa: E402
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES = (0.45, 0.55)
@@ -22,18 +23,14 @@ LIMIT_PPM = 150.0
 
 def grid(cases, cascode_l_um: float, jobs: int) -> int:
     """Best sizing of the grid over the crossings alone."""
-    sizings = [replace_cascode(sizing, cascode_l_um) for sizing in reference_solve.candidates()]
-    runs = reference_sim.simulate(sizings, Path(f"build/crossings/grid_{cascode_l_um:g}"), jobs, corners=tuple(cases))
-    feasible = [(reference_solve._worst(r), s) for s, r in zip(sizings, runs) if reference_solve._least_margin(r) >= 1.0]
+    sizings = [replace(sizing, cascode_l_um=cascode_l_um) for sizing in reference_solve.candidates()]
+    runs = simulate(sizings, Path(f"build/crossings/grid_{cascode_l_um:g}"), jobs, corners=cases)
+    feasible = [(worst_tc(r), s) for s, r in zip(sizings, runs) if least_margin(r) >= 1.0]
     print(f"cascode length {cascode_l_um:g} um: {len(feasible)} of {len(sizings)} sizings keep 4 U_T")
     if feasible:
         worst, sizing = min(feasible, key=lambda item: item[0])
         print(f"best worst-case TC {worst:.1f} ppm/C at K = {sizing.k:g}, mh {sizing.hv_width_um} um")
     return 0
-
-
-def replace_cascode(sizing, cascode_l_um):
-    return replace(sizing, cascode_l_um=cascode_l_um)
 
 
 def main() -> int:
@@ -43,12 +40,11 @@ def main() -> int:
     arguments = parser.parse_args()
 
     cases = {f"{process}_{int(vin_low * 100)}": (process, vin_low) for process in PROCESSES for vin_low in SUPPLIES}
-    reference_sim.CORNERS.update(cases)
     if arguments.grid:
         return grid(cases, arguments.grid, arguments.jobs)
 
     sizing = ReferenceSizing(**tomllib.loads((here / "sizes.toml").read_text())["sizing"])
-    runs = reference_sim.simulate([sizing], Path("build/crossings/reference"), arguments.jobs, corners=tuple(cases))[0]
+    runs = simulate([sizing], Path("build/crossings/reference"), arguments.jobs, corners=cases)[0]
 
     failed = []
     print("case      vin_low  TC ppm/C  vref 27C   least V_DS/4U_T")

@@ -8,18 +8,17 @@ import numpy as np
 from cuecells import spice
 from cuecells.sizing import fit
 from cuecells.sizing.devices import CORNERS as SECTIONS
-from cuecells.sizing.reference import box_tc_ppm, solve_core
+from cuecells.sizing.reference import ROLES, box_tc_ppm, solve_core
 from cuecells.sizing.reference_circuit import devices
 from cuecells.sizing.reference_sim import CORNERS, TEMPERATURES
 
 # the CTAT branch carries picoamperes, so its laws need no window above 20 nA
 LOW_CEILING = 20e-9
-ROLE_OF = {"mct": "mct", "mc": "mc", "mh": "mh", "mf": "mf", "mr": "mr"}
 
 
 def _role(name: str) -> str | None:
     stem = name.rstrip("0123456789")
-    return ROLE_OF.get(stem)
+    return stem if stem in ROLES else None
 
 
 def _sizes(sizing) -> dict:
@@ -41,12 +40,11 @@ def _sizes(sizing) -> dict:
 
 
 def _requests(grid) -> list[fit.Request]:
-    models = {"mct": "sg13_lv_nmos", "mc": "sg13_lv_nmos", "mh": "sg13_hv_nmos", "mf": "sg13_lv_nmos", "mr": "sg13_lv_nmos"}
     requests = {}
     for sizing in grid:
         for role, (w, l, _, ng) in _sizes(sizing).items():
             ceiling = LOW_CEILING if role in ("mc", "mh") else fit.CURRENT_CEILING
-            requests[(models[role], w, l, ng)] = fit.Request(models[role], w, l, ng, ceiling)
+            requests[(ROLES[role], w, l, ng)] = fit.Request(ROLES[role], w, l, ng, ceiling)
     return list(requests.values())
 
 

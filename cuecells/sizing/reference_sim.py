@@ -85,12 +85,15 @@ wrdata nodes.dat {probes} i(vlow)
 
 
 def simulate(sizings, run_dir, workers: int, corners=tuple(CORNERS)) -> list[dict]:
-    """One CornerRun per corner for each sizing, in the order given."""
+    """One CornerRun per corner for each sizing, in the order given.
+
+    corners names specification corners, or maps other case names to (process, vin_low).
+    """
     run_dir = Path(run_dir)
+    cases = corners if isinstance(corners, dict) else {corner: CORNERS[corner] for corner in corners}
     jobs, keys = [], []
     for index, sizing in enumerate(sizings):
-        for corner in corners:
-            process, vin_low = CORNERS[corner]
+        for corner, (process, vin_low) in cases.items():
             jobs.append(Job(deck(sizing, process, vin_low), run_dir / f"s{index:03d}_{corner}", ("nodes.dat",)))
             keys.append((index, corner, vin_low))
 
@@ -108,3 +111,7 @@ def simulate(sizings, run_dir, workers: int, corners=tuple(CORNERS)) -> list[dic
 
 def worst_tc(runs: dict) -> float:
     return max(run.tc_ppm for run in runs.values())
+
+
+def least_margin(runs: dict) -> float:
+    return min(min(run.vds_margins().values()) for run in runs.values())

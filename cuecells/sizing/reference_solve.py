@@ -15,7 +15,7 @@ import numpy as np
 from cuecells.measure import NOMINAL_C
 from cuecells.sizing import reference_model
 from cuecells.sizing.reference_circuit import ReferenceSizing
-from cuecells.sizing.reference_sim import CORNERS, PAIR_DEVICES, simulate
+from cuecells.sizing.reference_sim import CORNERS, PAIR_DEVICES, least_margin, simulate, worst_tc
 
 PTAT_UNITS = tuple(range(3, 13))
 HV_WIDTHS_UM = tuple(round(0.3 + 0.025 * i, 3) for i in range(13))
@@ -89,14 +89,6 @@ def candidates(base: ReferenceSizing = ReferenceSizing()) -> list[ReferenceSizin
     return [base.with_solution(units, width) for units in PTAT_UNITS for width in HV_WIDTHS_UM]
 
 
-def _worst(runs: dict) -> float:
-    return max(run.tc_ppm for run in runs.values())
-
-
-def _least_margin(runs: dict) -> float:
-    return min(min(run.vds_margins().values()) for run in runs.values())
-
-
 def written_sizing(chosen: ReferenceSizing) -> ReferenceSizing:
     """The sizing that goes to sizes.toml."""
     return chosen
@@ -107,9 +99,9 @@ def solve(run_dir: Path, jobs: int) -> Solution:
 
     # ngspice over the grid
     runs = simulate(grid, run_dir / "grid", jobs)
-    feasible = [i for i, corner_runs in enumerate(runs) if _least_margin(corner_runs) >= 1.0]
+    feasible = [i for i, corner_runs in enumerate(runs) if least_margin(corner_runs) >= 1.0]
     pool = feasible or list(range(len(grid)))
-    chosen = min(pool, key=lambda i: (_worst(runs[i]), runs[i]["tt"].tc_ppm))
+    chosen = min(pool, key=lambda i: (worst_tc(runs[i]), runs[i]["tt"].tc_ppm))
     sizing = written_sizing(grid[chosen])
 
     # fitted laws and the model's TC
@@ -135,7 +127,7 @@ def solve(run_dir: Path, jobs: int) -> Solution:
         model_choice=(model_grid[model_best].ptat_units, model_grid[model_best].hv_width_um),
         candidates=len(grid),
         feasible=len(feasible),
-        solved_margins_met=_least_margin(runs[chosen]) >= 1.0,
+        solved_margins_met=least_margin(runs[chosen]) >= 1.0,
         notes=[f"paper's reference: 0.34 mV over -40 to 130 C on 50 mV is "
                f"{0.34e-3 / (50e-3 * 170) * 1e6:.0f} ppm/C (box method)"],
     )

@@ -14,7 +14,7 @@ def _value(value) -> str:
     if isinstance(value, float):
         if not math.isfinite(value):
             raise ValueError(f"cannot write {value} to sizes.toml")
-        return f"{value:.6g}" if "e" not in f"{value:.6g}" else f"{value:.6e}"
+        return f"{value:.6g}"
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     raise TypeError(f"no TOML form for {value!r}")
