@@ -33,7 +33,8 @@ so K' = S_LV / S_HV sets the slope of ``a``. We size it with a clear negative sl
 falls from about 330 mV at -40 °C to about 270 mV at 125 °C. Four parallel units of
 (``mct``, ``mc``, ``mh``) carry the branch, because a single unit put so little current into
 ``a`` at -40 °C that the gate tunnelling of the devices on that node set part of its level, and
-its mismatch spread the TC of the 40 Monte Carlo samples up to 284 ppm/°C.
+its mismatch spread the TC of 20 Monte Carlo samples up to 284 ppm/°C (an exploration run at
+``tt`` with 16 µm PTAT units, before the sizing code; its script is not kept).
 
 The PTAT pair is the follower ``mf`` (K units, gate on ``a``, source on ``vref``) over the
 diode ``mr`` (two units). Both are LV NMOS of one unit size, so their thresholds cancel, and
@@ -43,8 +44,9 @@ diode ``mr`` (two units). Both are LV NMOS of one unit size, so their thresholds
 The pair adds the positive slope that cancels the CTAT slope, so the TC depends on K, and
 K = 1 leaves ``vref`` with about a third of ``a``'s slope. Because the pair sits in a branch of
 its own and not under ``mh``'s source, ``a`` may stay CTAT and low, which leaves ``mc`` its
-V_DS at 0.45 V and 125 °C. The units are 64 µm long: longer units lowered the worst-corner TC
-in every grid we ran (16 µm: 97 ppm/°C, 32 µm: 97, 64 µm: 76, all with four CTAT units) and
+V_DS at 0.45 V and 125 °C. The units are 64 µm long: in the exploration grids before the sizing
+code (scripts not kept; four CTAT units, a coarser HV width grid), the best worst-corner TC was
+97 ppm/°C with 16 µm and with 32 µm units and 76 ppm/°C with 64 µm units, and the longer units
 cut the branch current.
 
 The bias source is a five-transistor loop on ``vin_low``: the PMOS mirror ``mb1``/``mb2``,
@@ -68,9 +70,9 @@ its width over length, so it holds ``mc``'s drain about U_T ln 201 above ``a`` a
 temperature. The alternative, supplying the reference from ``vout`` with a start-up path from
 ``vin_low``, would leave the reference's bench and its rows without a supply of their own until
 the loop is built, and would tie the reference's start-up to the regulator's. A cascode on the
-PTAT follower ``mf`` as well was tried: it brings ``vref``'s line sensitivity from 10.3 to
-6.3 mV/V, but ``a`` itself still moves about 11 mV/V, so the cascode was left out until ``a`` is
-fixed.
+PTAT follower ``mf`` as well was tried in a one-off run at ``tt``, 27 °C (script not kept): it
+brought ``vref``'s line sensitivity from 10.3 to 6.3 mV/V, but ``a`` itself still moved about
+11 mV/V, so the cascode was left out until ``a`` is fixed.
 
 The design target for the line sensitivity of ``vref`` is 3 mV/V of ``vin_low``. It is not met:
 see the results below. The remaining sensitivity comes through the DIBL of ``mc`` (3 µm long),
@@ -125,7 +127,8 @@ corner             vref 27 °C  TC (ppm/°C)  line (mV/V)    I at 27 °C   I at 
   divider's trim must cover about 48 mV of ``vref``, times its error gain at ``vout``.
 * ``vref`` at the end of a 2 s start-up transient from zero lies within 0.06 mV of its DC value
   at every corner (worst at ``sf_low_cold``). At -40 °C the CTAT branch charges about 1 pF of
-  ``mf`` gate with picoamperes, so a shorter transient does not settle: 20 ms left 54 mV.
+  ``mf`` gate with picoamperes, so a shorter transient does not settle: in a run of the bench at
+``tt`` and -40 °C with a 20 ms transient, 54 mV were left.
 * The box TC recomputed from the bench's swept data by ``cuecells.measure`` agrees with the
   deck's within 0.003 ppm/°C.
 * The line sensitivity is 8 to 11 mV/V against the 3 mV/V design target, so that target is
