@@ -12,9 +12,11 @@ JOBS ?= 2
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
+# blocks with a home in cuecells/blocks and their data in cells/
 CELLS := reference
 
-.PHONY: all build venv sizing netlists layout signoff test pending crossings clean
+.PHONY: all build venv cells sizing netlists layout signoff test pending crossings clean \
+	$(CELLS:%=sizing-%) $(CELLS:%=netlist-%) $(CELLS:%=layout-%)
 
 all: build signoff
 
@@ -28,16 +30,22 @@ $(PY): pyproject.toml
 
 venv: $(PY)
 
+cells:
+	@echo $(CELLS)
+
 # device fits and sizes
-sizing: $(PY)
-	$(PY) -m cuecells.sizing reference --run-dir build/sizing/reference --jobs $(JOBS)
+sizing: $(CELLS:%=sizing-%)
+$(CELLS:%=sizing-%): sizing-%: $(PY)
+	$(PY) -m cuecells.sizing $* --run-dir build/sizing/$* --jobs $(JOBS)
 
-netlists: $(PY)
-	$(PY) cells/reference/netlist.py
+netlists: $(CELLS:%=netlist-%)
+$(CELLS:%=netlist-%): netlist-%: $(PY)
+	$(PY) -m cuecells.netlist $*
 
-layout: $(PY)
+layout: $(CELLS:%=layout-%)
+$(CELLS:%=layout-%): layout-%:
 	mkdir -p build/gds
-	$(KLAYOUT) -zz -r cells/reference/layout.py
+	$(KLAYOUT) -zz -rd cell=$* -r cuecells/layout/build_cell.py
 
 signoff:
 	signoff run signoff/regulator.toml
@@ -53,4 +61,4 @@ clean:
 
 # crossings that CI does not run, once per release
 crossings: $(PY)
-	$(PY) cells/reference/crossings.py
+	$(PY) -m cuecells.blocks.reference.crossings --jobs $(JOBS)

@@ -1,4 +1,8 @@
-"""Box-method temperature coefficient of a swept vref, standard library only."""
+"""Box-method temperature coefficient of a swept vref, standard library only.
+
+The box method takes vnom at the typical corner's temperature, and the deck's TC must agree with
+the recomputed one within the limit of the specification's reference_tc_recomputed row.
+"""
 
 import argparse
 import math
@@ -6,12 +10,22 @@ import os
 import sys
 from pathlib import Path
 
-NOMINAL_C = 27.0
-TC_TOLERANCE_PPM = 1.0
+from cuecells import spec
+from cuecells.spice import SpiceError, read_rows
+
+AGREEMENT_ROW = "reference_tc_recomputed"
 
 
 class MeasureError(ValueError):
     pass
+
+
+def nominal_c() -> float:
+    return spec.load().nominal_temperature()
+
+
+def tc_tolerance_ppm() -> float:
+    return spec.load().limit(AGREEMENT_ROW, "max")
 
 
 def read_sweep(path) -> list[tuple[float, float]]:
@@ -20,65 +34,68 @@ def read_sweep(path) -> list[tuple[float, float]]:
     wrdata repeats the scale before every vector it writes, so every column but
     the last must equal the first.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"sweep file missing: {path}")
+    try:
+        table = read_rows(path)
+    except SpiceError as error:
+        raise MeasureError(str(error)) from None
 
     rows = []
-    width = None
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        try:
-            fields = [float(field) for field in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if width is None:
-            width = len(fields)
-        if len(fields) != width or width < 2:
-            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {width or 2} or more")
-        if not all(math.isfinite(value) for value in fields):
-            raise MeasureError(f"{path}:{number}: non-finite value")
+    for number, fields in enumerate(table, start=1):
+        if len(fields) < 2:
+            raise MeasureError(f"{path}: {len(fields)} column, expected 2 or more")
         if any(not math.isclose(value, fields[0], rel_tol=1e-9, abs_tol=1e-12) for value in fields[1:-1]):
-            raise MeasureError(f"{path}:{number}: more than one data column")
+            raise MeasureError(f"{path}: row {number}: more than one data column")
         rows.append((fields[0], fields[-1]))
+    try:
+        return checked(rows)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
+
+def checked(rows) -> list[tuple[float, float]]:
+    """(x, y) rows sorted by x, two or more, finite, each x once."""
+    rows = sorted((float(x), float(y)) for x, y in rows)
     if len(rows) < 2:
-        raise MeasureError(f"{path}: needs two or more rows, found {len(rows)}")
-    rows.sort()
+        raise MeasureError(f"needs two or more rows, found {len(rows)}")
+    if not all(math.isfinite(x) and math.isfinite(y) for x, y in rows):
+        raise MeasureError("non-finite value")
     for (first, _), (second, _) in zip(rows, rows[1:]):
         if first == second:
-            raise MeasureError(f"{path}: temperature {first} C appears twice")
+            raise MeasureError(f"{first:g} appears twice")
     return rows
 
 
 def value_at(rows, temp_c: float) -> float:
-    """Linear interpolation between the two points around temp_c."""
+    """Linear interpolation between the two points around temp_c; rows are (temperature, value)."""
+    rows = checked(rows)
     if not rows[0][0] <= temp_c <= rows[-1][0]:
-        raise MeasureError(f"{temp_c} C is outside the sweep ({rows[0][0]} C to {rows[-1][0]} C)")
+        raise MeasureError(f"{temp_c:g} C is outside the sweep ({rows[0][0]:g} C to {rows[-1][0]:g} C)")
     for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
         if t0 <= temp_c <= t1:
             return v0 + (v1 - v0) * (temp_c - t0) / (t1 - t0)
-    raise MeasureError(f"{temp_c} C not bracketed")
+    raise MeasureError(f"{temp_c:g} C not bracketed")
 
 
 def box_tc_ppm(rows) -> float:
-    """(vmax - vmin) / (vnom * (tmax - tmin)) in ppm/C, vnom at 27 C."""
+    """(vmax - vmin) / (vnom * (tmax - tmin)) in ppm/C, vnom at the typical corner's temperature."""
+    rows = checked(rows)
     temperatures = [t for t, _ in rows]
     values = [v for _, v in rows]
-    nominal = value_at(rows, NOMINAL_C)
+    nominal_temp = nominal_c()
+    nominal = value_at(rows, nominal_temp)
     if not nominal > 0:
-        raise MeasureError(f"vref at {NOMINAL_C} C is {nominal} V, the TC needs a positive value")
+        raise MeasureError(f"vref at {nominal_temp:g} C is {nominal} V, the TC needs a positive value")
     return (max(values) - min(values)) / (nominal * (max(temperatures) - min(temperatures))) * 1e6
 
 
 def check_tc(deck_ppm: float, recomputed_ppm: float) -> None:
-    """Raise when the deck's tc_ppm and the recomputed one differ by more than TC_TOLERANCE_PPM."""
+    """Raise when the deck's tc_ppm and the recomputed one differ by more than the row's limit."""
     if not (math.isfinite(deck_ppm) and math.isfinite(recomputed_ppm)):
         raise MeasureError(f"non-finite TC: deck {deck_ppm}, recomputed {recomputed_ppm}")
-    if abs(deck_ppm - recomputed_ppm) > TC_TOLERANCE_PPM:
+    tolerance = tc_tolerance_ppm()
+    if abs(deck_ppm - recomputed_ppm) > tolerance:
         raise MeasureError(
-            f"deck tc_ppm {deck_ppm:.3f} and recomputed {recomputed_ppm:.3f} ppm/C differ by more than {TC_TOLERANCE_PPM} ppm/C"
+            f"deck tc_ppm {deck_ppm:.3f} and recomputed {recomputed_ppm:.3f} ppm/C differ by more than {tolerance:g} ppm/C"
         )
 
 

@@ -1,10 +1,13 @@
-"""Batch ngspice runs for benches and sizing.
+"""Batch ngspice runs for benches and sizing, and the one reader of their wrdata files.
 
 Every deck runs in its own folder beside a copy of the kit's .spiceinit, with
 PDK set and one thread. A run fails loudly: a non-zero exit, an error line in
-ngspice's output, or a missing or unreadable output file raises SpiceError.
+ngspice's output, a run past its time-out, or a missing or unreadable output
+file raises SpiceError. numpy is imported only where an array is returned, so
+the sign-off's post steps read wrdata files with the standard library alone.
 """
 
+import math
 import os
 import re
 import shutil
@@ -13,11 +16,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
+from cuecells.kit import NAME as PDK
 
-PDK = "ihp-sg13g2"
 DECK_NAME = "deck.sp"
 LOG_NAME = "ngspice.log"
+
+# far above any run of ours; the sign-off allows 30 minutes a run
+TIMEOUT_S = 1800.0
 
 _THREAD_LINE = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -31,6 +36,7 @@ class Job:
     deck: str
     folder: Path
     outputs: tuple[str, ...] = ()
+    timeout_s: float = TIMEOUT_S
 
 
 def kit_spiceinit() -> Path:
@@ -52,8 +58,14 @@ def _error_lines(text: str) -> list[str]:
     return [line for line in text.splitlines() if "Error" in line or "error:" in line]
 
 
-def read_wrdata(path) -> np.ndarray:
-    """Columns of numbers as written by wrdata, one row per line."""
+def _text(output) -> str:
+    if output is None:
+        return ""
+    return output.decode(errors="replace") if isinstance(output, bytes) else output
+
+
+def read_rows(path) -> list[list[float]]:
+    """Columns of numbers as written by wrdata, one list per line."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"output file missing: {path}")
@@ -68,18 +80,24 @@ def read_wrdata(path) -> np.ndarray:
             raise SpiceError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
         if rows and len(row) != len(rows[0]):
             raise SpiceError(f"{path}:{number}: {len(row)} columns, expected {len(rows[0])}")
+        if not all(math.isfinite(value) for value in row):
+            raise SpiceError(f"{path}:{number}: non-finite value")
         rows.append(row)
 
     if not rows:
         raise SpiceError(f"output file empty: {path}")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise SpiceError(f"{path}: non-finite value")
-    return table
+    return rows
 
 
-def run_deck(deck: str, folder, outputs=()) -> dict[str, np.ndarray]:
-    """Run one deck in folder and return its wrdata outputs by file name."""
+def read_wrdata(path):
+    """A wrdata file as a numpy array, one row per line."""
+    import numpy as np
+
+    return np.array(read_rows(path))
+
+
+def run_deck(deck: str, folder, outputs=(), timeout_s: float = TIMEOUT_S) -> dict:
+    """Run one deck in folder and return its wrdata outputs by file name, as numpy arrays."""
     if not _THREAD_LINE.search(_control_block(deck)):
         raise SpiceError("deck has no 'set num_threads=1' in its .control block")
 
@@ -100,9 +118,14 @@ def run_deck(deck: str, folder, outputs=()) -> dict[str, np.ndarray]:
             env=env,
             capture_output=True,
             text=True,
+            timeout=timeout_s,
         )
     except FileNotFoundError:
         raise SpiceError("ngspice not found on PATH") from None
+    except subprocess.TimeoutExpired as expired:
+        # captured output comes as bytes here, whatever text= says
+        (folder / LOG_NAME).write_text("".join(_text(part) for part in (expired.stdout, expired.stderr)))
+        raise SpiceError(f"ngspice ran past its time-out of {timeout_s:g} s in {folder}") from None
 
     log = result.stdout + result.stderr
     (folder / LOG_NAME).write_text(log)
@@ -117,7 +140,7 @@ def run_deck(deck: str, folder, outputs=()) -> dict[str, np.ndarray]:
     return {name: read_wrdata(folder / name) for name in outputs}
 
 
-def run_many(jobs, workers: int) -> list[dict[str, np.ndarray]]:
+def run_many(jobs, workers: int) -> list[dict]:
     """Run jobs with at most `workers` ngspice processes at a time, results in job order."""
     jobs = list(jobs)
     if workers < 1:
@@ -128,7 +151,7 @@ def run_many(jobs, workers: int) -> list[dict[str, np.ndarray]]:
 
     # each thread only waits on its own ngspice child, so threads bound the process count
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_deck, job.deck, job.folder, job.outputs) for job in jobs]
+        futures = [pool.submit(run_deck, job.deck, job.folder, job.outputs, job.timeout_s) for job in jobs]
         try:
             return [future.result() for future in futures]
         except BaseException:

@@ -5,8 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cuecells import spice
-from cuecells.sizing import devices, fit
+from cuecells import fit, kit, spice
 
 CASES = Path(__file__).parent / "cases" / "fit"
 TEMPERATURES = (-40, 0, 27, 85, 125)
@@ -107,7 +106,7 @@ def test_law_by_hand():
 
     # a PMOS turns on with its gate below the bulk
     assert law.current(-0.2, 0.0, -0.2, 27.0) > 100 * law.current(0.0, 0.0, -0.2, 27.0)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="V_DS >= 0 only"):
         law.current(-0.2, -0.2, 0.0, 27.0)
 
 
@@ -121,14 +120,27 @@ def test_gate_error_by_hand():
 
 
 def test_nokit_raises(tmp_path):
-    with pytest.raises(ValueError):
-        devices.device("nokit")
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="unknown device 'nokit'"):
+        kit.device_type("nokit")
+    with pytest.raises(ValueError, match="unknown device 'nokit'"):
         fit.sweep_deck("nokit", 1.0, 1.0, "mos_tt")
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="unknown model section 'nokit'"):
         fit.sweep_deck("sg13_lv_nmos", 1.0, 1.0, "nokit")
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="unknown device 'nokit'"):
         fit.fit_devices([("nokit", 1.0, 1.0)], tmp_path, workers=1)
+
+
+def test_starting_threshold_outside_the_sweep_raises():
+    # a sweep that stays a decade under the starting specific current of 1 uA per square
+    vg = _gate()
+    sweep = fit.Sweep(27.0, 0.0, 0.08, vg, 1e-8 * np.exp((vg - 1.2) / 0.04) + 1e-15)
+    with pytest.raises(fit.FitError, match="does not reach"):
+        fit._start([sweep], 1.0, 1.0)
+
+
+def test_sweep_deck_refuses_a_width_under_the_kit_limit():
+    with pytest.raises(ValueError, match="under the minimum 0.3 um"):
+        fit.sweep_deck("sg13_hv_nmos", 0.295, 0.45, "mos_tt")
 
 
 def _copy(folder, tmp_path):
@@ -140,7 +152,7 @@ def _copy(folder, tmp_path):
 def test_missing_sweep_file_raises(lv_nmos, tmp_path):
     copy = _copy(lv_nmos[1], tmp_path)
     (copy / fit.sweep_name(125, 0.3, 0.5)).unlink()
-    with pytest.raises(spice.SpiceError):
+    with pytest.raises(spice.SpiceError, match="output file missing"):
         fit.fit_folder(copy, *DEVICE, "mos_tt", TEMPERATURES)
 
 
@@ -150,7 +162,7 @@ def test_garbled_sweep_file_raises(lv_nmos, tmp_path):
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(spice.SpiceError):
+    with pytest.raises(spice.SpiceError, match="not a row of numbers"):
         fit.fit_folder(copy, *DEVICE, "mos_tt", TEMPERATURES)
 
 
@@ -159,13 +171,13 @@ def test_truncated_sweep_file_raises(lv_nmos, tmp_path):
     path = copy / fit.sweep_name(-40, 0.2, 0.3)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-10]) + "\n")
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.FitError, match="expected 361 rows of 2 columns"):
         fit.fit_folder(copy, *DEVICE, "mos_tt", TEMPERATURES)
 
 
 def test_too_few_temperatures_raise(lv_nmos):
     sweeps = fit.read_sweeps(lv_nmos[1], DEVICE[0], TEMPERATURES[:3])
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.FitError, match="four temperatures or more"):
         fit.fit_sweeps(*DEVICE, "mos_tt", sweeps)
 
 
@@ -206,7 +218,7 @@ def test_window_at_half_decade():
     start, high = fit.choose_window(vg, current, 27.0, ceiling=low * 10**fit.MIN_DECADES * 1.2)
     assert start == low
     assert high > 10**fit.MIN_DECADES * low
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.FitError, match="under 0.5 decade"):
         fit.choose_window(vg, current, 27.0, ceiling=low * 10**fit.MIN_DECADES)
 
 

@@ -1,5 +1,3 @@
-import os
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -7,21 +5,15 @@ import pytest
 
 from cuecells.layout.cell import validate
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 
-def run_build(sizes, gds, *options):
-    command = ["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}", *options, "-r", str(CASES / "layout_build.py")]
-    return subprocess.run(command, env={**os.environ, "KLAYOUT_PATH": str(KIT)}, capture_output=True, text=True, timeout=300)
-
-
-def read_gds(gds, script):
-    """Run a klayout.db script on gds in klayout; its stdout."""
-    result = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-r", str(script)],
-                            env={**os.environ, "KLAYOUT_PATH": str(KIT)}, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    return result.stdout
+@pytest.fixture
+def run_build(run_klayout):
+    def build(sizes, gds, *options):
+        return run_klayout(CASES / "layout_build.py", f"sizes={sizes}", f"gds={gds}", *options)
+    return build
 
 
 def listed(name):
@@ -29,7 +21,7 @@ def listed(name):
         return tomllib.load(handle)
 
 
-def test_unknown_device_fails_before_any_gds(tmp_path):
+def test_unknown_device_fails_before_any_gds(tmp_path, run_build):
     gds = tmp_path / "nokit.gds"
 
     result = run_build(CASES / "layout_nokit.toml", gds)
@@ -78,39 +70,12 @@ def test_multiplier_is_refused():
         validate(sizes["device"], sizes["ports"])
 
 
-PROBE = """
-import klayout.db as db
-layout = db.Layout()
-layout.read(gds)
-top = layout.top_cell()
-labels = {}
-off_grid = 0
-for index in layout.layer_indexes():
-    info = layout.get_info(index)
-    for shape in top.shapes(index).each():
-        if shape.is_text():
-            labels.setdefault(shape.text.string, set()).add((info.layer, info.datatype))
-    for item in top.begin_shapes_rec(index):
-        shape = item.shape()
-        if shape.is_text():
-            continue
-        polygon = shape.polygon.transformed(item.trans())
-        off_grid += sum(1 for point in polygon.each_point_hull() if point.x % 5 or point.y % 5)
-print("top", top.name)
-for name, layers in sorted(labels.items()):
-    print("label", name, " ".join(f"{a}/{b}" for a, b in sorted(layers)))
-print("off_grid", off_grid)
-"""
-
-
-def test_mirror_cell_has_labelled_ports_on_grid(tmp_path):
+def test_mirror_cell_has_labelled_ports_on_grid(tmp_path, run_build, gds_lines):
     gds = tmp_path / "mirror.gds"
-    probe = tmp_path / "probe.py"
-    probe.write_text(PROBE)
 
     result = run_build(CASES / "layout_mirror.toml", gds)
     assert result.returncode == 0, result.stderr
-    lines = read_gds(gds, probe).splitlines()
+    lines = gds_lines(gds)
 
     assert "top mirror" in lines
     labels = {line.split()[1]: line.split()[2:] for line in lines if line.startswith("label")}
@@ -119,17 +84,36 @@ def test_mirror_cell_has_labelled_ports_on_grid(tmp_path):
     assert "off_grid 0" in lines
 
 
-def test_long_row_without_inner_tie_fails_lu_b(tmp_path):
+def test_long_row_without_inner_tie_fails_lu_b(tmp_path, run_build):
     gds = tmp_path / "long.gds"
 
-    result = run_build(CASES / "layout_long_row.toml", gds, "-rd", "row_width=90")
+    result = run_build(CASES / "layout_long_row.toml", gds, "row_width=90")
 
     assert result.returncode != 0
-    assert "LU.b" in result.stderr + result.stdout
+    assert "ValueError: LU.b" in result.stderr + result.stdout
     assert not gds.exists()
 
 
-def test_long_row_split_by_the_placer_passes(tmp_path):
+def test_pmos_row_with_n_taps_out_of_reach_fails_lu_a(tmp_path, run_build):
+    gds = tmp_path / "long.gds"
+
+    result = run_build(CASES / "layout_pmos_long_row.toml", gds, "row_width=90")
+
+    assert result.returncode != 0
+    assert "ValueError: LU.a" in result.stderr + result.stdout
+    assert not gds.exists()
+
+
+def test_pmos_row_split_by_the_placer_passes_lu_a(tmp_path, run_build):
+    gds = tmp_path / "long.gds"
+
+    result = run_build(CASES / "layout_pmos_long_row.toml", gds)
+
+    assert result.returncode == 0, result.stderr
+    assert gds.exists()
+
+
+def test_long_row_split_by_the_placer_passes(tmp_path, run_build):
     gds = tmp_path / "long.gds"
 
     result = run_build(CASES / "layout_long_row.toml", gds)
@@ -138,45 +122,54 @@ def test_long_row_split_by_the_placer_passes(tmp_path):
     assert gds.exists()
 
 
-def test_long_row_with_tie_strips_passes_lu_b(tmp_path):
+def test_long_row_with_tie_strips_passes_lu_b(tmp_path, run_build):
     gds = tmp_path / "long.gds"
 
-    result = run_build(CASES / "layout_long_row.toml", gds, "-rd", "row_width=90", "-rd", "tie_strips=1")
+    result = run_build(CASES / "layout_long_row.toml", gds, "row_width=90", "tie_strips=1")
 
     assert result.returncode == 0, result.stderr
     assert gds.exists()
 
 
+# Each terminal of a turned 0.5/16 um device: inside its metal, the centre line of a strap on the
+# pitch across it, and the routing nodes that the terminal holds.
 TURNED = """
 import sys
 sys.path.insert(0, root)
 import klayout.db as db
 from cuecells.layout import devices
-from cuecells.layout.kit import SG13G2
+from cuecells.kit import SG13G2
+pitch = 500
 layout = db.Layout()
 layout.dbu = SG13G2.dbu_um
-flat = devices.mos(layout, "sg13_lv_nmos", 0.5, 16.0)
+flat = devices.mos(layout, "sg13_lv_nmos", 0.5, 16.0, pitch=pitch)
 device = devices.turned(layout, flat)
 metal = db.Region(device.cell.begin_shapes_rec(layout.layer(8, 0))).merged()
-for terminal, box in sorted(device.terminals.items()):
-    inside = (db.Region(db.Box(*box)) - metal).is_empty()
-    centre = ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
-    print(terminal, inside, centre[0] % 500 == 0 or terminal != "G", centre[1] % 500 == 0 or terminal != "G")
+for terminal, (x0, y0, x1, y1) in sorted(device.terminals.items()):
+    inside = (db.Region(db.Box(x0, y0, x1, y1)) - metal).is_empty()
+    nodes = sum(1 for x in range(x0 - x0 % pitch, x1 + 1, pitch) for y in range(y0 - y0 % pitch, y1 + 1, pitch)
+                if x0 <= x <= x1 and y0 <= y <= y1)
+    print(terminal, inside, (x0 + x1) / 2 % pitch == 0, (y0 + y1) / 2 % pitch == 0, nodes, y1 - y0 > x1 - x0)
 bbox = device.cell.bbox()
 print("box", device.box == (bbox.left, bbox.bottom, bbox.right, bbox.top))
 print("upright", bbox.height() > bbox.width())
 """
 
 
-def test_turned_device_keeps_its_terminals_on_its_metal(tmp_path):
+def test_turned_device_keeps_its_terminals_on_its_metal_and_the_pitch(tmp_path, run_klayout):
     script = tmp_path / "turned.py"
     script.write_text(TURNED)
 
-    result = subprocess.run(["klayout", "-zz", "-rd", f"root={CASES.parent.parent}", "-r", str(script)],
-                            env={**os.environ, "KLAYOUT_PATH": str(KIT)}, capture_output=True, text=True, timeout=300)
+    result = run_klayout(script, f"root={ROOT}")
 
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split()[0] for line in lines[:3]] == ["D", "G", "S"]
-    assert all(line.split()[1:] == ["True", "True", "True"] for line in lines[:3])
+    rows = {line.split()[0]: line.split()[1:] for line in lines[:3]}
+    assert sorted(rows) == ["D", "G", "S"]
+    assert all(row[0] == "True" for row in rows.values())
+    # the gate pad centred on a node; each strap upright, its centre line on the pitch, over nodes
+    assert rows["G"][1:3] == ["True", "True"] and int(rows["G"][3]) >= 1
+    for strap in ("D", "S"):
+        assert rows[strap][1] == "True" and rows[strap][4] == "True", strap
+        assert int(rows[strap][3]) >= 2, strap
     assert "box True" in lines and "upright True" in lines

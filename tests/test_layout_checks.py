@@ -13,6 +13,7 @@ def test_area_inside_the_limit_passes():
 
 
 def test_area_just_past_the_limit_fails():
+    # 20.05 um, 50 nm past the limit
     area = (1000, 0, 21050, 1000)
 
     with pytest.raises(ValueError, match="LU.b"):
@@ -23,7 +24,7 @@ def test_sampling_margin_is_charged():
     # 19.9 um is inside the limit, but the 0.25 um sampling could hide up to 0.18 um more
     area = (1000, 0, 20900, 1000)
 
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="LU.b: the point"):
         check_tie_distance([area], [TIE], LIMIT)
 
 
@@ -44,6 +45,13 @@ def test_nearest_tie_counts_in_either_order():
 
     assert check_tie_distance([area], [TIE, other], LIMIT) == pytest.approx(2000)
     assert check_tie_distance([area], [other, TIE], LIMIT) == pytest.approx(2000)
+
+
+def test_no_area_fails():
+    with pytest.raises(ValueError, match="LU.b: there is no area to check"):
+        check_tie_distance([], [TIE], LIMIT)
+    with pytest.raises(ValueError, match="no area to measure"):
+        farthest_from_ties([], [TIE])
 
 
 def test_no_tie_fails():

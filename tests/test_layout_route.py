@@ -135,15 +135,18 @@ def test_landing_that_grazes_own_metal_is_blocked():
     assert (4, 5) not in blocked
 
 
-def test_width_under_the_minimum_is_refused():
+def test_width_just_under_the_metal2_minimum_is_refused():
     nets = {"a": [pad("Metal1", 1000, 1000, "a"), pad("Metal1", 3000, 1000, "a")]}
 
-    with pytest.raises(ValueError, match="minimum"):
-        route(nets, [], (0, 0, 4000, 2000), pitch=PITCH, widths={"a": 100})
+    route(nets, [], (0, 0, 4000, 2000), pitch=PITCH, widths={"a": 200})
+    with pytest.raises(ValueError, match="195 nm wide, under the Metal2 minimum 200 nm"):
+        route(nets, [], (0, 0, 4000, 2000), pitch=PITCH, widths={"a": 195})
 
 
-def test_pitch_too_fine_is_refused():
+def test_pitch_just_under_landing_and_space_is_refused():
+    # a 290 nm via landing and the 210 nm Metal2 space make 500 nm
     nets = {"a": [pad("Metal1", 1000, 1000, "a"), pad("Metal1", 3000, 1000, "a")]}
 
-    with pytest.raises(ValueError, match="pitch"):
-        route(nets, [], (0, 0, 4000, 2000), pitch=400)
+    route(nets, [], (0, 0, 4000, 2000), pitch=500)
+    with pytest.raises(ValueError, match="pitch 495 nm leaves adjacent via landings closer than 210 nm"):
+        route(nets, [], (0, 0, 4000, 2000), pitch=495)

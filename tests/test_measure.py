@@ -32,19 +32,59 @@ def test_nominal_interpolated_from_repeated_columns():
 
 
 def test_nominal_outside_sweep_fails():
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="27 C is outside the sweep"):
         measure.box_tc_ppm(measure.read_sweep(CASES / "tc_hot_only.txt"))
 
 
-@pytest.mark.parametrize("name", ["no_such_file.txt", "tc_garbled.txt", "tc_empty.txt", "tc_two_vectors.txt"])
-def test_bad_files_fail(name):
-    with pytest.raises(measure.MeasureError):
+def test_nominal_and_tolerance_come_from_the_specification():
+    assert measure.nominal_c() == 27.0
+    assert measure.tc_tolerance_ppm() == 1.0
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_such_file.txt", "output file missing"),
+    ("tc_garbled.txt", "not a row of numbers"),
+    ("tc_empty.txt", "output file empty"),
+    ("tc_two_vectors.txt", "more than one data column"),
+])
+def test_bad_files_fail(name, message):
+    with pytest.raises(measure.MeasureError, match=message):
         measure.read_sweep(CASES / name)
+
+
+@pytest.mark.parametrize("x", [-40.001, 125.001])
+def test_value_just_outside_the_sweep_fails(x):
+    rows = [(-40.0, 0.15), (27.0, 0.151), (125.0, 0.1505)]
+    assert measure.value_at(rows, -40.0) == 0.15 and measure.value_at(rows, 125.0) == 0.1505
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.value_at(rows, x)
+
+
+def test_box_tc_by_hand_in_any_row_order():
+    # 1 mV over 165 C on 151 mV at 27 C
+    rows = [(-40.0, 0.150), (27.0, 0.151), (125.0, 0.1505)]
+    expected = 1e-3 / (0.151 * 165.0) * 1e6
+    assert measure.box_tc_ppm(rows) == pytest.approx(expected, rel=1e-12)
+    assert measure.box_tc_ppm(rows[::-1]) == pytest.approx(expected, rel=1e-12)
+    assert measure.box_tc_ppm([(-40.0, 0.150), (125.0, 0.151)]) == pytest.approx(
+        1e-3 / (0.15 + 67 / 165 * 1e-3) / 165.0 * 1e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([(27.0, 0.15)], "two or more rows"),
+    ([(-40.0, 0.15), (-40.0, 0.15), (125.0, 0.15)], "-40 appears twice"),
+    ([(-40.0, 0.15), (125.0, float("nan"))], "non-finite"),
+    ([(50.0, 0.15), (125.0, 0.151)], "outside the sweep"),
+    ([(-40.0, -0.15), (125.0, -0.151)], "needs a positive value"),
+])
+def test_box_tc_bad_rows(rows, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.box_tc_ppm(rows)
 
 
 @pytest.mark.parametrize("offset", [-1.001, 1.001])
 def test_deck_value_just_past_limit_fails(offset):
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="differ by more than 1 ppm/C"):
         measure.check_tc(40.0 + offset, 40.0)
 
 
@@ -97,14 +137,16 @@ def test_bench_command_fails_just_past_one_ppm(tmp_path, deck, code):
     assert measure.main(["reftemp", str(run_folder(tmp_path, deck))]) == code
 
 
-@pytest.mark.parametrize("deck", [None, "tc_ppm = lots", "tc_ppm = 1\ntc_ppm = 2", "tc_ppm = nan"])
-def test_bench_check_fails_on_a_missing_or_garbled_deck_value(tmp_path, deck):
-    with pytest.raises(measure.MeasureError):
+@pytest.mark.parametrize("deck, message", [(None, "deck value file missing"), ("tc_ppm = lots", "not a number"),
+                                           ("tc_ppm = 1\ntc_ppm = 2", "expected one tc_ppm line, found 2"),
+                                           ("tc_ppm = nan", "deck tc_ppm is nan")])
+def test_bench_check_fails_on_a_missing_or_garbled_deck_value(tmp_path, deck, message):
+    with pytest.raises(measure.MeasureError, match=message):
         measure.bench_check(run_folder(tmp_path, deck))
 
 
 def test_bench_check_fails_on_a_garbled_sweep(tmp_path):
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="not a row of numbers"):
         measure.bench_check(run_folder(tmp_path, sweep="-40 0.16\n27 oops\n"))
 
 

@@ -1,28 +1,18 @@
-import os
-import re
 import subprocess
 from pathlib import Path
 
-from test_layout_cell import KIT, PROBE, read_gds
+from cuecells import blocks, netlist, sizes_file
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = ROOT / "cells" / "reference" / "sizes.toml"
+ENTRY = ROOT / "cuecells" / "layout" / "build_cell.py"
+FAULT = ROOT / "tests" / "faults" / "k_equals_one.patch"
 PORTS = {"vin_low", "vref", "pbias", "nbias", "vss"}
 
 
-def run_layout(gds, sizes=SIZES):
-    command = ["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}", "-r", str(ROOT / "cells" / "reference" / "layout.py")]
-    return subprocess.run(command, cwd=gds.parent, env={**os.environ, "KLAYOUT_PATH": str(KIT)},
-                          capture_output=True, text=True, timeout=300)
-
-
-def ports_on_grid(gds, sizes=SIZES):
-    probe = gds.parent / "probe.py"
-    probe.write_text(PROBE)
-
-    result = run_layout(gds, sizes)
+def ports_on_grid(run_klayout, gds_lines, gds, sizes):
+    result = run_klayout(ENTRY, "cell=reference", f"sizes={sizes}", f"gds={gds}", cwd=gds.parent)
     assert result.returncode == 0, result.stderr
-    lines = read_gds(gds, probe).splitlines()
+    lines = gds_lines(gds)
 
     assert "top reference" in lines
     labels = {line.split()[1] for line in lines if line.startswith("label")}
@@ -30,28 +20,42 @@ def ports_on_grid(gds, sizes=SIZES):
     assert "off_grid 0" in lines
 
 
-def test_reference_from_committed_sizes_has_its_ports_on_grid(tmp_path):
-    ports_on_grid(tmp_path / "reference.gds")
+def test_reference_from_committed_sizes_has_its_ports_on_grid(tmp_path, run_klayout, gds_lines):
+    ports_on_grid(run_klayout, gds_lines, tmp_path / "reference.gds", blocks.sizes_path("reference"))
 
 
-def test_reference_with_as_many_mf_as_mr_units_builds(tmp_path):
-    devices = SIZES.read_text().split("[[device]]")
-    references = sum('name = "mr' in device for device in devices)
-    kept = [device for device in devices if int((re.findall(r'name = "mf(\d+)"', device) or [0])[0]) <= references]
-    sizes = tmp_path / "sizes.toml"
-    sizes.write_text("[[device]]".join(kept))
-    assert sum('name = "mf' in device for device in kept) == references
+def test_reference_under_the_k_equals_one_fault_builds(tmp_path, run_klayout, gds_lines):
+    copy = tmp_path / "cells" / "reference"
+    copy.mkdir(parents=True)
+    (copy / "sizes.toml").write_text(blocks.sizes_path("reference").read_text())
+    patched = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
 
-    ports_on_grid(tmp_path / "reference.gds", sizes)
+    devices = sizes_file.read(copy / "sizes.toml")["device"]
+    names = [device["name"] for device in devices]
+    assert names.count("mf1") == 1 and "mf2" in names and "mf3" not in names
+    assert "xmf2 vin_low a vref vss" in netlist.subcircuit(devices, "reference", sorted(PORTS))
+
+    ports_on_grid(run_klayout, gds_lines, tmp_path / "reference.gds", copy / "sizes.toml")
 
 
-def test_unknown_model_writes_no_gds(tmp_path):
+def test_unknown_model_writes_no_gds(tmp_path, run_klayout):
     gds = tmp_path / "reference.gds"
     sizes = tmp_path / "sizes.toml"
-    sizes.write_text(SIZES.read_text().replace('model = "sg13_lv_nmos"', 'model = "nokit"', 1))
+    sizes.write_text(blocks.sizes_path("reference").read_text().replace('model = "sg13_lv_nmos"', 'model = "nokit"', 1))
 
-    result = run_layout(gds, sizes)
+    result = run_klayout(ENTRY, "cell=reference", f"sizes={sizes}", f"gds={gds}")
 
     assert result.returncode != 0
-    assert "nokit" in result.stderr + result.stdout
+    assert "unknown device 'nokit'" in result.stderr + result.stdout
+    assert not gds.exists()
+
+
+def test_unknown_block_writes_no_gds(tmp_path, run_klayout):
+    gds = tmp_path / "noblock.gds"
+
+    result = run_klayout(ENTRY, "cell=noblock", f"gds={gds}")
+
+    assert result.returncode != 0
+    assert "unknown block 'noblock'" in result.stderr + result.stdout
     assert not gds.exists()

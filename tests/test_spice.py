@@ -18,21 +18,54 @@ def test_divider_runs(tmp_path):
     assert (tmp_path / "run" / ".spiceinit").is_file()
 
 
-@pytest.mark.parametrize("name", ["missing_vector.sp", "nokit_section.sp", "no_thread_limit.sp", "wrong_output.sp"])
-def test_bad_decks_raise(tmp_path, name):
-    with pytest.raises(spice.SpiceError):
+@pytest.mark.parametrize("name, message", [
+    ("missing_vector.sp", r"ngspice (exited with \d+|reported errors) in .*nonexistent"),
+    ("nokit_section.sp", r"ngspice (exited with \d+|reported errors) in .*nokit"),
+    ("no_thread_limit.sp", "no 'set num_threads=1'"),
+    ("wrong_output.sp", "output file missing: .*out.txt"),
+])
+def test_bad_decks_raise(tmp_path, name, message):
+    with pytest.raises(spice.SpiceError, match=message):
         spice.run_deck(deck(name), tmp_path / "run", ["out.txt"])
 
 
 def test_stale_output_does_not_pass(tmp_path):
     spice.run_deck(deck("divider.sp"), tmp_path, ["out.txt"])
-    with pytest.raises(spice.SpiceError):
+    with pytest.raises(spice.SpiceError, match="output file missing"):
         spice.run_deck(deck("wrong_output.sp"), tmp_path, ["out.txt"])
 
 
-@pytest.mark.parametrize("name", ["no_such_file.txt", "empty.txt", "garbled.txt", "ragged.txt"])
-def test_bad_wrdata_raises(name):
-    with pytest.raises(spice.SpiceError):
+def test_missing_kit_is_named(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):
+        spice.run_deck(deck("divider.sp"), tmp_path, ["out.txt"])
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SpiceError, match="kit .spiceinit not found"):
+        spice.run_deck(deck("divider.sp"), tmp_path, ["out.txt"])
+
+
+def test_missing_ngspice_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(spice.SpiceError, match="ngspice not found on PATH"):
+        spice.run_deck(deck("divider.sp"), tmp_path, ["out.txt"])
+
+
+def test_hung_run_becomes_an_error(tmp_path):
+    with pytest.raises(spice.SpiceError, match="time-out of 1 s"):
+        spice.run_deck(deck("long_transient.sp"), tmp_path, ["out.txt"], timeout_s=1)
+    assert (tmp_path / spice.LOG_NAME).is_file()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_such_file.txt", "output file missing"),
+    ("empty.txt", "output file empty"),
+    ("garbled.txt", "not a row of numbers"),
+    ("ragged.txt", "columns, expected"),
+    ("non_finite.txt", "non-finite value"),
+])
+def test_bad_wrdata_raises(name, message):
+    with pytest.raises(spice.SpiceError, match=message):
         spice.read_wrdata(CASES / name)
 
 
@@ -41,13 +74,13 @@ def test_run_many(tmp_path):
     results = spice.run_many(jobs, workers=2)
     assert [result["out.txt"][-1, 1] for result in results] == pytest.approx([0.5, 0.5, 0.5])
 
-    with pytest.raises(spice.SpiceError):
+    with pytest.raises(spice.SpiceError, match="nonexistent"):
         spice.run_many(jobs[:1] + [spice.Job(deck("missing_vector.sp"), tmp_path / "bad", ("out.txt",))], workers=2)
 
 
 def test_run_many_arguments(tmp_path):
     job = spice.Job(deck("divider.sp"), tmp_path, ("out.txt",))
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="its own folder"):
         spice.run_many([job, job], workers=1)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="at least 1"):
         spice.run_many([job], workers=0)

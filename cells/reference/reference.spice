@@ -1,5 +1,5 @@
 * reference: all-MOS subthreshold voltage reference on vin_low
-* Written by cells/reference/netlist.py from cells/reference/sizes.toml; do not edit.
+* Written by python -m cuecells.netlist reference from cells/reference/sizes.toml; do not edit.
 * K = 3, K' = 0.25
 .subckt reference vin_low vref pbias nbias vss
 * CTAT pair with its cascode

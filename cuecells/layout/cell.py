@@ -8,36 +8,30 @@ Runs inside `klayout -zz -r` with the kit's KLAYOUT_PATH, since the devices are 
 import math
 import os
 
+from cuecells.kit import SG13G2, device_type
 from cuecells.layout import checks, devices as kit_devices
-from cuecells.layout.kit import SG13G2
 from cuecells.layout.pins import pin
 from cuecells.layout.place import Footprint, place_rows
 from cuecells.layout.route import Rect, route, draw as draw_routing
+from cuecells.netlist import check_device
 
-FIELDS = ("name", "model", "w", "l", "ng", "d", "g", "s", "b")
+# latch-up rule of each device polarity's diffusion
+TIE_RULES = {"n": "LU.b", "p": "LU.a"}
 
 
-def validate(devices, ports, substrate="vss", tech=SG13G2):
-    """Check a device list and its ports; returns the entries with ng filled in."""
+def validate(devices, ports, substrate="vss"):
+    """Check a device list and its ports; returns the entries with ng and group filled in."""
     if not devices:
         raise ValueError("the device list is empty")
     entries, names = [], set()
-    for number, device in enumerate(devices):
-        missing = [key for key in FIELDS if key not in device and key != "ng"]
-        if missing:
-            raise ValueError(f"device {device.get('name', number)} lacks {', '.join(missing)}")
+    for device in devices:
+        kind = check_device(device)
         entry = dict(device)
         entry.setdefault("ng", 1)
         entry.setdefault("group", "")
         if entry["name"] in names:
             raise ValueError(f"device name {entry['name']} is used twice")
         names.add(entry["name"])
-        if "m" in entry and entry["m"] != 1:
-            raise ValueError(f"device {entry['name']}: repeat the instance instead of m={entry['m']}")
-        kind = kit_devices.check_size(entry["model"], float(entry["w"]), float(entry["l"]), entry["ng"], tech)
-        for terminal in "dgsb":
-            if not isinstance(entry[terminal], str) or not entry[terminal].strip():
-                raise ValueError(f"device {entry['name']}: terminal {terminal} has no net")
         if kind.polarity == "n" and entry["b"] != substrate:
             raise ValueError(f"NMOS {entry['name']} has its body on {entry['b']}, not the substrate net {substrate}")
         entries.append(entry)
@@ -63,7 +57,7 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
     in one row of their own with tie columns beside them. Every device of a group with a gate
     longer than turn_length stands upright, with its channel across the row.
     """
-    entries = validate(devices, ports, substrate, tech)
+    entries = validate(devices, ports, substrate)
     pitch, row_width = tech.nm(pitch), tech.nm(row_width)
     widths = {net: tech.nm(width) for net, width in (widths or {}).items()}
     import klayout.db as db
@@ -79,7 +73,7 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
         upright = {entry["group"] or entry["name"] for entry in entries if float(entry["l"]) > turn_length}
     cells, footprints = {}, []
     for entry in entries:
-        kind = kit_devices.device_type(entry["model"])
+        kind = device_type(entry["model"])
         key = _cell_key(entry, upright)
         if key not in cells:
             cells[key] = kit_devices.place(layout, *key[:4], pitch=pitch, tech=tech)
@@ -149,7 +143,7 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
     for port, box in port_boxes.items():
         pin(layout, top, port, box, "Metal2", tech)
 
-    check_ties(layout, top, tech)
+    check_ties(layout, top, {TIE_RULES[device_type(entry["model"]).polarity] for entry in entries}, tech)
     layout.write(path)
     return path
 
@@ -159,8 +153,12 @@ def _cell_key(entry, upright):
     return entry["model"], float(entry["w"]), float(entry["l"]), entry["ng"], turn
 
 
-def check_ties(layout, cell, tech=SG13G2):
-    """LU.b and LU.a on the drawn shapes: N+ in the substrate near a p-tie, P+ in an n-well near an n-tie."""
+def check_ties(layout, cell, rules, tech=SG13G2):
+    """LU.b and LU.a on the drawn shapes: N+ in the substrate near a p-tie, P+ in an n-well near an n-tie.
+
+    rules names the rules whose devices the cell holds; each of them must find shapes to judge, and
+    the others must find none.
+    """
     import klayout.db as db
 
     def region(name):
@@ -171,8 +169,10 @@ def check_ties(layout, cell, tech=SG13G2):
              ("LU.a", active & implant & well, active & well - implant)]
     for rule, areas, ties in pairs:
         area_boxes = _rectangles(db, areas)
-        if area_boxes:
+        if rule in rules:
             checks.check_tie_distance(area_boxes, _rectangles(db, ties), tech.rule(rule), rule)
+        elif area_boxes:
+            raise ValueError(f"{rule}: the layout has {len(area_boxes)} areas for a rule that its devices do not need")
 
 
 def _rectangles(db, region):

@@ -20,6 +20,8 @@ def farthest_from_ties(areas, ties, step=250):
     Each box is sampled on a grid no coarser than step, corners and edges included, so the true
     farthest point is at most step / sqrt(2) farther than the sampled one.
     """
+    if not areas:
+        raise ValueError("there is no area to measure")
     if not ties:
         raise ValueError("there is no tie to measure from")
     worst = (None, -1.0)
@@ -40,7 +42,7 @@ def check_tie_distance(areas, ties, limit, rule="LU.b", step=250):
     The sampling error is added to each distance, so a pass holds for the whole area.
     """
     if not areas:
-        return None
+        raise ValueError(f"{rule}: there is no area to check")
     point, distance = farthest_from_ties(areas, ties, step)
     bound = distance + step / math.sqrt(2)
     if bound > limit:

@@ -4,70 +4,19 @@ A transistor is wrapped in a cell of our own that joins its fingers: source colu
 strap below the channel, drain columns up to a strap above, and the gate fingers by a poly strip
 above the channel to a contact pad at the right. Terminal centres lie on the routing pitch from
 the cell's origin, so a router on that pitch lands on each of them. A transistor's body (B) is the
-B terminal of a tap cell: ptap1 for NMOS over the substrate, ntap1 in the PMOS n-well. The table
-and the size checks are plain Python; only the functions that make cells need KLayout.
+B terminal of a tap cell: ptap1 for NMOS over the substrate, ntap1 in the PMOS n-well. Only the
+functions that make cells need KLayout.
 """
 
 from dataclasses import dataclass, field
 
-from cuecells.layout.kit import SG13G2
-
-
-@dataclass(frozen=True)
-class DeviceType:
-    model: str
-    pcell: str
-    polarity: str     # "n" or "p"
-    thick: bool       # in ThickGateOx
-    min_w_um: float   # per finger
-    min_l_um: float
-
-
-DEVICES = {
-    kind.model: kind
-    for kind in (
-        DeviceType("sg13_lv_nmos", "nmos", "n", False, 0.15, 0.13),
-        DeviceType("sg13_lv_pmos", "pmos", "p", False, 0.15, 0.13),
-        DeviceType("sg13_hv_nmos", "nmosHV", "n", True, 0.30, 0.45),
-        DeviceType("sg13_hv_pmos", "pmosHV", "p", True, 0.30, 0.40),
-    )
-}
+from cuecells.kit import SG13G2, check_size, device_type
 
 TAPS = {"ptap1": "p", "ntap1": "n"}
 
 # ntap1 draws nBuLay, which must be 1 um wide (NBL.a); ptap1 is drawn the same size
 TAP_SIZE_UM = 1.0
 TAP_MIN_UM = 0.78   # the PCells silently widen a smaller tap
-
-TERMINALS = ("D", "G", "S", "B")
-
-
-def device_type(model):
-    if model not in DEVICES:
-        raise ValueError(f"unknown device {model!r}; the kit table has {', '.join(sorted(DEVICES))}")
-    return DEVICES[model]
-
-
-def check_size(model, w_um, l_um, ng, tech=SG13G2):
-    """Raise ValueError for a size that the PCell would draw broken or that the kit does not model."""
-    kind = device_type(model)
-    if not isinstance(ng, int) or ng < 1:
-        raise ValueError(f"{model}: ng must be a positive integer, not {ng!r}")
-    if not (w_um > 0 and l_um > 0):
-        raise ValueError(f"{model}: w and l must be positive (w={w_um}, l={l_um})")
-    finger_nm = w_um / ng / tech.dbu_um
-    if finger_nm + 1e-6 < kind.min_w_um / tech.dbu_um:
-        raise ValueError(f"{model}: finger width {w_um / ng:.4g} um is under the minimum {kind.min_w_um} um")
-    if l_um + 1e-9 < kind.min_l_um:
-        raise ValueError(f"{model}: l = {l_um} um is under the minimum {kind.min_l_um} um")
-    if abs(finger_nm - round(finger_nm / tech.grid_nm) * tech.grid_nm) > 1e-6:
-        raise ValueError(f"{model}: finger width {w_um / ng:.6g} um is off the {tech.grid_nm} nm grid")
-    if abs(l_um / tech.dbu_um - tech.nm(l_um)) > 1e-6:
-        raise ValueError(f"{model}: l = {l_um} um is off the {tech.grid_nm} nm grid")
-    # The PCell places no contacts on such a finger and still draws the device.
-    if finger_nm < 300 and round(finger_nm) % 10:
-        raise ValueError(f"{model}: a finger of {w_um / ng:.4g} um under 0.3 um must be a multiple of 10 nm")
-    return kind
 
 
 def um_string(value_um):

@@ -1,6 +1,6 @@
 """Port pins and labels on metal in the top cell, where the sign-off LVS reads them."""
 
-from cuecells.layout.kit import SG13G2
+from cuecells.kit import SG13G2
 
 METALS = ("Metal1", "Metal2", "TopMetal1", "TopMetal2")
 

@@ -11,7 +11,7 @@ turns a result into KLayout shapes.
 import heapq
 from dataclasses import dataclass, field
 
-from cuecells.layout.kit import SG13G2
+from cuecells.kit import SG13G2
 
 LAYERS = ("Metal1", "Metal2")
 

@@ -1,10 +1,89 @@
-"""Kit facts for IHP SG13G2: layers, the drawing grid and the layout rules that our generators use.
+"""Kit facts for IHP SG13G2: the MOS devices, their model sections, layers, grid and layout rules.
 
 Rule values are taken from the SG13G2 Layout Rules (Rev. 0.4) and kept in micrometres under their
-rule names. Layer numbers agree with the kit's KLayout layer properties (sg13g2 technology).
+rule names. Layer numbers agree with the kit's KLayout layer properties (sg13g2 technology). The
+smallest device sizes are the PCells' own limits from the kit's sg13g2_tech_mod.json, which a test
+compares with this table.
 """
 
 from dataclasses import dataclass, field
+
+NAME = "ihp-sg13g2"
+
+
+@dataclass(frozen=True)
+class DeviceType:
+    model: str
+    pcell: str
+    polarity: str     # "n" or "p"
+    thick: bool       # in ThickGateOx
+    min_w_um: float   # per finger
+    min_l_um: float
+    library: str      # ngspice corner library
+
+    @property
+    def sign(self) -> int:
+        return 1 if self.polarity == "n" else -1
+
+
+DEVICES = {
+    kind.model: kind
+    for kind in (
+        DeviceType("sg13_lv_nmos", "nmos", "n", False, 0.15, 0.13, "cornerMOSlv.lib"),
+        DeviceType("sg13_lv_pmos", "pmos", "p", False, 0.15, 0.13, "cornerMOSlv.lib"),
+        DeviceType("sg13_hv_nmos", "nmosHV", "n", True, 0.30, 0.45, "cornerMOShv.lib"),
+        DeviceType("sg13_hv_pmos", "pmosHV", "p", True, 0.30, 0.40, "cornerMOShv.lib"),
+    )
+}
+
+# model sections of the corner libraries
+PROCESS_SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+MISMATCH_SECTION = "mos_tt_mismatch"
+SECTIONS = PROCESS_SECTIONS + (MISMATCH_SECTION,)
+
+
+def device_type(model):
+    if model not in DEVICES:
+        raise ValueError(f"unknown device {model!r}; the kit table has {', '.join(sorted(DEVICES))}")
+    return DEVICES[model]
+
+
+def section(process):
+    """The model section of a process corner (tt, ss, ff, sf, fs)."""
+    return check_section(f"mos_{process}")
+
+
+def check_section(name):
+    if name not in SECTIONS:
+        raise ValueError(f"unknown model section {name!r}, expected one of {', '.join(SECTIONS)}")
+    return name
+
+
+def library_line(model, section_name):
+    return f".lib {device_type(model).library} {check_section(section_name)}"
+
+
+def check_size(model, w_um, l_um, ng, tech=None):
+    """Raise ValueError for a size that the PCell would draw broken or that the kit does not model."""
+    tech = tech or SG13G2
+    kind = device_type(model)
+    if not isinstance(ng, int) or isinstance(ng, bool) or ng < 1:
+        raise ValueError(f"{model}: ng must be a positive integer, not {ng!r}")
+    if not (w_um > 0 and l_um > 0):
+        raise ValueError(f"{model}: w and l must be positive (w={w_um}, l={l_um})")
+    finger_nm = w_um / ng / tech.dbu_um
+    if finger_nm + 1e-6 < kind.min_w_um / tech.dbu_um:
+        raise ValueError(f"{model}: finger width {w_um / ng:.4g} um is under the minimum {kind.min_w_um} um")
+    if l_um + 1e-9 < kind.min_l_um:
+        raise ValueError(f"{model}: l = {l_um} um is under the minimum {kind.min_l_um} um")
+    if abs(finger_nm - round(finger_nm / tech.grid_nm) * tech.grid_nm) > 1e-6:
+        raise ValueError(f"{model}: finger width {w_um / ng:.6g} um is off the {tech.grid_nm} nm grid")
+    if abs(l_um / tech.dbu_um - tech.nm(l_um)) > 1e-6:
+        raise ValueError(f"{model}: l = {l_um} um is off the {tech.grid_nm} nm grid")
+    # The PCell places no contacts on such a finger and still draws the device.
+    if finger_nm < 300 and round(finger_nm) % 10:
+        raise ValueError(f"{model}: a finger of {w_um / ng:.4g} um under 0.3 um must be a multiple of 10 nm")
+    return kind
 
 
 @dataclass(frozen=True)
@@ -152,7 +231,7 @@ class Technology:
 
 
 SG13G2 = Technology(
-    name="ihp-sg13g2",
+    name=NAME,
     technology_name="sg13g2",
     library="SG13_dev",
     grid_nm=5,

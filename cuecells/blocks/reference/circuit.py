@@ -9,10 +9,24 @@ pair only through the cascode's DIBL. The follower's drain is on vin_low, with a
 across it and a 64 um channel that keeps its DIBL small.
 """
 
-from dataclasses import dataclass, replace
+from dataclasses import asdict, dataclass, replace
 
-PORTS = ("vin_low", "vref", "pbias", "nbias", "vss")
+from cuecells import netlist
+
 NAME = "reference"
+TITLE = "reference: all-MOS subthreshold voltage reference on vin_low"
+PORTS = ("vin_low", "vref", "pbias", "nbias", "vss")
+GROUPS = {
+    "ctat": "CTAT pair with its cascode",
+    "ptat": "PTAT pair",
+    "caps": "averaging capacitors",
+    "bias_p": "bias source",
+}
+
+# Groups with gates longer than 5 um stand upright. The 64 um units share one tall row framed by
+# tie columns for LU.b, and the other NMOS devices fill rows as long as it, or 40 um, which keeps
+# the mc and mh runs side by side whatever the PTAT unit count.
+LAYOUT = {"row_width": 40.0, "tie_strips": True, "turn_length": 5.0}
 
 
 @dataclass(frozen=True)
@@ -64,15 +78,8 @@ class ReferenceSizing:
     def with_solution(self, ptat_units: int, hv_width_um: float) -> "ReferenceSizing":
         return replace(self, ptat_units=ptat_units, hv_width_um=hv_width_um)
 
-
-def _snap(value_um: float, step_um: float = 0.005) -> float:
-    return round(round(value_um / step_um) * step_um, 3)
-
-
-def _device(name, model, w, l, d, g, s, b, group, ng=1):
-    # each finger on the 10 nm step that the PCells need for contacts
-    return {"name": name, "model": model, "w": _snap(w, 0.01 * ng), "l": _snap(l), "ng": ng,
-            "d": d, "g": g, "s": s, "b": b, "group": group}
+    def values(self) -> dict:
+        return asdict(self)
 
 
 def devices(sizing: ReferenceSizing) -> list[dict]:
@@ -82,59 +89,33 @@ def devices(sizing: ReferenceSizing) -> list[dict]:
     ctat_squares = s.ctat_units * s.ctat_w_um / s.ctat_l_um
 
     # CTAT pair, units of cascode, leaker and HV diode in parallel
-    result = [_device(f"mct{i + 1}", lv_n, s.ctat_cascode_ratio * ctat_squares / s.ctat_units * s.cascode_l_um,
-                      s.cascode_l_um, "vin_low", "a", "dc", "vss", "ctat", ng=4)
+    cascode_w_um = s.ctat_cascode_ratio * ctat_squares / s.ctat_units * s.cascode_l_um
+    result = [netlist.device(f"mct{i + 1}", lv_n, cascode_w_um, s.cascode_l_um, "vin_low", "a", "dc", "vss", "ctat", ng=4)
               for i in range(s.ctat_units)]
-    result += [_device(f"mc{i + 1}", lv_n, s.ctat_w_um, s.ctat_l_um, "dc", "a", "a", "vss", "ctat")
+    result += [netlist.device(f"mc{i + 1}", lv_n, s.ctat_w_um, s.ctat_l_um, "dc", "a", "a", "vss", "ctat")
                for i in range(s.ctat_units)]
-    result += [_device(f"mh{i + 1}", hv_n, s.hv_width_um, s.hv_l_um, "a", "a", "vss", "vss", "ctat")
+    result += [netlist.device(f"mh{i + 1}", hv_n, s.hv_width_um, s.hv_l_um, "a", "a", "vss", "vss", "ctat")
                for i in range(s.ctat_units)]
 
     # PTAT pair
-    result += [_device(f"mf{i + 1}", lv_n, s.unit_w_um, s.unit_l_um, "vin_low", "a", "vref", "vss", "ptat")
+    result += [netlist.device(f"mf{i + 1}", lv_n, s.unit_w_um, s.unit_l_um, "vin_low", "a", "vref", "vss", "ptat")
                for i in range(s.ptat_units)]
-    result += [_device(f"mr{i + 1}", lv_n, s.unit_w_um, s.unit_l_um, "vref", "vref", "vss", "vss", "ptat")
+    result += [netlist.device(f"mr{i + 1}", lv_n, s.unit_w_um, s.unit_l_um, "vref", "vref", "vss", "vss", "ptat")
                for i in range(s.ptat_reference_units)]
     result += [
         # averaging capacitors
-        _device("ma1", lv_n, s.cap_upper_w_um, s.cap_upper_l_um, "vref", "a", "vref", "vss", "caps"),
-        _device("ma2", lv_n, s.cap_lower_w_um, s.cap_lower_l_um, "vss", "vref", "vss", "vss", "caps"),
+        netlist.device("ma1", lv_n, s.cap_upper_w_um, s.cap_upper_l_um, "vref", "a", "vref", "vss", "caps"),
+        netlist.device("ma2", lv_n, s.cap_lower_w_um, s.cap_lower_l_um, "vss", "vref", "vss", "vss", "caps"),
         # bias source
-        _device("mb1", lv_p, s.bias_p_w_um, s.bias_p_l_um, "pbias", "pbias", "vin_low", "vin_low", "bias_p"),
-        _device("mb2", lv_p, s.bias_p_w_um, s.bias_p_l_um, "nbias", "pbias", "vin_low", "vin_low", "bias_p"),
-        _device("mb3", lv_n, s.bias_n_w_um, s.bias_n_l_um, "nbias", "nbias", "vss", "vss", "bias_n"),
-        _device("mb4", lv_n, s.bias_ratio * s.bias_n_w_um, s.bias_n_l_um, "pbias", "nbias", "nr", "vss", "bias_n"),
-        _device("mb5", lv_n, s.bias_set_w_um, s.bias_set_l_um, "nr", "vref", "vss", "vss", "bias_n"),
-        _device("ms1", hv_n, s.startup_w_um, s.startup_l_um, "vin_low", "pbias", "nbias", "vss", "bias_n"),
+        netlist.device("mb1", lv_p, s.bias_p_w_um, s.bias_p_l_um, "pbias", "pbias", "vin_low", "vin_low", "bias_p"),
+        netlist.device("mb2", lv_p, s.bias_p_w_um, s.bias_p_l_um, "nbias", "pbias", "vin_low", "vin_low", "bias_p"),
+        netlist.device("mb3", lv_n, s.bias_n_w_um, s.bias_n_l_um, "nbias", "nbias", "vss", "vss", "bias_n"),
+        netlist.device("mb4", lv_n, s.bias_ratio * s.bias_n_w_um, s.bias_n_l_um, "pbias", "nbias", "nr", "vss", "bias_n"),
+        netlist.device("mb5", lv_n, s.bias_set_w_um, s.bias_set_l_um, "nr", "vref", "vss", "vss", "bias_n"),
+        netlist.device("ms1", hv_n, s.startup_w_um, s.startup_l_um, "vin_low", "pbias", "nbias", "vss", "bias_n"),
     ]
     return result
 
 
-def instance_line(device: dict) -> str:
-    d = device
-    line = f"x{d['name']} {d['d']} {d['g']} {d['s']} {d['b']} {d['model']} w={d['w']:g}u l={d['l']:g}u"
-    if d.get("ng", 1) != 1:
-        line += f" ng={d['ng']}"
-    return line
-
-
-def subcircuit(device_list: list[dict], name: str = NAME, ports=PORTS) -> str:
-    groups = {
-        "ctat": "CTAT pair with its cascode",
-        "ptat": "PTAT pair",
-        "caps": "averaging capacitors",
-        "bias_p": "bias source",
-        "bias_n": None,
-    }
-    lines = [f".subckt {name} {' '.join(ports)}"]
-    current = object()
-    for device in device_list:
-        group = device["group"]
-        if group != current:
-            label = groups.get(group)
-            if label:
-                lines.append(f"* {label}")
-            current = group
-        lines.append(instance_line(device))
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"
+def netlist_notes(design: dict) -> list[str]:
+    return [f"K = {design['k']:g}, K' = {design['k_prime']:.4g}"]

@@ -1,9 +1,8 @@
 """sizes.toml: the one place where a block's sizes live, read by its netlist writer and layout."""
 
 import math
-from dataclasses import fields
-
-from cuecells.sizing.reference_circuit import ReferenceSizing, devices
+import tomllib
+from pathlib import Path
 
 
 def _value(value) -> str:
@@ -31,7 +30,7 @@ def _table(name: str, values: dict, array: bool = False) -> list[str]:
     return lines
 
 
-def render(sizing: ReferenceSizing, design: dict, generator: str) -> str:
+def render(sizing: dict, design: dict, devices: list, generator: str) -> str:
     """The whole file: a header, [design], [sizing] and one [[device]] table per transistor."""
     lines = [
         f"# Written by {generator}; do not edit.",
@@ -40,8 +39,23 @@ def render(sizing: ReferenceSizing, design: dict, generator: str) -> str:
     ]
     lines += _table("design", design)
     lines.append("")
-    lines += _table("sizing", {field.name: getattr(sizing, field.name) for field in fields(sizing)})
-    for device in devices(sizing):
+    lines += _table("sizing", sizing)
+    for device in devices:
         lines.append("")
         lines += _table("device", device, array=True)
     return "\n".join(lines) + "\n"
+
+
+def read(path) -> dict:
+    """A sizes.toml with its [design], [sizing] and device tables."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"sizes file missing: {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    missing = [key for key in ("design", "sizing", "device") if not table.get(key)]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return table

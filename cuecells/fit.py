@@ -17,11 +17,9 @@ import numpy as np
 from scipy.optimize import least_squares
 from scipy.special import lambertw
 
-from cuecells import spice
-from cuecells.sizing import devices
+from cuecells import kit, physics, spice
+from cuecells.netlist import instance_line
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 T_REF = 300.15
 
 TEMPERATURES_C = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)
@@ -58,7 +56,7 @@ class FitError(RuntimeError):
 
 
 def thermal_voltage(temp_c):
-    return BOLTZMANN * (np.asarray(temp_c, dtype=float) + 273.15) / CHARGE
+    return physics.thermal_voltage(np.asarray(temp_c, dtype=float))
 
 
 def forward_current(x):
@@ -80,7 +78,7 @@ def log_current(p, vg, vs, vd, temp_c):
     """
     (log_is, m, vth0, alpha, alpha2, eta, eta_slope, eta_curve, eta_gate, eta_gate2, eta_gate3, eta_gate_slope,
      body, body_slope, dibl, dibl_slope, dibl_drain, dibl_source, dibl_gate) = p
-    temp_k = np.asarray(temp_c, dtype=float) + 273.15
+    temp_k = np.asarray(temp_c, dtype=float) + physics.ZERO_CELSIUS
     delta = temp_k - T_REF
     ut = thermal_voltage(temp_c)
     vds = vd - vs
@@ -142,7 +140,7 @@ class SubthresholdFit:
         mirrored here. The result is positive when the channel carries current
         from drain to source in an NMOS or from source to drain in a PMOS.
         """
-        sign = devices.device(self.device).sign
+        sign = kit.device_type(self.device).sign
         vg, vs, vd = (sign * np.asarray(v, dtype=float) for v in (vg, vs, vd))
         if np.any(vd < vs):
             raise ValueError("the law holds for V_DS >= 0 only, swap drain and source")
@@ -150,7 +148,7 @@ class SubthresholdFit:
 
     def gate_error_mv(self, vg, vs, vd, temp_c, current):
         """Gate-voltage error of the law at the given currents, in mV, positive where the law gives more current."""
-        sign = devices.device(self.device).sign
+        sign = kit.device_type(self.device).sign
         step = 1e-4
         log_model = np.log(self.current(vg, vs, vd, temp_c))
         rise = np.log(self.current(np.asarray(vg) + sign * step, vs, vd, temp_c)) - np.log(
@@ -185,21 +183,20 @@ def sweep_files(temperatures) -> tuple[str, ...]:
 
 
 def sweep_deck(name: str, w: float, l: float, corner: str, temperatures=TEMPERATURES_C, ng: int = 1) -> str:
-    part = devices.device(name)
-    devices.check_section(corner)
-    sign = part.sign
+    sign = kit.device_type(name).sign
+    kit.check_section(corner)
     current = "-i(vd)" if sign > 0 else "i(vd)"
     labels = " ".join(f"{t:g}" for t in temperatures)
 
     lines = [
         f"* gate sweeps of {name} W/L {w:g}/{l:g} um ng={ng} at {corner}",
-        devices.library_line(name, corner),
+        kit.library_line(name, corner),
         "",
         "vg g 0 0",
         "vs s 0 0",
         "vd d 0 0",
         "vb b 0 0",
-        devices.instance("x1", "d", "g", "s", "b", name, w, l, ng),
+        instance_line({"name": "1", "model": name, "w": w, "l": l, "ng": ng, "d": "d", "g": "g", "s": "s", "b": "b"}),
         "",
         ".control",
         "set num_threads=1",
@@ -232,7 +229,7 @@ def _read_sweep(path: Path, sign: int):
 
 
 def read_sweeps(folder, name: str, temperatures=TEMPERATURES_C) -> list[Sweep]:
-    sign = devices.device(name).sign
+    sign = kit.device_type(name).sign
     folder = Path(folder)
     sweeps = []
     for temp_c in temperatures:
@@ -324,7 +321,7 @@ def window_errors(law: SubthresholdFit, sweeps, windows=None, scale: float = 1.0
     vg, vs, vd, temp_c, current, _ = _points(sweeps, windows)
     if len(vg) == 0:
         raise FitError("no check points inside the windows")
-    sign = devices.device(law.device).sign
+    sign = kit.device_type(law.device).sign
     model = scale * law.current(sign * vg, sign * vs, sign * vd, temp_c)
     millivolts = law.gate_error_mv(sign * vg, sign * vs, sign * vd, temp_c, current / scale)
     return float(np.max(np.abs(model / current - 1.0)) * 100.0), float(np.max(np.abs(millivolts)))
@@ -335,15 +332,19 @@ def _start(sweeps, w: float, l: float) -> dict:
     log_is = math.log(START_CURRENT_PER_SQUARE * w / l)
     reference = min((s for s in sweeps if s.vsb == 0.0), key=lambda s: (abs(s.temp_c - 27.0), s.vds))
     order = np.argsort(reference.current)
-    vth0 = float(np.interp(math.log(0.6 * math.exp(log_is)), np.log(reference.current[order]), reference.vg[order]))
+    log_currents = np.log(reference.current[order])
+    target = math.log(0.6 * math.exp(log_is))
+    if not log_currents[0] <= target <= log_currents[-1]:
+        raise FitError(f"the sweep at {reference.temp_c:g} C does not reach {0.6 * math.exp(log_is):.3g} A")
+    vth0 = float(np.interp(target, log_currents, reference.vg[order]))
     start = dict.fromkeys(PARAMETERS, 0.0)
     start.update(log_is=log_is, m=1.5, vth0=vth0, alpha=-1e-3, eta=START_ETA)
     return start
 
 
 def fit_sweeps(name: str, w: float, l: float, corner: str, sweeps, ng: int = 1, ceiling: float = CURRENT_CEILING) -> SubthresholdFit:
-    devices.device(name)
-    devices.check_section(corner)
+    kit.device_type(name)
+    kit.check_section(corner)
     if not (w > 0 and l > 0):
         raise ValueError(f"w and l must be positive, got {w}, {l}")
     if not ceiling > 0:
@@ -402,7 +403,7 @@ class Request:
     ceiling: float = CURRENT_CEILING
 
 
-def fit_devices(requests, run_dir, workers: int, corners=devices.CORNERS, temperatures=TEMPERATURES_C) -> list[SubthresholdFit]:
+def fit_devices(requests, run_dir, workers: int, corners=kit.PROCESS_SECTIONS, temperatures=TEMPERATURES_C) -> list[SubthresholdFit]:
     """Simulate and fit every request at every corner, in request then corner order.
 
     A request is a Request or a tuple of its fields, (device, w, l) at least.

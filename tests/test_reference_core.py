@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cuecells import measure, spice
-from cuecells.sizing import fit, reference
+from cuecells import fit, measure, spice
+from cuecells.blocks.reference import model
 
 CASES = Path(__file__).parent / "cases" / "reference"
 
@@ -36,32 +36,9 @@ def _synthetic(corner="mos_tt"):
     ]
 
 
-def test_box_tc_by_hand():
-    # 1 mV over 165 C on 151 mV at 27 C
-    temps = [-40.0, 27.0, 125.0]
-    vref = [0.150, 0.151, 0.1505]
-    expected = 1e-3 / (0.151 * 165.0) * 1e6
-    assert reference.box_tc_ppm(temps, vref) == pytest.approx(expected, rel=1e-12)
-    assert reference.box_tc_ppm(temps[::-1], vref[::-1]) == pytest.approx(expected, rel=1e-12)
-    assert reference.box_tc_ppm([-40.0, 125.0], [0.150, 0.151]) == pytest.approx(
-        1e-3 / (0.15 + 67 / 165 * 1e-3) / 165.0 * 1e6, rel=1e-12)
-
-
-@pytest.mark.parametrize("temps, vref, error", [
-    ([-40.0, 125.0], [0.15], ValueError),
-    ([-40.0, -40.0, 125.0], [0.15, 0.15, 0.15], ValueError),
-    ([27.0], [0.15], ValueError),
-    ([-40.0, 125.0], [0.15, float("nan")], ValueError),
-    ([50.0, 125.0], [0.15, 0.151], measure.MeasureError),
-])
-def test_box_tc_bad_input(temps, vref, error):
-    with pytest.raises(error):
-        reference.box_tc_ppm(temps, vref)
-
-
 def test_solve_core_balances_and_hand_vref():
     laws = _synthetic()
-    solution = reference.solve_core(laws, SIZES, 0.5, [-40.0, 27.0, 125.0])
+    solution = model.solve_core(laws, SIZES, 0.5, [-40.0, 27.0, 125.0])
     by_size = {(law.w, law.l): law for law in laws}
     unit, mct, mft, mh = by_size[(1.0, 8.0)], by_size[(7.0, 1.0)], by_size[(20.0, 1.0)], by_size[(0.5, 0.45)]
 
@@ -85,45 +62,45 @@ def test_solve_core_balances_and_hand_vref():
 
 def test_solve_core_bad_input():
     laws = _synthetic()
-    with pytest.raises(ValueError):
-        reference.solve_core(laws, {role: size for role, size in SIZES.items() if role != "mh"}, 0.5, [27.0])
-    with pytest.raises(ValueError):
-        reference.solve_core(laws, dict(SIZES, mx=(1.0, 1.0)), 0.5, [27.0])
-    with pytest.raises(ValueError):
-        reference.solve_core(laws, dict(SIZES, mr=(2.0, 8.0)), 0.5, [27.0])
-    with pytest.raises(ValueError):
-        reference.solve_core(laws, dict(SIZES, mf=(1.0, 8.0, 0)), 0.5, [27.0])
-    with pytest.raises(ValueError):
-        reference.solve_core(laws + _synthetic("mos_ff"), SIZES, 0.5, [27.0])
-    with pytest.raises(ValueError):
-        reference.solve_core(laws, SIZES, 0.05, [27.0])
+    with pytest.raises(ValueError, match=r"sizes lack \['mh'\]"):
+        model.solve_core(laws, {role: size for role, size in SIZES.items() if role != "mh"}, 0.5, [27.0])
+    with pytest.raises(ValueError, match=r"unknown devices \['mx'\]"):
+        model.solve_core(laws, dict(SIZES, mx=(1.0, 1.0)), 0.5, [27.0])
+    with pytest.raises(ValueError, match="mr: expected one fit of sg13_lv_nmos 2/8 um ng=1, found 0"):
+        model.solve_core(laws, dict(SIZES, mr=(2.0, 8.0)), 0.5, [27.0])
+    with pytest.raises(ValueError, match="mf: units must be a positive integer"):
+        model.solve_core(laws, dict(SIZES, mf=(1.0, 8.0, 0)), 0.5, [27.0])
+    with pytest.raises(ValueError, match="fits must share one corner"):
+        model.solve_core(laws + _synthetic("mos_ff"), SIZES, 0.5, [27.0])
+    with pytest.raises(ValueError, match="vin_low must exceed"):
+        model.solve_core(laws, SIZES, 0.05, [27.0])
 
     # a diode far too weak to take the left branch's current
     weak = [law for law in laws if law.device != "sg13_hv_nmos"] + [_law("sg13_hv_nmos", 0.5, 0.45, 5.0, np.log(1e-6))]
-    with pytest.raises(reference.SolveError):
-        reference.solve_core(weak, SIZES, 0.5, [27.0])
+    with pytest.raises(model.SolveError, match="a at 27 C: no balance"):
+        model.solve_core(weak, SIZES, 0.5, [27.0])
 
 
 @pytest.fixture(scope="module")
 def model_and_simulation(tmp_path_factory):
     run_dir = tmp_path_factory.mktemp("reference")
     laws = fit.fit_devices(REQUESTS, run_dir / "fits", workers=3, corners=("mos_tt",))
-    model = reference.solve_core(laws, SIZES, 0.5, fit.TEMPERATURES_C)
+    solution = model.solve_core(laws, SIZES, 0.5, fit.TEMPERATURES_C)
     nodes = spice.run_deck((CASES / "core_tt.sp").read_text(), run_dir / "core", ["nodes.txt"])["nodes.txt"]
     assert nodes[:, 0].tolist() == pytest.approx(list(fit.TEMPERATURES_C))
-    return model, nodes
+    return solution, nodes
 
 
 def test_model_tc_against_simulation(model_and_simulation):
-    model, nodes = model_and_simulation
-    simulated = reference.box_tc_ppm(nodes[:, 0], nodes[:, 3])
-    predicted = reference.box_tc_ppm(model.temps, model.vref)
+    solution, nodes = model_and_simulation
+    simulated = measure.box_tc_ppm(list(zip(nodes[:, 0], nodes[:, 3])))
+    predicted = measure.box_tc_ppm(list(zip(solution.temps, solution.vref)))
     assert abs(predicted - simulated) < TC_SHARE * simulated
 
     # from -10 C up, where gate tunnelling into node a is under 1 % of the left branch
-    warm = model.temps >= -10.0
-    assert np.max(np.abs(model.vref - nodes[:, 3])[warm]) < ROOM_MV * 1e-3
-    assert np.max(np.abs(model.a - nodes[:, 1])[warm]) < 2 * ROOM_MV * 1e-3
+    warm = solution.temps >= -10.0
+    assert np.max(np.abs(solution.vref - nodes[:, 3])[warm]) < ROOM_MV * 1e-3
+    assert np.max(np.abs(solution.a - nodes[:, 1])[warm]) < 2 * ROOM_MV * 1e-3
 
 
 @pytest.mark.xfail(strict=True, reason=(
@@ -131,5 +108,5 @@ def test_model_tc_against_simulation(model_and_simulation):
     "the left branch carries 0.39 pA there, and gate tunnelling from vin_low through the mct and mft overlaps "
     "adds about 60 fA into node a, which the channel laws leave out"))
 def test_model_vref_against_simulation_when_cold(model_and_simulation):
-    model, nodes = model_and_simulation
-    assert np.max(np.abs(model.vref - nodes[:, 3])) < ROOM_MV * 1e-3
+    solution, nodes = model_and_simulation
+    assert np.max(np.abs(solution.vref - nodes[:, 3])) < ROOM_MV * 1e-3

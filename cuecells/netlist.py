@@ -1,0 +1,106 @@
+"""Netlist lines of the kit's devices from a block's device list, and the netlist entry.
+
+python -m cuecells.netlist BLOCK writes cells/BLOCK/BLOCK.spice from cells/BLOCK/sizes.toml.
+"""
+
+import argparse
+import sys
+
+from cuecells import blocks, kit, sizes_file
+
+FIELDS = ("name", "model", "w", "l", "d", "g", "s", "b")
+TERMINALS = ("d", "g", "s", "b")
+
+
+def _word(value) -> bool:
+    return isinstance(value, str) and bool(value) and not any(character.isspace() for character in value)
+
+
+def check_device(device: dict):
+    """Raise ValueError for an entry that would make a wrong or broken instance; returns its kit type."""
+    missing = [key for key in FIELDS if key not in device]
+    if missing:
+        raise ValueError(f"device {device.get('name', '?')} lacks {', '.join(missing)}")
+    if not _word(device["name"]):
+        raise ValueError(f"a device name must be one word, not {device['name']!r}")
+    if "m" in device and device["m"] != 1:
+        raise ValueError(f"device {device['name']}: repeat the instance instead of m={device['m']}")
+    for terminal in TERMINALS:
+        if not _word(device[terminal]):
+            raise ValueError(f"device {device['name']}: terminal {terminal} has no net")
+    try:
+        return kit.check_size(device["model"], float(device["w"]), float(device["l"]), device.get("ng", 1))
+    except ValueError as error:
+        raise ValueError(f"device {device['name']}: {error}") from None
+
+
+def device(name, model, w, l, d, g, s, b, group="", ng=1) -> dict:
+    """One entry of a device list, with each finger on the 10 nm step that the PCells need for contacts."""
+    return {"name": name, "model": model, "w": _snap(w, 0.01 * ng), "l": _snap(l), "ng": ng,
+            "d": d, "g": g, "s": s, "b": b, "group": group}
+
+
+def _snap(value_um: float, step_um: float = 0.005) -> float:
+    return round(round(value_um / step_um) * step_um, 3)
+
+
+def instance_line(entry: dict) -> str:
+    check_device(entry)
+    line = (f"x{entry['name']} {entry['d']} {entry['g']} {entry['s']} {entry['b']} {entry['model']} "
+            f"w={float(entry['w']):g}u l={float(entry['l']):g}u")
+    if entry.get("ng", 1) != 1:
+        line += f" ng={entry['ng']}"
+    return line
+
+
+def subcircuit(devices, name: str, ports, groups=None) -> str:
+    """A .subckt of the devices, each run of one group under its label from groups."""
+    if not devices:
+        raise ValueError(f"{name}: the device list is empty")
+    if len(set(ports)) != len(ports):
+        raise ValueError(f"{name}: a port is listed twice")
+    nets = {entry[terminal] for entry in devices for terminal in TERMINALS if terminal in entry}
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise ValueError(f"{name}: ports {', '.join(unknown)} are on no device")
+
+    groups = groups or {}
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    current = object()
+    for entry in devices:
+        group = entry.get("group", "")
+        if group != current:
+            if groups.get(group):
+                lines.append(f"* {groups[group]}")
+            current = group
+        lines.append(instance_line(entry))
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def write(block: str) -> str:
+    """The netlist text of a block from its committed sizes.toml."""
+    circuit = blocks.circuit(block)
+    path = blocks.sizes_path(block)
+    sizes = sizes_file.read(path)
+    header = [f"* {circuit.TITLE}",
+              f"* Written by python -m cuecells.netlist {block} from {path.relative_to(blocks.ROOT)}; do not edit."]
+    header += [f"* {note}" for note in circuit.netlist_notes(sizes["design"])]
+    return "\n".join(header) + "\n" + subcircuit(sizes["device"], circuit.NAME, circuit.PORTS, circuit.GROUPS)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m cuecells.netlist")
+    parser.add_argument("block")
+    arguments = parser.parse_args(argv)
+    try:
+        text = write(arguments.block)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    blocks.netlist_path(arguments.block).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
