@@ -9,7 +9,7 @@ import sys
 from cuecells import blocks, kit, sizes_file
 
 FIELDS = ("name", "model", "w", "l", "d", "g", "s", "b")
-TERMINALS = ("d", "g", "s", "b")
+NETS = ("d", "g", "s", "b")
 
 
 def _word(value) -> bool:
@@ -25,7 +25,7 @@ def check_device(device: dict):
         raise ValueError(f"a device name must be one word, not {device['name']!r}")
     if "m" in device and device["m"] != 1:
         raise ValueError(f"device {device['name']}: repeat the instance instead of m={device['m']}")
-    for terminal in TERMINALS:
+    for terminal in NETS:
         if not _word(device[terminal]):
             raise ValueError(f"device {device['name']}: terminal {terminal} has no net")
     try:
@@ -59,7 +59,7 @@ def subcircuit(devices, name: str, ports, groups=None) -> str:
         raise ValueError(f"{name}: the device list is empty")
     if len(set(ports)) != len(ports):
         raise ValueError(f"{name}: a port is listed twice")
-    nets = {entry[terminal] for entry in devices for terminal in TERMINALS if terminal in entry}
+    nets = {entry[terminal] for entry in devices for terminal in NETS if terminal in entry}
     unknown = [port for port in ports if port not in nets]
     if unknown:
         raise ValueError(f"{name}: ports {', '.join(unknown)} are on no device")

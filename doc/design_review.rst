@@ -1,8 +1,9 @@
 Design review
 =============
 
-The design review of the regulator plan raised the findings below before any design work. Each
-has a row with its failing case, severity, fix, and the test or run that covers it. Where the block
+The reviews of the regulator plan, before any design work and after the first reference, and the
+review of the first reference itself raised the findings below. Each has a row with its failing
+case, severity, fix, and the test or run that covers it. Where the block
 is not built yet, the row names the block that will cover it, and its specification rows stay
 in ``signoff/pending``.
 
@@ -125,86 +126,182 @@ Findings of the plan's review
    * - R19
      - The over-voltage path must be fast.
      - medium
-     - Sized for the time it has; the start-up bench runs both tap orders. The second review
-       (case 5 below) corrects the time to about 3 ns.
+     - Sized for the time it has; the start-up bench runs both tap orders. R24 below
+       corrects the time to about 3 ns.
      - Driver and regulator issues (``startup_peak`` pending).
 
-Cases from the second review of the plan
-----------------------------------------
+Later cases on the plan
+-----------------------
 
-A second review read the plan and the specification and raised six cases. Cases 5 and 6 were
-checked here by a hand calculation and a one-block simulation; the others concern blocks that
-are not built, were checked by reading the plan, and held. Each rule below is carried in the
-reason of the pending row that the block will close.
+R20 to R25 came from reading the plan and the specification again after the first reference was
+built. R24 was checked here by a hand calculation and R25 by a one-block simulation. The others
+concern blocks that are not built, were checked by reading the plan, and held. Each rule is carried
+in the reason of the pending row that the block will close.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 30 30
+   :widths: 5 28 7 30 30
 
-   * - case
+   * - finding
      - failing case
-     - rule for the block
-     - state
-   * - 1
-     - With the over-voltage path active, the pass gate sits at ``vin_high``, so the LV sink's
-       drain, which is the same node, sees 1.7 V and 1.9 V at ripple peaks, above its 1.65 V
+     - severity
+     - fix
+     - covered by
+   * - R20
+     - With the over-voltage path active, the pass gate, the HV diode and the LV sink's drain are
+       one node at ``vin_high``, so the sink's drain sees 1.9 V at ripple peaks, above its 1.65 V
        limit. No row checks device stress.
-     - An HV NMOS cascode between the LV sink and the pass gate keeps the sink's drain under
-       1.65 V; the driver bench reports that drain with the over-voltage path on at 1.9 V.
-     - Driver not built; in ``cuecells:cell:driver``.
-   * - 2
+     - high
+     - An HV NMOS cascode between the LV sink and the pass gate; the driver bench reports the
+       sink's drain with the over-voltage path on and 1.9 V on ``vin_high``.
+     - Driver issue (``cuecells:cell:driver`` and ``driver_stress`` pending).
+   * - R21
      - Settling is judged against ``vout``'s own final value, so a regulator stuck at 0 V or
        0.4 V passes ``startup_settle`` and ``startup_peak``.
+     - high
      - The start-up bench prints ``settle_us`` only when ``vout`` ends between 1.029 V and
        1.071 V in both tap orders at the trimmed code, and fails otherwise.
-     - Regulator not built; in ``regulator:spec:startup_settle``.
-   * - 3
+     - Regulator issue (``regulator:spec:startup_settle`` pending).
+   * - R22
      - ``vout`` is trimmed and judged at 50 µA only; at 5 µA and 125 °C the amplifier output must
-       move about 85 mV and ``vout`` about 17 mV, outside the ±2 mV budget term.
-     - The ``dc`` bench holds the trimmed code and includes 5 µA and 100 µA loads at every
-       temperature in ``vout_min_v`` and ``vout_max_v``; ``ignd_ua`` stays at 50 µA.
-     - Regulator not built; in ``regulator:spec:vout_low`` and ``vout_high``.
-   * - 4
+       move about 85 mV and ``vout`` about 17 mV.
+     - high
+     - The ``dc`` bench holds the trimmed code and includes 5 µA and 100 µA loads in
+       ``vout_min_v`` and ``vout_max_v``; the amplifier's DC gain target is 50 dB.
+     - Regulator and amplifier issues (``vout_low``, ``vout_high``, ``amplifier_gain`` pending).
+   * - R23
      - A probe in series with the one ``vout`` port of the extracted regulator measures an
        impedance ratio, not loop gain, because divider and compensation join inside the cell.
-     - The regulator cell gets a sense port carrying the divider, the compensation capacitor and
-       every feedback connection, joined to ``vout`` outside the cell with the probe in that joint.
-     - Regulator not built; in ``regulator:spec:phase_margin``.
-   * - 5
-     - 125 µA into 4 pF is 31 V/µs, not 1.7 V/µs, so ``vout`` passes from 1.12 V to 1.2 V in
-       2.6 ns (hand calculation: 0.08 V × 4 pF / 125 µA), not 47 ns.
+     - high
+     - A sense port carries the divider, the compensation capacitor and every feedback
+       connection, joined to ``vout`` outside the cell with the probe in that joint.
+     - Regulator issue (``regulator:spec:phase_margin`` pending).
+   * - R24
+     - 125 µA into 4 pF is 31 V/µs, so ``vout`` passes from 1.12 V to 1.2 V in 2.6 ns (hand
+       calculation: 0.08 V × 4 pF / 125 µA), not the 47 ns of R19.
+     - high
      - Soft start limits the slew of ``vout`` so that the over-voltage path's real delay fits in
-       80 mV in both tap orders; the start-up bench runs at 5 µA and 100 µA.
-     - Held; regulator not built; in ``regulator:spec:startup_peak``. R19's 47 ns is wrong.
-   * - 6
+       80 mV in both tap orders, at 5 µA and 100 µA.
+     - Regulator issue (``regulator:spec:startup_peak`` pending).
+   * - R25
      - R2's gate voltage (about 0.42 V at its ZTC point) cannot come from a branch on
-       ``vin_low``: it leaves 30 mV for the current source. In a one-block run (tt, 27 °C, an LV
-       PMOS source at V_SG = 0.3 V into a 0.3/20 µm LV NMOS diode at 0.424 V, deck
-       ``benches/studies/r2_gate_from_vin_low.sp``), the diode moved
-       from 0.411 V to 0.485 V as ``vin_low`` went from 0.433 V to 0.567 V, 0.55 V/V.
-     - R2's control branch runs from ``vout`` with a start-up path from ``vin_low`` that turns
-       R2 on before ``vout`` is up. The reference cell does not hold it, since its ``vref`` is
-       about 160 mV; it belongs to the divider.
-     - Held; decided with the reference; divider not built; in ``cuecells:cell:divider``.
+       ``vin_low``. In a one-block run (tt, 27 °C, an LV PMOS source at V_SG = 0.3 V into a
+       0.3/20 µm LV NMOS diode, ``ngspice benches/studies/r2_gate_from_vin_low.sp`` beside the
+       kit's ``.spiceinit``), the diode moved from 0.411 V to 0.485 V as ``vin_low`` went from
+       0.433 V to 0.567 V, 0.55 V/V.
+     - high
+     - R2's control branch runs from ``vout`` with a start-up path from ``vin_low``.
+     - Divider issue (``cuecells:cell:divider`` pending).
+
+Review of the first reference
+-----------------------------
+
+The first reference was simulated alone at each corner's own temperature, and its code and tests
+were read. R26 to R29 are answered by the reference rework, whose rows are on the locked pending
+list (``reference_settle``, ``reference_drift``, ``reference_rail``, ``reference_ripple``,
+``reference_bias_cold``). R31 to R33 are answered by the repairs below, and the figures of the
+first reference in the sign-off report did not change with them (the same seven figures in
+``report.json`` before and after, and the same 60 values in ``spec/values.csv``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R26
+     - ``vref`` settles to 1 mV after 2.2 ms at ``tt``, 10 ms at ``ff_high_cold`` and 0.26 s at
+       ``sf_low_cold`` after a 1 µs ramp of its rail, against the 50 µs start-up row.
+     - high
+     - No node biased by leakage; the bias source gives at least 2 nA at -40 °C.
+     - Reference rework (``reference_settle``, ``reference_settle_mc``, ``reference_bias_cold``
+       pending).
+   * - R27
+     - On ``vin_low``, ``vref`` moves 10 to 15 mV/V when hot and 32 to 53 mV/V at -40 °C, and
+       its mean shifts by 3 to 10 mV under 0.05 V of ripple at the cold corners.
+     - high
+     - The reference and the amplifier run on ``vout`` with start-up paths from ``vin_low``.
+     - Reference rework (``reference_rail``, ``reference_ripple`` pending).
+   * - R28
+     - ``vref`` moves 1.67 mV from its 27 °C value at ``fs_high_hot``, about 11 mV at ``vout``
+       against the 3.2 mV budget term.
+     - high
+     - The sizing minimises the largest deviation from the 27 °C value at the worst corner.
+     - Reference rework (``reference_drift``, ``reference_drift_mc`` pending).
+   * - R29
+     - 300 samples of the extracted reference gave a TC sigma of 27 ppm/°C and three samples
+       over 150 ppm/°C, the worst 167.
+     - high
+     - The sizing reports the Monte Carlo sigma and designs for mean plus 4 sigma under
+       150 ppm/°C.
+     - Reference rework (``reference_tc_mc`` and a 300-sample draw at each review).
+   * - R30
+     - 15 mV of corner spread plus 8 sigma of 4.1 mV is about 315 mV at ``vout``, against a
+       195 mV trim range.
+     - medium
+     - The reworked reference reports its spread and sigma; the divider's sizing closes the
+       budget with them.
+     - Divider issue (``cuecells:cell:divider`` pending).
+   * - R31
+     - The 4 U_T check read the grid's choice while ``sizes.toml`` came from a hook that existed
+       only for the K = 1 patch; with no feasible sizing the choice fell back to all sizings.
+     - high
+     - ``Solution`` holds the chosen sizing's own runs and refuses runs of another sizing; its
+       ``failures()`` (4 U_T on every pair device, worst TC within ``reference_tc``) gate the
+       write; no feasible sizing raises. The K = 1 patch now changes the committed
+       ``sizes.toml``, and the fault's build starts from the netlists.
+     - ``tests/test_reference_solve.py``: ``test_written_sizing_under_its_margin_fails_with_nothing_written``,
+       ``test_no_feasible_sizing_fails_with_nothing_written``,
+       ``test_tc_just_past_the_specification_fails_with_nothing_written``,
+       ``test_solution_refuses_runs_of_another_sizing``; the ``k_equals_one`` fault (caught by
+       ``spec:reference_tc`` at 883 ppm/°C in the sign-off run on commit ``fa02156``).
+   * - R32
+     - The bad-deck tests accepted any error, and the pickers had no test in both orders.
+     - medium
+     - Every error test names its error (``match=``); the least margin, the worst TC, the
+       sizing's choice (shared with the crossings), the model's best and the crossings' pick are
+       tested on unequal values in both orders and on a tie; ``run_deck`` has a 1800 s time-out;
+       every interpolation raises outside its range.
+     - ``tests/test_spice.py`` (``test_hung_run_becomes_an_error``, a 10 ms transient at a 1 ps
+       step against a 1 s time-out), ``tests/test_reference_solve.py``, ``tests/test_measure.py``,
+       ``tests/test_fit.py``, ``tests/test_kit.py``, ``tests/test_layout_*.py``. The spice tests
+       were run once with ``PDK_ROOT`` unset (8 failed, each on ``PDK_ROOT is not set``; the
+       thread-limit test passed, since that check comes first) and once with ngspice off the
+       path (7 failed, each on ``ngspice not found on PATH``; the thread-limit and kit tests
+       passed).
+   * - R33
+     - Five ``reference_*`` modules sat in the library package, corners were copied into code,
+       and the generic writers imported the reference's sizing.
+     - medium
+     - The library holds what every block uses; the reference's code is in
+       ``cuecells/blocks/reference/``; corners and limits come from ``cuecells.spec``; one device
+       table in ``cuecells.kit``, checked against the kit's own PCell limits.
+     - ``tests/test_kit.py`` (``test_device_table_holds_the_kit_pcell_limits``, HV width at
+       0.295 µm and 0.30 µm), ``tests/test_spec.py``, ``tests/test_netlist.py``; ``.ci/run``
+       regenerates the files of every block in ``CELLS`` and compares them with the committed
+       ones.
 
 CI time
 -------
 
-``.ci/run`` was timed on a clean clone of main with an empty HOME, once on all eight cores of
-the development machine and once held to two of them with ``taskset -c 0,1``. The steps' times
-come from the sign-off's own report and pytest; the build is the rest.
+``.ci/run`` was timed on a clean clone of commit ``fa02156`` with an empty HOME, once on all eight
+cores of the development machine and once held to two of them with ``taskset -c 0,1``. The
+steps' times come from the sign-off's own report and pytest; the build is the rest.
 
 =========================================================  ==========  ==========
 step                                                       8 cores     2 cores
 =========================================================  ==========  ==========
-venv, sizing (fits and the 650-run grid), netlist, layout  about 180 s about 270 s
-unit tests                                                 83 s        80 s
-sign-off: DRC, LVS, extraction of the reference            9 s         19 s
-sign-off: ``reftemp`` at five corners and 40 samples       9 s         36 s
-sign-off: the ``k_equals_one`` fault (sizing again)        170 s       300 s
-total                                                      453 s       716 s
+venv, sizing (fits and the 650-run grid), netlist, layout  134 s       227 s
+unit tests                                                 68 s        68 s
+sign-off: DRC, LVS, extraction of the reference            10 s        11 s
+sign-off: ``reftemp`` at five corners and 40 samples       8 s         22 s
+sign-off: the ``k_equals_one`` fault (netlist and layout)  9 s         9 s
+total                                                      229 s       337 s
 =========================================================  ==========  ==========
 
-The 60-minute limit on two cores leaves 48 minutes for the blocks to come; with 25 % margin
-the total may grow to 45 minutes. The sizing is the largest part, twice over, because the fault
-repeats it.
+The 60-minute limit on two cores leaves about 54 minutes for the blocks to come; with 25 % margin
+the total may grow to 45 minutes. The sizing is the largest part. The fault no longer repeats it,
+because its patch changes the committed ``sizes.toml`` and its build starts from the netlists.

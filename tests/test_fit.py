@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cuecells import fit, kit, spice
+from cuecells import fit, kit, spec, spice
 
 CASES = Path(__file__).parent / "cases" / "fit"
 TEMPERATURES = (-40, 0, 27, 85, 125)
@@ -117,6 +117,11 @@ def test_gate_error_by_hand():
     current = law.current(-0.10, 0.0, -0.3, 27.0)
     assert law.gate_error_mv(-0.10, 0.0, -0.3, 27.0, current / 1.01) == pytest.approx(1.25 * ut * np.log(1.01) * 1e3, rel=0.01)
     assert law.gate_error_mv(-0.10, 0.0, -0.3, 27.0, current * 1.01) < 0
+
+
+def test_fit_temperatures_span_the_specification():
+    assert (fit.TEMPERATURES_C[0], fit.TEMPERATURES_C[-1]) == spec.load().temperature_range()
+    assert list(fit.TEMPERATURES_C) == sorted(set(fit.TEMPERATURES_C))
 
 
 def test_nokit_raises(tmp_path):

@@ -84,39 +84,23 @@ def test_mirror_cell_has_labelled_ports_on_grid(tmp_path, run_build, gds_lines):
     assert "off_grid 0" in lines
 
 
-def test_long_row_without_inner_tie_fails_lu_b(tmp_path, run_build):
+@pytest.mark.parametrize("case, rule", [("layout_long_row.toml", "LU.b"), ("layout_pmos_long_row.toml", "LU.a")])
+def test_long_row_with_ties_out_of_reach_fails(tmp_path, run_build, case, rule):
+    # NMOS units with substrate ties, or PMOS units with n-well ties, at the row's ends only
     gds = tmp_path / "long.gds"
 
-    result = run_build(CASES / "layout_long_row.toml", gds, "row_width=90")
+    result = run_build(CASES / case, gds, "row_width=90")
 
     assert result.returncode != 0
-    assert "ValueError: LU.b" in result.stderr + result.stdout
+    assert f"ValueError: {rule}: the point" in result.stderr + result.stdout
     assert not gds.exists()
 
 
-def test_pmos_row_with_n_taps_out_of_reach_fails_lu_a(tmp_path, run_build):
+@pytest.mark.parametrize("case", ["layout_long_row.toml", "layout_pmos_long_row.toml"])
+def test_long_row_split_by_the_placer_passes(tmp_path, run_build, case):
     gds = tmp_path / "long.gds"
 
-    result = run_build(CASES / "layout_pmos_long_row.toml", gds, "row_width=90")
-
-    assert result.returncode != 0
-    assert "ValueError: LU.a" in result.stderr + result.stdout
-    assert not gds.exists()
-
-
-def test_pmos_row_split_by_the_placer_passes_lu_a(tmp_path, run_build):
-    gds = tmp_path / "long.gds"
-
-    result = run_build(CASES / "layout_pmos_long_row.toml", gds)
-
-    assert result.returncode == 0, result.stderr
-    assert gds.exists()
-
-
-def test_long_row_split_by_the_placer_passes(tmp_path, run_build):
-    gds = tmp_path / "long.gds"
-
-    result = run_build(CASES / "layout_long_row.toml", gds)
+    result = run_build(CASES / case, gds)
 
     assert result.returncode == 0, result.stderr
     assert gds.exists()

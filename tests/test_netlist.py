@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from cuecells import blocks, netlist
@@ -78,3 +81,10 @@ def test_reference_netlist_names_its_generator():
     lines = netlist.write("reference").splitlines()
     assert lines[1] == "* Written by python -m cuecells.netlist reference from cells/reference/sizes.toml; do not edit."
     assert blocks.names() == ["reference"]
+
+
+def test_makefile_cells_are_the_blocks():
+    root = Path(__file__).resolve().parents[1]
+    listed = subprocess.run(["make", "-s", "cells"], cwd=root, capture_output=True, text=True, timeout=60)
+    assert listed.returncode == 0, listed.stderr
+    assert listed.stdout.split() == blocks.names()

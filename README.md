@@ -6,9 +6,20 @@ regulator fed from two rectifier taps (0.5 V and 1.5 V): an all-MOS subthreshold
 class-AB inverter-input error amplifier with adaptive bias, an `sg13_hv_pmos` pass device and a
 MOS divider with a 4-bit trim. A 16x16 SRAM for tag state follows.
 
-The first cell is the reference (`cells/reference/`). Its design notes are in
-`doc/reference.rst`, and the findings of the plan's review with the test or run that covers each
-are in `doc/design_review.rst`.
+The first cell is the reference. Its design notes are in `doc/reference.rst`, and the findings of
+the plan's review with the test or run that covers each are in `doc/design_review.rst`.
+
+## Folders
+
+| folder | holds |
+|---|---|
+| `cuecells/` | the library that every block uses: kit facts and the device table (`kit.py`), the specification's corners and limits (`spec.py`), the ngspice runner and wrdata reader (`spice.py`), measurements, device-law fits, the netlist-line writer and the layout library (`layout/`) |
+| `cuecells/blocks/BLOCK/` | a block's design code: circuit, simulation, model, solve |
+| `cells/BLOCK/` | a block's data and generated outputs: `sizes.toml` and the netlist `BLOCK.spice` |
+| `benches/` | sign-off benches; `benches/studies/` holds the decks and scripts behind figures in `doc/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests; `tests/cases/` our own inputs, `tests/faults/` the planted faults |
+| `doc/` | design notes and the design review table |
 
 ## Set-up on a fresh machine
 
@@ -16,9 +27,14 @@ are in `doc/design_review.rst`.
     make test     # the unit tests
 
 Both install the Python packages they need into `.venv` from `pyproject.toml`. Other targets are
-`sizing`, `netlists`, `layout`, `signoff`, `pending` (prints the open rows) and `crossings` (the
+`sizing`, `netlists`, `layout` (each over every block in `CELLS`, or one block as `sizing-BLOCK`,
+`netlist-BLOCK`, `layout-BLOCK`), `signoff`, `pending` (prints the open rows) and `crossings` (the
 corner crossings that CI does not run). `JOBS=N` sets how many ngspice and fit processes the
-sizing runs at once.
+sizing runs at once. The entries behind them take the block's name:
+
+    python -m cuecells.sizing BLOCK
+    python -m cuecells.netlist BLOCK
+    klayout -zz -rd cell=BLOCK -r cuecells/layout/build_cell.py
 
 ## Tools
 
