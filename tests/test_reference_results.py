@@ -27,10 +27,13 @@ def test_table_and_sample_statistics_by_hand():
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda folder: (folder / "ss_low_hot" / "run.log").unlink(), "run log missing"),
-    (lambda folder: (folder / "tt" / "run.log").write_text("tc_ppm = 10\n"), "no vref_v"),
+    (lambda folder: (folder / "ss_low_hot" / "run.log").unlink(), "deck value file missing"),
+    (lambda folder: (folder / "tt" / "run.log").write_text("tc_ppm = 10\n"), "expected one vref_v line, found 0"),
     (lambda folder: (folder / "tt" / "run.log").write_text("vref_v = 0.16\ntc_ppm = lots\n"), "tc_ppm is not a number"),
-    (lambda folder: (folder / "tt_sample_2" / "run.log").write_text("tc_ppm = nan\n"), "tc_ppm is nan"),
+    (lambda folder: (folder / "tt_sample_2" / "run.log").write_text(
+        "vref_v = 0.16\ntc_ppm = nan\niref_na = 6\niref_hot_na = 30\nvref_line_mv_per_v = 9\n"), "tc_ppm is nan"),
+    (lambda folder: (folder / "tt" / "run.log").write_text(
+        "vref_v = 0.16\nvref_v = 0.17\ntc_ppm = 10\n"), "expected one vref_v line, found 2"),
     (lambda folder: [shutil.rmtree(path) for path in folder.glob("tt_sample_*")], "no Monte Carlo samples"),
 ])
 def test_missing_or_garbled_runs_fail(tmp_path, edit, message):

@@ -8,14 +8,16 @@ sample statistics of doc/reference.rst. A missing folder, log or figure is an er
 
 import argparse
 import math
-import re
 import statistics
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from cuecells.measure import MeasureError, read_deck_value  # noqa: E402
+
 CORNERS = ("tt", "ss_low_hot", "ff_high_cold", "sf_low_cold", "fs_high_hot")
 FIGURES = ("vref_v", "tc_ppm", "vref_line_mv_per_v", "iref_na", "iref_hot_na")
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 
 class ResultsError(ValueError):
@@ -24,26 +26,10 @@ class ResultsError(ValueError):
 
 def figures(log: Path) -> dict:
     """The FIGURES that one run printed, each exactly once."""
-    if not log.is_file():
-        raise ResultsError(f"run log missing: {log}")
-    found = {}
-    for line in log.read_text().splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise ResultsError(f"{log}: {name} printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ResultsError(f"{log}: {name} is not a number: {text!r}") from None
+    found = {name: read_deck_value(log, name) for name in FIGURES}
+    for name, value in found.items():
         if not math.isfinite(value):
             raise ResultsError(f"{log}: {name} is {value}")
-        found[name] = value
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise ResultsError(f"{log}: no {', '.join(missing)}")
     return found
 
 
@@ -77,7 +63,7 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         print(report(Path(arguments.folder)))
-    except ResultsError as error:
+    except (ResultsError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
