@@ -1,4 +1,4 @@
-"""Box-method temperature coefficient of a swept vref, standard library only.
+"""Box TC, drift and settling of the reference's bench, standard library only.
 
 The box method takes vnom at the typical corner's temperature, and the deck's TC must agree with
 the recomputed one within the limit of the specification's reference_tc_recomputed row.
@@ -14,6 +14,13 @@ from cuecells import spec
 from cuecells.spice import SpiceError, read_rows
 
 AGREEMENT_ROW = "reference_tc_recomputed"
+
+# regulator output that the divider makes of vref
+VOUT_NOMINAL_V = 1.05
+
+# start-up transient of the bench
+RAMP_END_S = 1e-6
+SETTLE_BAND_V = 1e-3
 
 
 class MeasureError(ValueError):
@@ -88,6 +95,83 @@ def box_tc_ppm(rows) -> float:
     return (max(values) - min(values)) / (nominal * (max(temperatures) - min(temperatures))) * 1e6
 
 
+def largest_deviation_v(rows) -> float:
+    """max(vmax - vnom, vnom - vmin) over the sweep, vnom at the typical corner's temperature."""
+    rows = checked(rows)
+    nominal = value_at(rows, nominal_c())
+    values = [v for _, v in rows]
+    return max(max(values) - nominal, nominal - min(values))
+
+
+def drift_at_vout_mv(rows) -> float:
+    """The largest deviation of vref from vnom, at vout through the divider's gain of 1.05 V / vnom."""
+    rows = checked(rows)
+    nominal_temp = nominal_c()
+    nominal = value_at(rows, nominal_temp)
+    if not nominal > 0:
+        raise MeasureError(f"vref at {nominal_temp:g} C is {nominal} V, the drift needs a positive value")
+    return largest_deviation_v(rows) * VOUT_NOMINAL_V / nominal * 1e3
+
+
+def transient_checked(rows) -> list[tuple[float, float]]:
+    """(time, value) rows in their own order, two or more, finite, time strictly increasing."""
+    rows = [(float(t), float(v)) for t, v in rows]
+    if len(rows) < 2:
+        raise MeasureError(f"needs two or more rows, found {len(rows)}")
+    if not all(math.isfinite(t) and math.isfinite(v) for t, v in rows):
+        raise MeasureError("non-finite value")
+    for number, ((first, _), (second, _)) in enumerate(zip(rows, rows[1:]), start=2):
+        if not second > first:
+            raise MeasureError(f"row {number}: time {second:g} s does not increase from {first:g} s")
+    return rows
+
+
+def read_transient(path) -> list[tuple[float, float]]:
+    """(time in s, value) rows of a two-column wrdata file, in the file's order."""
+    try:
+        table = read_rows(path)
+    except SpiceError as error:
+        raise MeasureError(str(error)) from None
+    if len(table[0]) != 2:
+        raise MeasureError(f"{path}: {len(table[0])} columns, expected 2")
+    try:
+        return transient_checked(table)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def settling_time_s(rows, vref_dc_v: float) -> float:
+    """Time after the ramp's end until vref stays within the band around its DC value.
+
+    The crossing into the band is interpolated between the last sample outside it and the next
+    one. A waveform inside the band at every sample after the ramp's end settles in 0 s.
+    """
+    rows = transient_checked(rows)
+    if not math.isfinite(vref_dc_v):
+        raise MeasureError(f"vref DC value is {vref_dc_v}")
+    if not rows[-1][0] > RAMP_END_S:
+        raise MeasureError(
+            f"no sample after the ramp's end at {RAMP_END_S:g} s, the run ends at {rows[-1][0]:g} s"
+        )
+
+    outside = [
+        index for index, (t, v) in enumerate(rows) if t > RAMP_END_S and abs(v - vref_dc_v) > SETTLE_BAND_V
+    ]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    if last == len(rows) - 1:
+        raise MeasureError(
+            f"vref {rows[-1][1]:.6g} V is still more than {SETTLE_BAND_V * 1e3:g} mV from its DC value "
+            f"{vref_dc_v:.6g} V at the end of the run, {rows[-1][0]:g} s"
+        )
+
+    (t0, v0), (t1, v1) = rows[last], rows[last + 1]
+    edge = vref_dc_v + math.copysign(SETTLE_BAND_V, v0 - vref_dc_v)
+    crossing = t0 + (t1 - t0) * (v0 - edge) / (v0 - v1)
+    return crossing - RAMP_END_S
+
+
 def check_tc(deck_ppm: float, recomputed_ppm: float) -> None:
     """Raise when the deck's tc_ppm and the recomputed one differ by more than the row's limit."""
     if not (math.isfinite(deck_ppm) and math.isfinite(recomputed_ppm)):
@@ -127,6 +211,13 @@ def bench_check(folder) -> tuple[float, float]:
     return deck, recomputed
 
 
+def bench_settle_s(folder) -> float:
+    """The settling time of a reftemp run folder, from its start-up transient and DC value."""
+    folder = Path(folder)
+    rows = read_transient(folder / "reftemp_settle.dat")
+    return settling_time_s(rows, read_deck_value(folder / "reftemp_settle.txt", "vref_dc_v"))
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m cuecells.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -149,6 +240,8 @@ def main(argv=None) -> int:
             deck, recomputed = bench_check(folder)
             print(f"tc_recomputed_ppm = {recomputed:.4f}")
             print(f"tc_agreement_ppm = {abs(deck - recomputed):.4f}")
+            print(f"drift_recomputed_mv = {drift_at_vout_mv(read_sweep(Path(folder) / 'reftemp_tc.dat')):.4f}")
+            print(f"settle_us = {bench_settle_s(folder) * 1e6:.4f}")
             check_tc(deck, recomputed)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,188 +1,191 @@
 Reference
 =========
 
-The reference makes ``vref`` for the error amplifier from the 0.5 V rectifier tap ``vin_low``.
-It is an all-MOS subthreshold circuit in three parts: a CTAT pair, a PTAT pair that adds its
-slope in a branch of its own, and a bias source for the amplifier's tail currents. Every device
-is an LV or HV MOS transistor of the kit, and the cell has no ideal element.
+The reference makes ``vref`` for the error amplifier and the bias currents of its tails. It runs
+on ``vout``, which is its port ``vdd`` (1.05 V nominal), and is a subthreshold MOS circuit with
+the parts of the paper's Section 3: a self-biased current source with start-up, a CTAT pair, a
+PTAT pair and MOS averaging capacitors. Every device is an LV or HV MOS transistor of the kit,
+and the cell has no ideal element.
 
 Ports
 -----
 
-===========  =========  ============================================================
+===========  =========  ===================================================================
 port         direction  notes
-===========  =========  ============================================================
-``vin_low``  supply     0.45 V to 0.55 V, 0.433 V to 0.567 V in the line bench
-``vref``     output     about 160 mV, labelled in the top cell
-``pbias``    output     gate of the bias source's PMOS diode, for PMOS tail sources
-``nbias``    output     gate of the bias source's NMOS diode, for NMOS tail sinks
+===========  =========  ===================================================================
+``vdd``      supply     ``vout`` in the regulator, 1.05 V; the rows hold from 0.95 V to 1.15 V
+``vref``     output     about 537 mV, labelled in the top cell
+``pbias``    output     gate of the HV PMOS mirror (6/1.5 µm units, sources on the filtered rail)
+``nbias``    output     gate of an LV NMOS diode (0.3/20 µm) that carries one unit current
 ``vss``      ground     substrate
-===========  =========  ============================================================
+===========  =========  ===================================================================
 
 Circuit
 -------
 
-The CTAT pair is the cell that measured best in the plan: an ``sg13_lv_nmos`` at V_GS = 0
-(``mc``) feeds a diode-connected ``sg13_hv_nmos`` (``mh``). The leakage of ``mc`` biases
-``mh``, so node ``a`` carries the threshold difference of the two devices. With both bodies on
-the substrate and ``mc``'s source at ``a``, the weak-inversion laws give approximately
+A self-biased source sets one unit current I, about 20 nA at 27 °C, and HV PMOS mirrors copy it
+into every branch. The CTAT node ``b`` and ``vref`` then follow from four gate-source voltages:
 
-    a = (Vth_HV - Vth_LV) / n - U_T ln(S_HV / S_LV)
+    b = |V_GS(mh)| - |V_GS(ml)|,   vref = b + |V_GS(mf)| - |V_GS(mr)|
 
-so K' = S_LV / S_HV sets the slope of ``a``. We size it with a clear negative slope: at ``tt``
-``a`` falls from 314 mV at -40 °C to 273 mV at 125 °C (the sizing's own run of the chosen sizing,
-``build/sizing/reference/grid/s039_tt/nodes.dat`` after ``make sizing``). Four parallel units of
-(``mct``, ``mc``, ``mh``) carry the branch. A single unit puts so little current into ``a`` at
--40 °C that the gate tunnelling of the devices on that node sets part of its level and its
-mismatch spreads the TC. That was seen in exploration runs before the sizing code; their scripts
-were not kept, so we give no figure for it.
+``mh`` is an ``sg13_hv_pmos`` with its gate and drain on ``vss`` and its source on node ``a``,
+``ml`` an ``sg13_lv_pmos`` from ``a`` down to ``b``. The HV threshold falls by about 0.54 mV/K
+more than the LV one, so ``b`` falls with temperature. ``mf`` is a follower from ``b`` up to node
+``c``, and K units ``mr`` lead from ``c`` down to ``vref``. All four have their n-wells on their
+sources. ``mf`` runs at K = 18 times the current density of ``mr`` and ``mh`` at K' = 18 times
+that of ``ml``, and the PTAT term n U_T ln K cancels the CTAT slope. The sizing chooses K and K'
+(below).
 
-The PTAT pair is the follower ``mf`` (K units, gate on ``a``, source on ``vref``) over the
-diode ``mr`` (two units). Both are LV NMOS of one unit size, so their thresholds cancel, and
+``ml`` and ``mr`` are the sparse devices of their pairs. As plain diodes they would have only
+their own V_GS across them, which falls under 4 U_T at 125 °C in the fast PMOS corners. Each
+therefore feeds an HV NMOS sink, and an LV PMOS follower (``mxl``, ``mxr``) from that sink node
+drives its gate. The loop holds the device at the sink's current with its drain well below its
+gate, so every pair device keeps at least 1.3 times 4 U_T at every corner.
 
-    vref (1 + 1/n) = a / n + U_T ln K,   that is   vref = (a + n U_T ln K) / (n + 1)
+The bias source is a pair of HV NMOS (``mb3`` and four units ``mb4``) over the resistor ``mres``,
+four LV NMOS of 0.15/21 µm in series with their gates on ``c``. ``mb4``'s source sits U_T ln 4
+above ground, and the resistor sets the current. The HV NMOS ``mb5``, gated from ``c``, cascodes
+``mb4`` against the rail, whose swing would otherwise reach the loop through ``pbias``. The
+source has a zero-current state. The HV PMOS chain ``msp`` (four of 0.3/20 µm, gate on ``vss``)
+pulls node ``q`` up, and the HV NMOS ``msk`` then pulls ``pbias`` down. Four detector units
+``msd``, mirrors of the loop's diode ``mb3``, hold ``q`` low once the source runs, so ``msk`` sits
+at V_GS of a few millivolts and carries picoamperes. No node is biased by leakage.
 
-The pair adds the positive slope that cancels the CTAT slope, so the TC depends on K, and
-K = 1 leaves ``vref`` with about a third of ``a``'s slope. Because the pair sits in a branch of
-its own and not under ``mh``'s source, ``a`` may stay CTAT and low, which leaves ``mc`` its
-V_DS at 0.45 V and 125 °C. The units are 64 µm long, which cuts the branch current and the DIBL
-of ``mf``. Shorter units (16 µm and 32 µm) were tried in exploration grids before the sizing code
-and gave a worse worst-corner TC; those scripts were not kept, so their figures are not given.
+The sinks are HV NMOS (4/4 µm) because the LV NMOS leaks and its current moves by 20 % to 40 %
+per volt of V_DS in weak inversion. The mirrors are HV PMOS for the same reason. The whole cell
+runs from ``vf``, behind an RC filter of an LV PMOS in triode (0.5/2 µm, gate on ``vss``) and
+three HV NMOS capacitors of 6/6 µm. Without it, the rail's ripple reaches the start-up node ``q``
+and the loop node ``nl`` through drain capacitances and is rectified there. Exploration runs before
+the sizing code showed shifts of the mean of ``vref`` over the row's 0.3 mV; their scripts were not
+kept, so no figure is given. With the filter, ``refripple`` gives under 1 µV (results below).
 
-The bias source is a five-transistor loop on ``vin_low``: the PMOS mirror ``mb1``/``mb2``,
-the NMOS diode ``mb3`` and its 4x wider partner ``mb4``, and ``mb5``, whose gate is on ``vref``.
-The loop settles where ``mb4``'s source sits U_T ln 4 above ground, and ``mb5`` then sets the
-current. The loop also has a zero-current state, so the
-HV NMOS ``ms1`` (0.3/4 µm) injects current into ``nbias`` while ``pbias`` sits near
-``vin_low``, and is off with V_GS near zero once the loop runs. The paper's bias source has seven
-devices; ours has five and the start-up device.
-
-The averaging capacitors ``ma1`` (``a`` to ``vref``) and ``ma2`` (``vref`` to ``vss``) are LV
-NMOS capacitors in the ratio of ``vref`` to ``a``. They set only the high-frequency response and
-hold ``vref`` through the 960 MHz troughs of ``vin_low``. The DC level comes from the pairs.
-
-Supply-insensitive drain
-------------------------
-
-The bare LV-over-HV cell moves ``a`` by 29 to 68 mV/V of ``vin_low`` over the corners (design
-review, R17). We keep the reference on ``vin_low`` and give ``mc`` a self-cascode: ``mct`` has the
-same gate as ``mc`` and 200 times its width over length, so it holds ``mc``'s drain about U_T ln
-201 above ``a`` at every temperature. The alternative, supplying the reference from ``vout`` with
-a start-up path from ``vin_low``, would leave the reference's bench and its rows without a supply
-of their own until the loop is built, and would tie the reference's start-up to the regulator's. A
-cascode on the PTAT follower ``mf`` as well was tried once and left out, because ``a`` itself
-still moved with ``vin_low``; that run's script was not kept, so its figures are not given.
-
-The design target for the line sensitivity of ``vref`` is 3 mV/V of ``vin_low``. It is not met:
-see the results below. The remaining sensitivity comes through the DIBL of ``mc`` (3 µm long),
-whose drain ``mct`` holds only to first order.
+The averaging capacitors ``mab`` (two units, ``vref`` to ``b``) and ``mac`` (one unit, ``vref`` to
+``c``) are LV PMOS of 2/2 µm in the ratio that puts the capacitive average of ``b`` and ``c`` at
+the DC value of ``vref``. They set only the response to fast steps. The DC level comes from the
+pairs.
 
 Sizing
 ------
 
 ``python -m cuecells.sizing reference`` writes ``cells/reference/sizes.toml``, from which
-``python -m cuecells.netlist reference`` writes the schematic ``cells/reference/reference.spice``
-and ``klayout -zz -rd cell=reference -r cuecells/layout/build_cell.py`` the layout. The design
-code is in ``cuecells/blocks/reference/``: ``circuit.py`` (device list), ``simulation.py``
-(ngspice runs over temperature), ``model.py`` (fitted laws and the core's operating point) and
-``solve.py`` (the grid, the choice and the checks).
+``python -m cuecells.netlist reference`` writes the schematic and
+``klayout -zz -rd cell=reference -r cuecells/layout/build_cell.py`` the layout. The design code
+is in ``cuecells/blocks/reference/``: ``circuit.py`` (device list), ``simulation.py`` (runs of
+the sign-off's benches), ``solve.py`` (survey, grid, choice and checks) and ``crossings.py``.
 
-#. ngspice runs the whole cell over a grid of K (3 to 12 units of ``mf`` over two of ``mr``)
-   and K' (``mh`` 0.30 µm to 0.60 µm wide in 25 nm steps, 0.45 µm long) at all five corners,
-   each swept from 125 °C down to -40 °C.
-#. Sizings that leave a pair device under 4 U_T of V_DS at its temperature at any corner are
-   dropped, and the one with the smallest box TC at its worst corner is kept (a tie goes to the
-   smaller mean TC, then to the earlier sizing). ``make crossings`` uses the same choice.
-#. The laws of every device of the core, fitted from ngspice sweeps of the kit's models at the
-   drawn sizes (slope factor, threshold and its temperature terms, current prefactor, body and
-   DIBL terms), predict ``vref(T)`` for the same K at three HV widths and at the chosen one. The
-   report gives the model's TC beside the simulated one. The choice rests on the simulation,
-   because a 1 mV error in ``vref`` is already 40 ppm/°C here and the laws miss the gate current
-   that flows into ``a`` at -40 °C. At the chosen sizing the model gives 52.5 ppm/°C at ``tt``
-   against 45.4 simulated, but 139 against 68.5 at ``ff_high_cold`` (the ``[design]`` table of
-   ``sizes.toml``); the second is a listed test miss.
+#. A survey measures each of the four flavours as a diode of W/L = 1 at 30 nA over -40 °C to
+   125 °C at the five corners, and takes the pair whose level moves least over the corners among
+   those that fall by at least 0.25 mV/K at every corner. The table below is the ``[design]``
+   table of the committed ``sizes.toml``. The two NMOS flavours differ by too little, and each
+   NMOS-PMOS pair moves by about 100 mV over the corners, so the survey takes HV PMOS against LV
+   PMOS, which is the pair the circuit is built on. The sizing fails when the two disagree.
+
+   =========================  ==========  ===========  ===========  ============
+   pair                       level mV    spread mV    slope µV/K   spread µV/K
+   =========================  ==========  ===========  ===========  ============
+   HV PMOS - LV PMOS          299.5       7.9          -538         54
+   HV NMOS - LV NMOS          365.0       4.2          -99          51
+   HV PMOS - LV NMOS          430.3       102.6        -417         52
+   HV NMOS - LV PMOS          234.2       97.0         -220         33
+   =========================  ==========  ===========  ===========  ============
+
+#. The sign-off's own bench ``benches/reftemp.sp`` runs over a grid of K (6 to 10 ``mr`` units)
+   and K' (``mh`` 8 µm to 12 µm long) at the five corners, each at its own temperature. Among the
+   sizings that keep every pair device at 4 U_T, the one with the smallest drift at its worst
+   corner is kept, then the smaller mean drift, then the earlier sizing.
+#. The chosen sizing is run again through ``benches/refripple.sp`` at the five corners and over
+   100 Monte Carlo samples of the typical corner (schematic, seeds 1 to 100).
+#. Every target of the plan is judged on these runs: the rows ``reference_tc``,
+   ``reference_drift``, ``reference_settle``, ``reference_rail``, ``reference_ripple`` and
+   ``reference_bias_cold`` at every corner, ``vref`` between 0.35 V and 0.6 V, the supply under
+   1 µA at 125 °C, 4 U_T on every pair device, the Monte Carlo TC's mean plus 4 sigma under
+   150 ppm/°C, and every sample within ``reference_tc_mc``, ``reference_drift_mc`` and
+   ``reference_settle_mc``. A miss fails the sizing, naming the target, unless the sign-off row
+   behind it is listed in ``signoff/pending``. ``sizes.toml`` is written only when nothing fails.
 #. The code recomputes the paper's figure, 0.34 mV over -40 °C to 130 °C on 50 mV, as
    40 ppm/°C.
 
-The chosen sizing is then judged on its own runs: every pair device at 4 U_T or more at every
-corner, and its worst box TC within the limit of the specification's ``reference_tc`` row.
-``sizes.toml`` is written only when both hold. The sizing exits non-zero and writes nothing when
-a check fails or when no sizing of the grid keeps 4 U_T. Corners, supplies and limits come from
-``signoff/regulator.limits.toml`` and ``signoff/regulator.toml``.
+The chosen sizing is K = 18 (nine ``mr`` units) and K' = 18 (``mh`` 1/9 µm). Its schematic figures
+are in the ``[design]`` table of ``sizes.toml``. Over the 100 samples the TC has a mean of
+40.1 ppm/°C and a sigma of 20.6 ppm/°C (worst 105.9, mean plus 4 sigma 122.4), and ``vref`` a
+sigma of 10.9 mV. Over the corners ``vref`` spreads by 8.0 mV.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/regulator.toml`` on commit ``fa02156``, on
-the extracted layout (Magic, C only), at the sizing that ``make sizing`` wrote to
-``cells/reference/sizes.toml``: K = 3 (six ``mf`` units over two ``mr`` units) and ``mh``
-0.30/0.45 µm (K' = 0.25). The table and the sample figures were read from that run's ``reftemp``
-logs by ``python3 benches/studies/reference_results.py``. The sizing's own schematic figures,
-with the model's prediction beside them, are in the ``[design]`` table of ``sizes.toml``.
+The figures below are the schematic runs of ``make sizing`` on the committed sizing (the
+``[design]`` table of ``sizes.toml``), which ``signoff sim signoff/regulator.toml reftemp
+--schematic`` and ``... refripple --schematic`` reproduced. The extracted layout has not been run
+through the sign-off at this sizing yet.
 
-=================  ==========  ===========  =============  ===========  ============
-corner             vref 27 °C  TC (ppm/°C)  line (mV/V)    I at 27 °C   I at 125 °C
-=================  ==========  ===========  =============  ===========  ============
-``tt``             159.8 mV    48.0         9.5            6.7 nA       30.1 nA
-``ss_low_hot``     166.9 mV    49.3         11.5           3.4 nA       19.0 nA
-``ff_high_cold``   151.7 mV    91.2         8.1            11.9 nA      52.4 nA
-``sf_low_cold``    163.1 mV    51.9         10.4           4.8 nA       23.8 nA
-``fs_high_hot``    155.9 mV    59.1         8.7            9.0 nA       38.5 nA
-=================  ==========  ===========  =============  ===========  ============
+=================  ========  ==========  ========  =========  =========  =========  ============
+corner             vref      TC ppm/°C   drift mV  settle µs  rail mV/V  ripple µV  bias -40 °C
+=================  ========  ==========  ========  =========  =========  =========  ============
+``tt``             537.0 mV  32.8        4.23      7.40       3.25       0.5        23.2 nA
+``ss_low_hot``     540.1 mV  43.2        6.62      12.45      6.49       0.6        20.6 nA
+``ff_high_cold``   534.2 mV  61.1        5.59      5.22       2.45       0.4        25.3 nA
+``sf_low_cold``    532.5 mV  38.0        5.81      5.93       2.43       0.5        20.8 nA
+``fs_high_hot``    540.5 mV  22.3        3.49      11.50      4.92       0.2        24.8 nA
+=================  ========  ==========  ========  =========  =========  =========  ============
 
-* The specification's limit on the TC is 150 ppm/°C. The 40 Monte Carlo samples at ``tt`` gave
-  25.9 to 116.5 ppm/°C (mean 63.2, sigma 23.3), and ``vref`` 157.9 mV with a sigma of 4.10 mV.
-* ``vref``'s spread over the five corners at 27 °C is 15.2 mV. With 4 sigma of mismatch, the
-  divider's trim must cover about 48 mV of ``vref``, times its error gain at ``vout``.
-* ``vref`` at the end of a 2 s start-up transient from zero lies within 0.06 mV of its DC value
-  at every corner (worst at ``sf_low_cold``). At -40 °C the CTAT branch charges about 1 pF of
-  ``mf`` gate with picoamperes, which is why the transient is 2 s long.
-* The box TC recomputed from the bench's swept data by ``cuecells.measure`` agrees with the
-  deck's within 0.003 ppm/°C.
-* The line sensitivity is 8 to 11 mV/V against the 3 mV/V design target, so that target is
-  not met.
-* The design target of 50 ppm/°C at ``tt`` is met (48.0). The supply current stays under the
-  100 nA target at ``fs_high_hot`` (38.5 nA at 125 °C); the sign-off's ``reference_current``
-  row reads the 27 °C value, and the bench prints the 125 °C value as ``iref_hot_na``.
-* The layout takes 4431 µm² (the sign-off's ``reference.area_um2``), most of it the 64 µm PTAT
-  units.
+The supply current is 142 nA to 172 nA at 27 °C and 87 nA to 118 nA at 125 °C, so the stretch row
+``reference_current`` (100 nA) is missed. The 40 samples of ``signoff sim ... reftemp
+--schematic`` gave TC 15.9 to 87.1 ppm/°C and settling 6.5 µs to 8.5 µs; 32 of them miss
+``reference_drift_mc`` (worst 8.52 mV). ``benches/studies/reference_ripple_step.py`` gave the same
+ripple figure, 0.5 µV, at the bench's 50 ps step and at 12.5 ps (``tt``).
+``benches/studies/reference_settle_estimate.py`` estimates the settling at ``tt`` from the node
+capacitances and branch currents as 8.25 µs against the bench's 7.40 µs. The start-up delay and
+the tail's log factor in that estimate are each off by about a factor of 2 in opposite
+directions, so it catches a gross error only. The post script recomputes the drift from the swept
+data, and at every corner it agreed with the deck's figure to 0.0001 mV.
 
-After extraction the TC at ``ff_high_cold`` rose from 68.5 ppm/°C (schematic) to 91.2 ppm/°C,
-and we have not yet found which extracted parameter moves it. One candidate is known: Magic gives
-the capacitors ``ma1`` and ``ma2``, whose source and drain share a net, the Metal1 area and
-perimeter of that whole net as their source area and perimeter. The layout cannot avoid it,
-because a capacitor's source and drain must be one net for LVS. An earlier one-off run that wrote
-the drawn values back moved the TC little, but its script was not kept, so the effect is not
-measured here and the cause stays open.
+Drift
+-----
+
+The ``reference_drift`` row asks for the largest deviation of ``vref`` from its 27 °C value, times
+1.05 V / ``vref``, to stay within 3.2 mV. That is 1.64 mV on 537 mV over 98 K, about
+17 µV/K at the worst corner. The row is not met and stays in ``signoff/pending`` with its best
+figure. The CTAT pair's slope itself moves by 54 µV/K over the five corners at a fixed current
+(the survey), so with one K and one K' for all corners about ±27 µV/K of slope is left at the
+outer corners, which is about 2.6 mV of ``vref`` over 98 K and 5.1 mV at ``vout``. The choice
+centres the corners and leaves 3.5 mV to 6.6 mV. The other pairs of the survey move by 33 µV/K
+to 52 µV/K, and the one that moves least (HV NMOS against LV PMOS) spreads its level by 97 mV,
+which would take ``vref`` under 0.35 V at ``fs_high_hot``.
+
+``benches/studies/reference_drift_attempts.py`` ran the sizing's grid and choice for three
+variants:
+
+==================  ==========================================  ===============================
+attempt             change                                      worst drift at ``vout``
+==================  ==========================================  ===============================
+larger mirrors      mirror units 8/2 µm instead of 6/1.5 µm     6.81 mV at ``sf_low_cold``
+committed           the committed design and grid               6.62 mV at ``ss_low_hot``
+finer grid          K 12 to 24, K' 16 to 24 in finer steps      not finished in this session
+==================  ==========================================  ===============================
+
+The first design reached 11 mV (R28). None of the attempts comes near 3.2 mV, as the analysis
+above predicts for a pair whose slope moves by 54 µV/K.
 
 Crossings
 ---------
 
-``make crossings`` (``python -m cuecells.blocks.reference.crossings``) runs the sizing's deck at
-every process with ``vin_low`` at both 0.45 V and 0.55 V, the lowest and highest of the
-specification's corners, which the corners themselves do not combine. On the schematic:
+``make crossings`` ran the committed sizing through ``reftemp`` at every process with the rail at
+0.95 V and 1.15 V and the run at -40 °C and 125 °C (20 cases, schematic). Every case keeps
+4 U_T (least margin 1.30), TC 20.0 to 62.1 ppm/°C, settling 4.9 µs to 14.1 µs (worst
+``sf`` at 0.95 V, hot), rail sensitivity 2.4 to 6.5 mV/V and cold bias 20.5 nA to 25.4 nA. Only the
+listed ``reference_drift`` row is missed (3.2 mV to 6.7 mV), and the command exits 0.
 
-=======  ==========  ==========  ==========  ==========  ==========
-vin_low  ``tt``      ``ss``      ``ff``      ``sf``      ``fs``
-=======  ==========  ==========  ==========  ==========  ==========
-0.45 V   43.0        58.6        112.0       24.7        75.0
-0.55 V   108.5       236.5       68.5        162.3       77.0
-=======  ==========  ==========  ==========  ==========  ==========
+First design
+------------
 
-(box TC in ppm/°C; every pair device keeps 4 U_T in all ten cases). The slow and
-slow-fast processes at 0.55 V break the 150 ppm/°C limit. At -40 °C the CTAT branch carries a
-few picoamperes at these corners, and gate tunnelling from ``vin_low`` through the drain overlap
-of the wide cascode ``mct`` into node ``a`` grows with ``vin_low``. Two attempts to mend it
-were run with ``python -m cuecells.blocks.reference.crossings --grid L``, which solves the sizing
-grid over the ten crossings alone with the sizing's own choice and exits non-zero when no sizing
-keeps 4 U_T:
-
-* with the 1 µm cascode, the best sizing over all ten cases still reaches 174.5 ppm/°C
-  (K = 3, ``mh`` 0.325 µm);
-* a shorter cascode would leak less for its strength, but at 0.5 µm (``--grid 0.5``) no sizing
-  of the grid keeps 4 U_T on ``mc``, because the shorter device's higher threshold weakens the
-  cascode.
-
-The case stays listed in ``signoff/pending`` (``cuecells:study:crossings``). Mending it needs a
-change at node ``a``: a cascode gate that is not on ``a``, or more CTAT current per unit of
-cascode width.
+The first reference ran from ``vin_low`` and biased its CTAT branch with the leakage of an
+``sg13_lv_nmos`` at V_GS = 0 feeding a diode-connected ``sg13_hv_nmos``. It passed
+``reference_tc`` after extraction (48 to 91 ppm/°C on commit ``8316170``), but simulated alone at
+each corner's own temperature it could not serve the regulator (design review, Review of the
+first reference). The leakage fell to 0.39 pA at ``sf_low_cold``, so ``vref`` needed 2.2 ms at
+``tt`` and 0.26 s at ``sf_low_cold`` to settle to 1 mV after its rail ramped up (R26). On
+``vin_low`` it moved by up to 53 mV/V of the rail at -40 °C and its mean shifted by up to 10 mV
+under the rail's ripple (R27). It drifted 11 mV at ``vout`` from its 27 °C value at
+``fs_high_hot`` (R28), and 300 samples of the extracted cell reached 167 ppm/°C (R29). The rework
+keeps its parts and replaces the leakage bias by the self-biased source, the rail by ``vout`` and
+the NMOS pair by the PMOS pair of the survey.

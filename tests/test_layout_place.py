@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from cuecells.layout.checks import farthest_from_ties
@@ -12,8 +14,23 @@ def nmos(name, group="", width=2000):
     return Footprint(name, "nmos", (-100, -700, width, 1800), group=group)
 
 
-def pmos(name, body, group=""):
-    return Footprint(name, "pmos", (-300, -700, 2000, 1800), well=(-310, -310, 1630, 1310), group=group, body=body)
+def pmos(name, body, group="", width=2000, top=1800):
+    return Footprint(name, "pmos", (-300, -700, width, top), well=(-310, -310, width - 370, top - 490), group=group,
+                     body=body)
+
+
+def extent(row):
+    boxes = shapes(row)
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def shapes(row):
+    return [row.box] + [box for box in [row.well, *row.strips, *row.columns] if box]
+
+
+def apart(first, second):
+    """The larger of the x and y gaps between two boxes; negative where they overlap."""
+    return max(second[0] - first[2], first[0] - second[2], second[1] - first[3], first[1] - second[3])
 
 
 def test_rows_hold_taps_at_both_ends_and_origins_on_pitch():
@@ -52,8 +69,7 @@ def test_wells_of_two_nets_get_their_own_rows():
     rows = [(row.body, set(row.names)) for row in placement.rows]
     assert ("vin_low", {"p1", "p3"}) == (rows[0][0], rows[0][1] & {"p1", "p2", "p3"})
     assert rows[1][0] == "vout"
-    first, second = placement.rows[0].well, placement.rows[1].well
-    assert second[1] - first[3] >= 1800
+    assert apart(placement.rows[0].well, placement.rows[1].well) >= 4000
 
 
 def test_pmos_without_well_net_is_refused():
@@ -81,7 +97,7 @@ def test_tie_strips_run_above_and_below_each_nmos_row():
     assert all(strip[0] <= nmos_row.box[0] and strip[2] >= nmos_row.box[2] for strip in nmos_row.strips)
     assert all(value % PITCH == 0 for strip in nmos_row.strips for value in strip[:3])
     assert pmos_row.strips == [] and placement.kinds[pmos_row.names[0]] == "ntap"
-    assert pmos_row.well[1] - above[3] >= 4000
+    assert apart(extent(nmos_row), pmos_row.well) >= 4000
 
 
 def test_tie_strips_keep_a_long_group_whole():
@@ -100,8 +116,9 @@ def test_negative_strip_is_refused():
 
 
 
-def tall(name, group="", width=2000):
-    return Footprint(name, "nmos", (0, -700, width, 30000), group=group)
+def tall(name, group="", width=2000, top=40000):
+    # 40 um is out of reach of both strips, with its middle 21.85 um from each
+    return Footprint(name, "nmos", (0, -700, width, top), group=group)
 
 
 def farthest(placement, footprints):
@@ -206,14 +223,17 @@ def test_stacked_nmos_rows_share_the_strip_between_them():
 
     placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, row_width=8000, strip=1000)
 
-    lower, upper, pmos_row = placement.rows
-    assert [lower.names, upper.names] == [["a0", "a1"], ["b0"]]
+    first, second, pmos_row = placement.rows
+    assert [first.names, second.names] == [["a0", "a1"], ["b0"]]
+    # the wider row goes in first and the other lands on its top strip
+    lower, upper = sorted((first, second), key=lambda row: row.box[1])
+    assert upper is first
     assert len(lower.strips) == 2 and len(upper.strips) == 1
     shared = lower.strips[1]
     assert lower.box[3] + 1000 <= shared[1] and shared[3] + 1000 <= upper.box[1]
     assert upper.box[1] - lower.box[3] < 4000
     assert shared[0] <= min(lower.box[0], upper.box[0]) and shared[2] >= max(lower.box[2], upper.box[2])
-    assert pmos_row.well[1] - upper.strips[0][3] >= 4000
+    assert apart(extent(lower), pmos_row.well) >= 4000 and apart(extent(upper), pmos_row.well) >= 4000
     # half a 2.5 um row, a gap and at most a pitch of rounding
     assert farthest(placement, footprints[:3]) <= 2750
 
@@ -234,3 +254,122 @@ def test_device_beyond_reach_of_any_tie_is_refused():
 def test_reach_without_room_for_a_device_is_refused():
     with pytest.raises(ValueError, match="reach"):
         place_rows([nmos("a")], TAPS, "vss", pitch=PITCH, strip=1000, reach=1500)
+
+
+def test_small_rows_stand_side_by_side_a_channel_apart():
+    footprints = [pmos("p1", "a"), pmos("p2", "b"), pmos("p3", "c")]
+
+    placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, row_width=24000, channel=2000)
+
+    wells = sorted((row.well for row in placement.rows), key=lambda well: well[0])
+    assert len({well[1] for well in wells}) == 1
+    assert all(2000 <= second[0] - first[2] < 2000 + PITCH for first, second in zip(wells, wells[1:]))
+
+
+def test_packed_rows_keep_the_channel_between_them():
+    footprints = [pmos(f"p{k}", f"w{k % 4}", width=1000 + 700 * k, top=1800 + 900 * (k % 3)) for k in range(9)]
+    footprints += [nmos(f"n{k}", f"g{k % 3}", width=1000 + 1500 * k) for k in range(5)]
+
+    placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, row_width=12000, channel=2000, strip=1000)
+
+    def on_strip(upper, lower):
+        # a gap and at most a pitch of rounding over the lower row's top strip
+        strip = lower.strips[-1]
+        return 0 < upper.box[1] - strip[3] <= 1000 + PITCH and strip[0] <= upper.box[0] and upper.box[2] <= strip[2]
+
+    rows = placement.rows
+    shared = 0
+    for index, first in enumerate(rows):
+        for second in rows[index + 1:]:
+            if {first.kind, second.kind} == {"nmos"} and (on_strip(first, second) or on_strip(second, first)):
+                shared += 1
+                continue
+            assert min(apart(a, b) for a in shapes(first) for b in shapes(second)) >= 2000, (first.names, second.names)
+    assert shared >= 1
+    assert all(x % PITCH == 0 and y % PITCH == 0 for x, y in placement.origins.values())
+
+
+def test_channel_off_the_pitch_is_refused():
+    with pytest.raises(ValueError, match="multiples of the pitch"):
+        place_rows([nmos("a")], TAPS, "vss", pitch=PITCH, channel=2200)
+
+
+# A 2.3 um device after the tap and a gap: its far corners lie 3.5 um across and 0.8 um below
+# the tap's box, sampled on the pitch.
+ONE_TAP = math.hypot(3500, 800) + PITCH / math.sqrt(2)
+
+
+@pytest.mark.parametrize("reach, taps", [(math.ceil(ONE_TAP), 1), (math.floor(ONE_TAP), 2), (None, 2)])
+def test_a_row_within_reach_of_one_tap_gets_one(reach, taps):
+    placement = place_rows([pmos("p", "vdd")], TAPS, "vss", pitch=PITCH, tap_reach=reach)
+
+    row = placement.rows[0]
+    assert [placement.kinds[name] for name in row.names].count("ntap") == taps
+    assert placement.kinds[row.names[0]] == "ntap"
+
+
+# The high device reaches 10 um above the tap's box and the low one 9.7 um below it, once the
+# tap is centred on the high one; one tap needs 12.6 um, and a tap at each end 11 um.
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+@pytest.mark.parametrize("reach, taps", [(13000, 1), (11500, 2)])
+def test_the_tallest_device_decides_the_taps_in_either_order(order, reach, taps):
+    sizes = {"low": 1800, "high": 20000}
+    footprints = [pmos(name, "vdd", "pair", top=sizes[name]) for name in order]
+    lows = [pmos(name, "vdd", "pair") for name in ("low0", "low1")]
+
+    placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, tap_reach=reach)
+    control = place_rows(lows, TAPS, "vss", pitch=PITCH, tap_reach=reach)
+
+    assert [placement.kinds[name] for name in placement.rows[0].names].count("ntap") == taps
+    assert [control.kinds[name] for name in control.rows[0].names].count("ntap") == 1
+
+
+def test_end_taps_stand_centred_on_tall_devices():
+    footprints = [pmos(f"t{k}", "vdd", "units", top=20000) for k in range(3)]
+
+    placement = place_rows(footprints, TAPS, "vss", pitch=PITCH)
+
+    row = placement.rows[0]
+    device_middle = placement.origins["t0"][1] + (-700 + 20000) / 2
+    for name in (row.names[0], row.names[-1]):
+        assert abs(placement.origins[name][1] + 500 - device_middle) <= PITCH
+    assert row.well[1] <= placement.origins["t0"][1] - 310 and row.well[3] >= placement.origins["t0"][1] + 20000 - 490
+
+
+def test_device_out_of_reach_of_both_taps_is_refused():
+    with pytest.raises(ValueError, match="out of reach of the taps"):
+        place_rows([pmos("tall", "vdd", top=30000)], TAPS, "vss", pitch=PITCH, tap_reach=10000)
+
+
+def test_tap_reach_without_room_for_a_device_is_refused():
+    with pytest.raises(ValueError, match="tap reach"):
+        place_rows([pmos("p", "vdd")], TAPS, "vss", pitch=PITCH, tap_reach=1500)
+
+
+# A row 36 um tall between its strips keeps its middle 18 um + a gap + a pitch = 19.5 um from both.
+@pytest.mark.parametrize("top, columns", [(35300, 0), (35800, 2)])
+def test_tie_columns_only_where_a_point_is_out_of_reach_of_both_strips(top, columns):
+    units = [tall(f"t{k}", "units", top=top) for k in range(2)]
+
+    placement = place_rows(units, TAPS, "vss", pitch=PITCH, strip=1000, reach=19500)
+
+    assert len(placement.rows[0].columns) == columns
+    assert farthest(placement, units) <= 19500
+
+
+def test_pmos_groups_are_cut_between_runs_of_identical_devices():
+    # the three units and the first wide one would fill a row of 19 um
+    footprints = [pmos(f"a{k}", "vdd", "g") for k in range(3)] + [pmos(f"b{k}", "vdd", "g", width=3000) for k in range(2)]
+
+    placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, row_width=19000)
+
+    rows = [[name for name in row.names if ":" not in name] for row in placement.rows]
+    assert rows == [["a0", "a1", "a2"], ["b0", "b1"]]
+
+
+def test_a_pmos_run_longer_than_a_row_is_cut():
+    units = [pmos(f"u{k}", "vdd", "units") for k in range(6)]
+
+    placement = place_rows(units, TAPS, "vss", pitch=PITCH, row_width=18000)
+
+    assert [len([n for n in row.names if ":" not in n]) for row in placement.rows] == [4, 2]

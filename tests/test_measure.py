@@ -1,3 +1,5 @@
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -115,13 +117,117 @@ def test_command_line():
         assert _command(str(CASES / name), "--deck-value", "40").returncode != 0
 
 
+# largest deviation from the 27 C value
+
+@pytest.mark.parametrize("rows", [
+    [(-40.0, 0.599), (27.0, 0.600), (125.0, 0.602)],
+    [(-40.0, 0.602), (27.0, 0.600), (125.0, 0.599)],
+    [(-40.0, 0.598), (27.0, 0.600), (125.0, 0.601)],
+    [(-40.0, 0.601), (27.0, 0.600), (125.0, 0.598)],
+])
+def test_larger_of_rise_and_fall_wins(rows):
+    # 2 mV against 1 mV, at vout 2 mV * 1.05 V / 0.6 V
+    assert measure.largest_deviation_v(rows) == pytest.approx(2e-3, abs=1e-12)
+    assert measure.drift_at_vout_mv(rows) == pytest.approx(3.5, abs=1e-9)
+
+
+def test_drift_from_the_sweep_file():
+    # 0.17 mV rise and fall on 50 mV at 27 C
+    rows = measure.read_sweep(CASES / "tc_max_first.txt")
+    assert measure.drift_at_vout_mv(rows) == pytest.approx(0.17 * 1.05 / 0.05, abs=1e-9)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([(50.0, 0.600), (125.0, 0.601)], "27 C is outside the sweep"),
+    ([(-40.0, 0.601), (20.0, 0.600)], "27 C is outside the sweep"),
+    ([(27.0, 0.600)], "two or more rows"),
+    ([(-40.0, -0.600), (125.0, -0.601)], "needs a positive value"),
+])
+def test_drift_bad_rows(rows, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.drift_at_vout_mv(rows)
+
+
+# settling after the rail's ramp
+
+def test_settling_limits_are_named():
+    assert measure.SETTLE_BAND_V == 1e-3 and measure.RAMP_END_S == 1e-6
+    assert measure.VOUT_NOMINAL_V == 1.05
+
+
+@pytest.mark.parametrize("name", ["settle_from_above.dat", "settle_from_below.dat"])
+def test_settles_from_either_side(name):
+    # 3 mV off at 2 us, 0.5 mV off at 3 us: the 1 mV edge at 2.8 us
+    rows = measure.read_transient(CASES / name)
+    assert measure.settling_time_s(rows, 0.6) * 1e6 == pytest.approx(1.8, abs=1e-9)
+
+
+def test_last_excursion_sets_the_settling_time():
+    # back in at 1.75 us, out to -3 mV at 2 us, -0.2 mV at 2.4 us: the edge at 2 + 0.4 * 2 / 2.8 us
+    rows = measure.read_transient(CASES / "settle_ringing.dat")
+    assert measure.settling_time_s(rows, 0.6) * 1e6 == pytest.approx(9 / 7, abs=1e-9)
+
+
+@pytest.mark.parametrize("step_s", [20e-9, 7e-9, 130e-9])
+def test_settling_does_not_depend_on_the_step(step_s):
+    # 5 mV low at the ramp's end, rising 1 mV/us: inside the band from 5 us on
+    count = int(9e-6 / step_s)
+    times = [1e-6 + index * step_s for index in range(count + 1)]
+    rows = [(0.0, 0.0)] + [(t, 0.6 - 5e-3 + min(t - 1e-6, 5e-6) * 1e3) for t in times]
+    assert measure.settling_time_s(rows, 0.6) * 1e6 == pytest.approx(4.0, abs=1e-9)
+
+
+def test_inside_the_band_after_the_ramp_settles_at_once():
+    assert measure.settling_time_s([(0.0, 0.0), (1e-6, 0.4), (2e-6, 0.6009), (3e-6, 0.5991)], 0.6) == 0.0
+
+
+@pytest.mark.parametrize("offset", [0.999e-3, -0.999e-3])
+def test_just_inside_the_band_at_the_end_passes(offset):
+    rows = [(0.0, 0.0), (1e-6, 0.4), (1.5e-6, 0.5), (2e-6, 0.6 + offset)]
+    assert 0.5e-6 < measure.settling_time_s(rows, 0.6) < 1e-6
+
+
+@pytest.mark.parametrize("offset", [1.001e-3, -1.001e-3])
+def test_just_outside_the_band_at_the_end_is_undecided(offset):
+    rows = [(0.0, 0.0), (1e-6, 0.6), (2e-6, 0.6 + offset)]
+    with pytest.raises(measure.MeasureError, match="still more than 1 mV from its DC value"):
+        measure.settling_time_s(rows, 0.6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_such_file.dat", "output file missing"),
+    ("settle_garbled.dat", "not a row of numbers"),
+    ("settle_one_row.dat", "two or more rows, found 1"),
+    ("settle_time_backwards.dat", "row 3: time 1.5e-06 s does not increase"),
+    ("settle_two_vectors.dat", "3 columns, expected 2"),
+])
+def test_bad_transient_files_fail(name, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_transient(CASES / name)
+
+
+@pytest.mark.parametrize("rows, vref_dc_v, message", [
+    ([(0.0, 0.0), (0.5e-6, 0.3), (1e-6, 0.6)], 0.6, "no sample after the ramp's end"),
+    ([(0.0, 0.0), (2e-6, 0.6), (2e-6, 0.6)], 0.6, "does not increase"),
+    ([(0.0, 0.0), (2e-6, 0.6)], float("nan"), "DC value is nan"),
+])
+def test_settling_bad_rows(rows, vref_dc_v, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.settling_time_s(rows, vref_dc_v)
+
+
 # reftemp run folders, as the sign-off's post step sees them
 
-def run_folder(tmp_path, deck_line="tc_ppm = 100.0", sweep=None):
+def run_folder(tmp_path, deck_line="tc_ppm = 100.0", sweep=None, settle="settle_from_above.dat",
+               settle_line="vref_dc_v = 0.6"):
     sweep = sweep or "-40 0.1620\n27 0.1600\n125 0.1594\n"
     (tmp_path / "reftemp_tc.dat").write_text(sweep)
     if deck_line is not None:
         (tmp_path / "reftemp_tc.txt").write_text(deck_line + "\n")
+    if settle is not None:
+        (tmp_path / "reftemp_settle.dat").write_text((CASES / settle).read_text())
+    if settle_line is not None:
+        (tmp_path / "reftemp_settle.txt").write_text(settle_line + "\n")
     return tmp_path
 
 
@@ -153,3 +259,38 @@ def test_bench_check_fails_on_a_garbled_sweep(tmp_path):
 def test_bench_command_without_a_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["reftemp"]) == 1
+
+
+def _post_step(folder):
+    return subprocess.run(
+        [sys.executable, "-m", "cuecells.measure", "reftemp"],
+        cwd=ROOT,
+        env={**os.environ, "SIGNOFF_DIR": str(folder)},
+        capture_output=True,
+        text=True,
+    )
+
+
+def test_post_step_prints_drift_and_settling(tmp_path):
+    # 2 mV rise on 160 mV: 2 * 1.05 / 0.16 mV at vout
+    run = _post_step(run_folder(tmp_path, "tc_ppm = 98.9"))
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines() == [
+        "tc_recomputed_ppm = 98.4848",
+        "tc_agreement_ppm = 0.4152",
+        "drift_recomputed_mv = 13.1250",
+        "settle_us = 1.8000",
+    ]
+
+
+@pytest.mark.parametrize("settle, settle_line, message", [
+    (None, "vref_dc_v = 0.6", "output file missing: .*reftemp_settle.dat"),
+    ("settle_from_above.dat", None, "deck value file missing: .*reftemp_settle.txt"),
+    ("settle_garbled.dat", "vref_dc_v = 0.6", "not a row of numbers"),
+    ("settle_from_above.dat", "vref_dc_v = 0.59", "still more than 1 mV"),
+])
+def test_post_step_fails_without_a_settling_time(tmp_path, settle, settle_line, message):
+    run = _post_step(run_folder(tmp_path, "tc_ppm = 98.9", settle=settle, settle_line=settle_line))
+    assert run.returncode != 0
+    assert re.search("^error: .*" + message, run.stderr, re.MULTILINE)
+    assert "settle_us" not in run.stdout

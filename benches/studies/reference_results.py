@@ -2,58 +2,128 @@
 
     python3 benches/studies/reference_results.py [build/signoff/regulator/spec/reftemp]
 
-reads run.log of each corner and of each Monte Carlo sample and prints the corner table and the
-sample statistics of doc/reference.rst. A missing folder, log or figure is an error.
+reads run.log (the deck's figures) and post.log (python3 -m cuecells.measure reftemp) of each
+corner's run folder and of each Monte Carlo sample's folder tt_sample_<n>, and prints
+
+- the corner table: vref at 27 C, box TC, drift at vout, settling, rail sensitivity, cold bias
+  and supply current at 27 C and 125 C, one line for each corner of the specification;
+- the number of samples, and for each sample row of the specification on a reftemp figure its
+  max, how many samples are over it (a value equal to the max passes) and the worst sample, the
+  lowest n of a tie;
+- the samples' mean and sigma (n - 1) of TC, vref and drift.
+
+Corners, limits and the rows' figures come from cuecells.spec. A missing folder, log or figure,
+a figure printed twice, or a value that is not a finite number is an error, exit code 1.
 """
 
 import argparse
 import math
+import re
 import statistics
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from cuecells import spec  # noqa: E402
 from cuecells.measure import MeasureError, read_deck_value  # noqa: E402
 
-CORNERS = ("tt", "ss_low_hot", "ff_high_cold", "sf_low_cold", "fs_high_hot")
-FIGURES = ("vref_v", "tc_ppm", "vref_line_mv_per_v", "iref_na", "iref_hot_na")
+BENCH = "reftemp"
+LOGS = {
+    "run.log": ("vref_v", "tc_ppm", "drift_mv", "rail_mv_per_v", "bias_cold_na", "iref_na", "iref_hot_na"),
+    "post.log": ("settle_us",),
+}
+SAMPLE_ROWS = ("reference_tc_mc", "reference_settle_mc", "reference_drift_mc")
+SAMPLE = re.compile(r"tt_sample_([1-9][0-9]*)")
+
+# label, figure, scale, decimals
+COLUMNS = (
+    ("vref mV", "vref_v", 1e3, 1),
+    ("TC ppm/C", "tc_ppm", 1, 1),
+    ("drift mV", "drift_mv", 1, 2),
+    ("settle us", "settle_us", 1, 2),
+    ("rail mV/V", "rail_mv_per_v", 1, 2),
+    ("bias cold nA", "bias_cold_na", 1, 1),
+    ("I 27C nA", "iref_na", 1, 1),
+    ("I 125C nA", "iref_hot_na", 1, 1),
+)
 
 
 class ResultsError(ValueError):
     pass
 
 
-def figures(log: Path) -> dict:
-    """The FIGURES that one run printed, each exactly once."""
-    found = {name: read_deck_value(log, name) for name in FIGURES}
-    for name, value in found.items():
-        if not math.isfinite(value):
-            raise ResultsError(f"{log}: {name} is {value}")
+def figures(run: Path) -> dict:
+    """The figures of one run folder, each printed exactly once in its log."""
+    if not run.is_dir():
+        raise ResultsError(f"run folder missing: {run}")
+    found = {}
+    for log, names in LOGS.items():
+        for name in names:
+            value = read_deck_value(run / log, name)
+            if not math.isfinite(value):
+                raise ResultsError(f"{run / log}: {name} is {value}")
+            found[name] = value
     return found
 
 
-def samples(folder: Path) -> list[dict]:
-    logs = sorted(folder.glob("tt_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
-    if not logs:
+def samples(folder: Path) -> list[tuple[str, dict]]:
+    """(name, figures) of each Monte Carlo sample, in the order of n."""
+    numbered = []
+    for path in folder.glob("tt_sample_*"):
+        match = SAMPLE.fullmatch(path.name)
+        if not match:
+            raise ResultsError(f"not a sample folder: {path}")
+        numbered.append((int(match.group(1)), path))
+    if not numbered:
         raise ResultsError(f"no Monte Carlo samples under {folder}")
-    return [figures(log) for log in logs]
+    if len(numbered) == 1:
+        raise ResultsError(f"one Monte Carlo sample under {folder}, a sigma needs two")
+    return [(path.name, figures(path)) for _, path in sorted(numbered)]
+
+
+def sample_rows(specification) -> list[tuple[str, str, float]]:
+    """(row, figure, max) of each sample row, figure and limit from the specification."""
+    rows = []
+    for row in SAMPLE_ROWS:
+        limit = specification.limit(row, "max")
+        reads = specification.rows[row].get("figure")
+        bench, _, figure = str(reads).partition(".")
+        if bench != BENCH or figure not in LOGS["run.log"] + LOGS["post.log"]:
+            raise ResultsError(f"row {row} reads {reads!r}, which is no figure of this study")
+        rows.append((row, figure, limit))
+    return rows
 
 
 def report(folder: Path) -> str:
+    specification = spec.load()
+    rows = sample_rows(specification)
     if not folder.is_dir():
         raise ResultsError(f"no reftemp runs at {folder}")
-    lines = ["corner         vref 27C   TC ppm/C  line mV/V  I 27C nA  I 125C nA"]
-    for corner in CORNERS:
-        values = figures(folder / corner / "run.log")
-        lines.append(f"{corner:<13} {values['vref_v'] * 1e3:7.1f} mV {values['tc_ppm']:9.1f} "
-                     f"{values['vref_line_mv_per_v']:10.1f} {values['iref_na']:9.1f} {values['iref_hot_na']:10.1f}")
+
+    lines = [f"{'corner':<13}" + "".join(f"  {label}" for label, *_ in COLUMNS)]
+    for corner in specification.corners:
+        values = figures(folder / corner)
+        lines.append(f"{corner:<13}" + "".join(
+            f"  {values[figure] * scale:{len(label)}.{decimals}f}" for label, figure, scale, decimals in COLUMNS
+        ))
+
     drawn = samples(folder)
-    tcs = [values["tc_ppm"] for values in drawn]
-    vrefs = [values["vref_v"] * 1e3 for values in drawn]
-    lines.append(f"{len(drawn)} samples at tt: TC {min(tcs):.1f} to {max(tcs):.1f} ppm/C, mean {statistics.mean(tcs):.1f}, "
-                 f"sigma {statistics.stdev(tcs):.1f}; vref mean {statistics.mean(vrefs):.1f} mV, "
-                 f"sigma {statistics.stdev(vrefs):.2f} mV")
+    lines += ["", f"{len(drawn)} Monte Carlo samples at tt",
+              f"{'row':<20} {'figure':<18} {'max':>6} {'misses':>6}  worst"]
+    for row, figure, limit in rows:
+        misses = sum(1 for _, values in drawn if values[figure] > limit)
+        name, values = max(drawn, key=lambda sample: sample[1][figure])
+        lines.append(f"{row:<20} {BENCH + '.' + figure:<18} {limit:>6g} {misses:>6}  {values[figure]:g} ({name})")
+
+    tcs = [values["tc_ppm"] for _, values in drawn]
+    vrefs = [values["vref_v"] * 1e3 for _, values in drawn]
+    drifts = [values["drift_mv"] for _, values in drawn]
+    lines += [
+        f"TC     mean {statistics.mean(tcs):.1f} ppm/C, sigma {statistics.stdev(tcs):.1f} ppm/C",
+        f"vref   mean {statistics.mean(vrefs):.1f} mV, sigma {statistics.stdev(vrefs):.2f} mV",
+        f"drift  mean {statistics.mean(drifts):.2f} mV, sigma {statistics.stdev(drifts):.2f} mV",
+    ]
     return "\n".join(lines)
 
 
@@ -63,7 +133,7 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         print(report(Path(arguments.folder)))
-    except (ResultsError, MeasureError) as error:
+    except (ResultsError, MeasureError, spec.SpecError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -46,19 +46,24 @@ def validate(devices, ports, substrate="vss"):
     return entries
 
 
-def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=None, row_width=30.0, tie_strips=False,
-          turn_length=None, tech=SG13G2):
+def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=None, row_width=30.0, channel=4.0,
+          tie_strips=False, turn_length=None, tech=SG13G2):
     """Write the layout of devices to path (GDS) with ports labelled in the top cell; returns the path.
 
-    Lengths are in um: the routing pitch, the longest row, and in widths a wire width for any net
-    that needs more than the minimum. Devices keep two pitches apart and rows eight. With
+    Lengths are in um: the routing pitch, the longest row, the channel between rows and in widths
+    a wire width for any net that needs more than the minimum. Devices keep two pitches apart;
+    rows stand side by side where they fit, so the channel must hold the PWell between n-wells
+    of different nets (NW.b1). With
     tie_strips, NMOS rows get substrate ties along them, one strip between two rows, and a group
     is cut only between runs of identical devices; devices too tall for the strips to reach stand
     in one row of their own with tie columns beside them. Every device of a group with a gate
     longer than turn_length stands upright, with its channel across the row.
     """
     entries = validate(devices, ports, substrate)
-    pitch, row_width = tech.nm(pitch), tech.nm(row_width)
+    pitch, row_width, channel = tech.nm(pitch), tech.nm(row_width), tech.nm(channel)
+    if channel < tech.rule("NW.b1"):
+        raise ValueError(f"a channel of {channel / 1000:g} um is under the {tech.rule_um('NW.b1'):g} um between "
+                         f"n-wells of different nets (NW.b1)")
     widths = {net: tech.nm(width) for net, width in (widths or {}).items()}
     import klayout.db as db
 
@@ -92,8 +97,10 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
     strip = tech.nm(kit_devices.TAP_SIZE_UM) if tie_strips else 0
     # a pitch of margin covers the sampling of check_ties
     reach = tech.rule("LU.b") - pitch if tie_strips else None
-    placement = place_rows(footprints, tap_prints, substrate, pitch=pitch, row_width=row_width,
-                           gap=2 * pitch, channel=8 * pitch, tap_well=tap_well, strip=strip, reach=reach)
+    # an n-tap's box is its well, NW.e beyond its Activ
+    tap_reach = tech.rule("LU.a") - pitch - tech.rule("NW.e")
+    placement = place_rows(footprints, tap_prints, substrate, pitch=pitch, row_width=row_width, gap=2 * pitch,
+                           channel=channel, tap_well=tap_well, strip=strip, reach=reach, tap_reach=tap_reach)
     by_name = {entry["name"]: entry for entry in entries}
     placed = []   # (device, origin, nets by terminal)
     for item, origin in placement.origins.items():

@@ -33,7 +33,11 @@ since devices of unequal height are never matched units. Short rows are as long 
 Origins are on the routing pitch, so terminals that lie on the pitch in a device stay on it.
 """
 
+import copy
+import math
 from dataclasses import dataclass, field
+
+from cuecells.layout.checks import farthest_from_ties
 
 
 @dataclass(frozen=True)
@@ -90,6 +94,12 @@ class _Columns:
         # the strip below lies a gap and up to a pitch of rounding under the row
         return footprint.box[3] - self.bottom + self.gap + self.pitch > self.reach
 
+    def needed(self, members):
+        """Whether some point of a row of members lies out of reach of both its strips."""
+        # each strip lies a gap and up to a pitch of rounding from the row
+        height = max(f.box[3] for f in members) - self.bottom
+        return height / 2 + self.gap + self.pitch > self.reach
+
     def runs(self, members):
         """The fewest runs of near-equal count that each keep every point within reach of a column."""
         for count in range(1, len(members) + 1):
@@ -127,13 +137,15 @@ def _same(first, second):
     return (first.kind, first.box, first.well, first.body) == (second.kind, second.box, second.well, second.body)
 
 
-def _rows_of(footprints, width, gap, tap_width, pitch, split=True, columns=None):
+def _rows_of(footprints, width, gap, tap_width, pitch, split=True, columns=None, fits=None):
     """Split a family into rows of groups, in the order of their first members.
 
-    Without tie columns a group longer than a row is split over rows (with split, anywhere; else
-    only between runs of identical devices). With tie columns, a group's tall and short members
-    part, since devices of unequal height are never matched units. Every tall part goes into one
-    tall row, and the short parts fill rows as long as the tall row or width, whichever is longer.
+    Without tie columns a group longer than a row is split over rows between runs of identical
+    devices; with split, a run longer than a row is cut too. A row also ends where fits, given its
+    members, says that they would not all reach their ties. With tie columns, a group's tall and
+    short members part, since devices of unequal height are never matched units. Every tall part
+    goes into one tall row, and the short parts fill rows as long as the tall row or width,
+    whichever is longer.
     """
     parts = {}
     for footprint in footprints:
@@ -143,57 +155,72 @@ def _rows_of(footprints, width, gap, tap_width, pitch, split=True, columns=None)
     def step(footprint):
         return _ceil(footprint.box[2] - footprint.box[0] + gap, pitch)
 
+    def room(row, more):
+        return sum(step(f) for f in row + more) <= length and (fits is None or fits(row + more))
+
     def pieces(members):
-        if split:
-            return [[footprint] for footprint in members]
         runs = []
         for footprint in members:
             if runs and _same(runs[-1][-1], footprint):
                 runs[-1].append(footprint)
             else:
                 runs.append([footprint])
-        return runs
+        if not split:
+            return runs
+        cut = []
+        for run in runs:
+            cut.append([])
+            for footprint in run:
+                if cut[-1] and not room(cut[-1], [footprint]):
+                    cut.append([])
+                cut[-1].append(footprint)
+        return cut
 
     # tall row
     rows, length = [], width - 2 * tap_width
     tall = [(order, members) for order, ((_, high), members) in enumerate(parts.items()) if high]
     if tall:
         rows.append((tall[0][0], [footprint for _, members in tall for footprint in members]))
-        frames = (1 + sum(len(columns.runs(members)) for _, members in tall)) * (columns.width + gap)
+        frames = 0
+        if columns.needed(rows[0][1]):
+            frames = (1 + sum(len(columns.runs(members)) for _, members in tall)) * (columns.width + gap)
         length = max(length, frames + sum(step(footprint) for footprint in rows[0][1]))
 
     # short rows
-    current, used = [], 0
+    current = []
     for order, ((_, high), members) in enumerate(parts.items()):
         if high:
             continue
-        if current and used + sum(step(footprint) for footprint in members) > length:
+        if current and not room([footprint for _, footprint in current], members):
             rows.append((current[0][0], [footprint for _, footprint in current]))
-            current, used = [], 0
+            current = []
         for piece in pieces(members):
             size = sum(step(footprint) for footprint in piece)
             if split and size > length:
                 raise ValueError(f"device {piece[0].name} ({size / 1000:g} um with its gap) does not fit a row "
                                  f"of {width / 1000:g} um")
-            if current and used + size > length:
+            if split and fits and not fits(piece):
+                raise ValueError(f"device {piece[0].name} lies out of reach of the taps at the ends of a row")
+            if current and not room([footprint for _, footprint in current], piece):
                 rows.append((current[0][0], [footprint for _, footprint in current]))
-                current, used = [], 0
+                current = []
             current += [(order, footprint) for footprint in piece]
-            used += size
     if current:
         rows.append((current[0][0], [footprint for _, footprint in current]))
     return [members for _, members in sorted(rows, key=lambda row: row[0])]
 
 
 def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000, channel=4000, tap_well=0, strip=0,
-               reach=None):
+               reach=None, tap_reach=None):
     """Place footprints in rows; taps maps 'ptap' and 'ntap' to their Footprint.
 
-    A PMOS row's n-well reaches tap_well beyond each n-tap's own well on every side. A strip
-    height above zero gives every NMOS row tie strips of that height, a gap above and below it,
-    and two NMOS rows one strip between them. With a reach as well (the farthest a device may lie
-    from a tie), devices too tall for the strip below them go to the tall row, framed by tie
-    columns as wide as the strip.
+    A PMOS row's n-well reaches tap_well beyond each n-tap's own well on every side. A row whose
+    devices all lie within tap_reach of the box of a tap at its left end gets that tap alone;
+    other rows, and every row without a tap_reach, get one at each end. A strip
+    height above zero gives every NMOS row tie strips of that height, a gap above and below it.
+    With a reach as well (the farthest a device may lie from a tie), devices too tall for the
+    strip below them go to the tall row, which gets tie columns as wide as the strip where a
+    point lies out of reach of both strips. Rows then stand a channel apart, packed as in _pack.
     """
     names = [f.name for f in footprints]
     if len(set(names)) != len(names):
@@ -209,6 +236,8 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
         raise ValueError(f"the tie strip height must not be negative, not {strip}")
     if reach is not None and reach <= gap + pitch:
         raise ValueError(f"a tie reach of {reach} nm leaves no room for a device")
+    if tap_reach is not None and tap_reach <= gap + pitch:
+        raise ValueError(f"a tap reach of {tap_reach} nm leaves no room for a device")
 
     families = [("nmos", substrate, [f for f in footprints if f.kind == "nmos"])]
     wells = []
@@ -218,7 +247,7 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
     families += [("pmos", net, [f for f in footprints if f.kind == "pmos" and f.body == net]) for net in wells]
 
     placement = Placement()
-    baseline, count = 0, 0
+    count = 0
     for kind, body, members in families:
         if not members:
             continue
@@ -228,53 +257,142 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
         columns = None
         if stripped and reach is not None:
             columns = _Columns(min(f.box[1] for f in members), _ceil(strip, pitch), gap, pitch, reach)
-        for row_members in _rows_of(members, row_width, gap, tap_width, pitch, not stripped, columns):
+        reaches = None
+        if not stripped and tap_reach is not None:
+            def reaches(row_members, sides, tap=tap):
+                return _reaches(tap, row_members, sides, gap, pitch, tap_reach)
+        fits = reaches and (lambda row_members: reaches(row_members, 2))
+        for row_members in _rows_of(members, row_width, gap, tap_width, pitch, not stripped, columns, fits):
+            sides = 0 if stripped else 1 if reaches and reaches(row_members, 1) else 2
             # a colon keeps tap names apart from any instance name
-            ends = [] if stripped else [Footprint(f"{tap.kind}:{count + side}", tap.kind, tap.box, tap.well, body=body)
-                                        for side in (0, 1)]
+            ends = [Footprint(f"{tap.kind}:{count + side}", tap.kind, tap.box, tap.well, body=body)
+                    for side in range(sides)]
             count += len(ends)
             placement.bodies.update({end.name: body for end in ends})
-            items = [*ends[:1], *row_members, *ends[1:]]
-            margin = tap_well if kind == "pmos" else 0
-            # an NMOS row on top of another shares the tie strip between them
-            shared = placement.rows[-1] if stripped and placement.rows and placement.rows[-1].strips else None
-            floor = baseline
-            if stripped:
-                floor = (shared.strips[-1][1] if shared else _ceil(baseline, pitch)) + _ceil(strip, pitch) + gap
-            lowest = min(f.box[1] for f in items) if stripped else min(min(f.box[1] for f in items), tap.box[1] - margin)
-            origin_y = _ceil(floor - lowest, pitch)
-            column = Footprint("column", "ptap", (0, _ceil(lowest, pitch), _ceil(strip, pitch),
-                                                  max(f.box[3] for f in items) // pitch * pitch))
-            cursor, boxes, ties = 0, [], []
-            for item in columns.framed(items, column) if columns else items:
-                origin_x = _ceil(cursor - item.box[0], pitch)
-                cursor = origin_x + item.box[2] + gap
-                if item is column:
-                    ties.append(_moved(item.box, (origin_x, origin_y)))
-                    continue
-                placement.origins[item.name] = (origin_x, origin_y)
-                placement.kinds[item.name] = item.kind
-                boxes.append(_moved(item.box, (origin_x, origin_y)))
-            row = Row(kind, body, [item.name for item in items], _union(boxes + ties), columns=ties)
-            if stripped:
-                left, right = row.box[0] - row.box[0] % pitch, _ceil(row.box[2], pitch)
-                if shared:
-                    x0, y0, x1, y1 = shared.strips[-1]
-                    shared.strips[-1] = (min(x0, left), y0, max(x1, right), y1)
-                else:
-                    row.strips.append((left, _ceil(baseline, pitch), right, _ceil(baseline, pitch) + strip))
-                bottom = _ceil(row.box[3] + gap, pitch)
-                row.strips.append((left, bottom, right, bottom + strip))
-            if kind == "pmos":
-                wells = [_moved(item.well, placement.origins[item.name]) for item in items if item.well]
-                wells += [_grown(_moved(end.well, placement.origins[end.name]), tap_well) for end in ends]
-                row.well = _union(wells)
+            framing = columns if columns and columns.needed(row_members) else None
+            row = _row(placement, kind, body, [*ends[:1], *row_members, *ends[1:]], ends, tap, framing, pitch, gap,
+                       strip if stripped else 0, tap_well if kind == "pmos" else 0)
             placement.rows.append(row)
-            top = max([row.box[3]] + [box[3] for box in [row.well, *row.strips] if box])
-            baseline = top + channel
     if not placement.rows:
         raise ValueError("there is no device to place")
-    return placement
+    return _packed(placement, max([row_width] + [_width(_extent(row)) for row in placement.rows]), channel, pitch)
+
+
+def _packed(placement, width, channel, pitch):
+    """The placement packed at the width, or a wider one up to twice it, that gives the smallest box."""
+    best = None
+    for trial_width in range(width, 2 * width + 1, 2 * pitch):
+        trial = copy.deepcopy(placement)
+        _pack(trial, trial_width, channel, pitch)
+        box = trial.box()
+        area = (box[2] - box[0]) * (box[3] - box[1])
+        if best is None or area < best[0]:
+            best = (area, trial)
+    return best[1]
+
+
+def _reaches(tap, members, sides, gap, pitch, reach):
+    """Whether every member of a row lies within reach of the box of a tap at its left end, or at both ends."""
+    cursor, boxes = 0, []
+    for footprint in [tap, *members, tap][:len(members) + 1 + sides]:
+        origin = _ceil(cursor - footprint.box[0], pitch)
+        cursor = origin + footprint.box[2] + gap
+        boxes.append(_moved(footprint.box, (origin, 0 if footprint in members else _lift(tap, members, pitch))))
+    ties = [boxes[0], boxes[-1]] if sides == 2 else boxes[:1]
+    # the sampling error counts against the reach, as in check_tie_distance
+    _, distance = farthest_from_ties(boxes[1:len(members) + 1], ties, pitch)
+    return distance + pitch / math.sqrt(2) <= reach
+
+
+def _lift(tap, members, pitch):
+    """How far a row's end taps stand above its devices' origin, on the pitch: centred on the devices."""
+    middle = min(f.box[1] for f in members) + max(f.box[3] for f in members) - tap.box[1] - tap.box[3]
+    return middle // 2 // pitch * pitch
+
+
+def _row(placement, kind, body, items, ends, tap, columns, pitch, gap, strip, margin):
+    """Lay out one row with its lowest edge at y = 0 and its first item at x = 0; its end taps centred."""
+    devices = [item for item in items if item not in ends]
+    lift = _lift(tap, devices, pitch) if ends else 0
+    floor = _ceil(strip, pitch) + gap if strip else 0
+    lowest = min(f.box[1] for f in devices) if strip else min(min(f.box[1] for f in devices), tap.box[1] + lift - margin)
+    origin_y = _ceil(floor - lowest, pitch)
+    column = Footprint("column", "ptap", (0, _ceil(lowest, pitch), _ceil(strip, pitch),
+                                          max(f.box[3] for f in items) // pitch * pitch))
+    cursor, boxes, ties = 0, [], []
+    for item in columns.framed(items, column) if columns else items:
+        origin_x = _ceil(cursor - item.box[0], pitch)
+        cursor = origin_x + item.box[2] + gap
+        if item is column:
+            ties.append(_moved(item.box, (origin_x, origin_y)))
+            continue
+        origin = (origin_x, origin_y + (lift if item in ends else 0))
+        placement.origins[item.name] = origin
+        placement.kinds[item.name] = item.kind
+        boxes.append(_moved(item.box, origin))
+    row = Row(kind, body, [item.name for item in items], _union(boxes + ties), columns=ties)
+    if strip:
+        left, right = row.box[0] - row.box[0] % pitch, _ceil(row.box[2], pitch)
+        top = _ceil(row.box[3] + gap, pitch)
+        row.strips = [(left, 0, right, strip), (left, top, right, top + strip)]
+    if kind == "pmos":
+        wells = [_moved(item.well, placement.origins[item.name]) for item in items if item.well]
+        wells += [_grown(_moved(end.well, placement.origins[end.name]), margin) for end in ends]
+        row.well = _union(wells)
+    return row
+
+
+def _pack(placement, width, channel, pitch):
+    """Move the rows, widest first, each to its lowest place and then its leftmost, a channel from the others.
+
+    Rows stand side by side as long as they fit the width. An NMOS row that lands on the top
+    strip of one NMOS row shares that strip, which grows to span them both.
+    """
+    placed = []   # (row, extent)
+    for row in sorted(placement.rows, key=lambda row: -_width(_extent(row))):
+        extent = _extent(row)
+        first = _ceil(-extent[0], pitch)
+        best = None
+        for dx in range(first, max(first, width - extent[2]) + 1, pitch):
+            near = [(other, box) for other, box in placed
+                    if box[0] < extent[2] + dx + channel and extent[0] + dx < box[2] + channel]
+            top = max([box[3] for _, box in near], default=None)
+            floor = top + channel if near else 0
+            candidate = (_ceil(floor - extent[1], pitch), dx, None)
+            under = [other for other, box in near if box[3] == top]
+            if row.strips and len(under) == 1 and under[0].strips:
+                shared = under[0]
+                strip_bottom = shared.strips[-1][1]
+                if all(box[3] <= strip_bottom - channel for other, box in near if other is not shared):
+                    candidate = (strip_bottom - row.strips[0][1], dx, shared)
+            if best is None or candidate[:2] < best[:2]:
+                best = candidate
+        dy, dx, shared = best
+        _move(placement, row, dx, dy)
+        if shared:
+            x0, y0, x1, y1 = shared.strips[-1]
+            shared.strips[-1] = (min(x0, row.strips[0][0]), y0, max(x1, row.strips[0][2]), y1)
+            row.strips = row.strips[1:]
+            placed = [(other, _extent(other) if other is shared else box) for other, box in placed]
+        placed.append((row, _extent(row)))
+
+
+def _move(placement, row, dx, dy):
+    for name in row.names:
+        x, y = placement.origins[name]
+        placement.origins[name] = (x + dx, y + dy)
+    row.box = _moved(row.box, (dx, dy))
+    row.well = row.well and _moved(row.well, (dx, dy))
+    row.strips = [_moved(box, (dx, dy)) for box in row.strips]
+    row.columns = [_moved(box, (dx, dy)) for box in row.columns]
+
+
+def _extent(row):
+    return _union([row.box] + [box for box in [row.well, *row.strips, *row.columns] if box])
+
+
+def _width(box):
+    return box[2] - box[0]
 
 
 def _moved(box, origin):

@@ -1,12 +1,13 @@
 """The reference's circuit as a list of devices, built from its sizing.
 
-The CTAT pair is an LV NMOS at V_GS = 0 (`mc`) feeding a diode-connected HV NMOS (`mh`), so
-node `a` carries the threshold difference with a slope set by K' = S_c / S_h. The PTAT pair is
-the follower `mf` (K units, gate `a`, source `vref`) over the diode `mr`, both LV, which puts
-vref near (a + n U_T ln K) / (n + 1). The leaker `mc` sits under a self-cascode of the same gate
-(`mct`) that holds its drain about U_T ln(1 + ratio) above `a`, so vin_low reaches the CTAT
-pair only through the cascode's DIBL. The follower's drain is on vin_low, with about 8 U_T
-across it and a 64 um channel that keeps its DIBL small.
+A self-biased source sets one unit current I, which HV PMOS mirrors copy into every branch. The
+CTAT pair is the HV PMOS mh (gate and drain on vss, source a) and the LV PMOS ml from a down to b,
+so b = |V_GS| of mh - |V_GS| of ml, which falls by about 0.5 mV/K. The PTAT pair is the follower mf
+(gate b, source c) over K units mr from c down to vref. ml and mr carry sink currents and their
+gates are servoed by the followers mxl and mxr, so each keeps several U_T of V_DS at 125 C however
+sparse it is. The bias source is an HV NMOS pair of ratio 4 over the LV NMOS resistor mr_ (gate on
+c), cascoded by mb5. The whole cell runs from vf, the rail behind an RC filter, which keeps the
+960 MHz ripple of vdd off the rectifying devices.
 """
 
 from dataclasses import asdict, dataclass, replace
@@ -14,106 +15,186 @@ from dataclasses import asdict, dataclass, replace
 from cuecells import netlist
 
 NAME = "reference"
-TITLE = "reference: all-MOS subthreshold voltage reference on vin_low"
-PORTS = ("vin_low", "vref", "pbias", "nbias", "vss")
+TITLE = "reference: subthreshold MOS voltage reference on its own rail (vout in the regulator)"
+PORTS = ("vdd", "vref", "pbias", "nbias", "vss")
 GROUPS = {
-    "ctat": "CTAT pair with its cascode",
+    "filter": "rail filter",
+    "bias": "bias source",
+    "startup": "start-up",
+    "mirror": "mirror outputs",
+    "sinks": "sinks",
+    "ctat": "CTAT pair",
     "ptat": "PTAT pair",
     "caps": "averaging capacitors",
-    "bias_p": "bias source",
 }
 
-# Groups with gates longer than 5 um stand upright. The 64 um units share one tall row framed by
-# tie columns for LU.b, and the other NMOS devices fill rows as long as it, or 40 um, which keeps
-# the mc and mh runs side by side whatever the PTAT unit count.
-LAYOUT = {"row_width": 40.0, "tie_strips": True, "turn_length": 5.0}
+# Gates longer than 5 um stand upright; the resistor and the pull-up are chains of such units.
+LAYOUT = {"row_width": 40.0, "channel": 2.0, "tie_strips": True, "turn_length": 12.0}
+
+# the CTAT pair's flavours, falling one minus falling less
+CTAT_PAIR = ("sg13_hv_pmos", "sg13_lv_pmos")
+
+# pair devices and the nodes across their drain and source
+PAIR_NODES = {
+    "mh": ("vss", "a"),
+    "ml": ("dl", "a"),
+    "mf": ("vss", "c"),
+    "mr": ("dr", "c"),
+}
 
 
 @dataclass(frozen=True)
 class ReferenceSizing:
-    ptat_units: int = 6            # mf units, K = ptat_units / ptat_reference_units
-    ptat_reference_units: int = 2  # mr units
-    hv_width_um: float = 0.3       # mh, sets K'
-    ctat_units: int = 4            # parallel (mct, mc, mh) units
+    ptat_units: int = 8              # mr units; mf carries two units of current, so K = 2 ptat_units
+    ctat_l_um: float = 10.0          # mh length, sets K'
 
-    unit_w_um: float = 0.5         # PTAT pair unit
-    unit_l_um: float = 64.0
-    ctat_w_um: float = 0.5         # mc
-    ctat_l_um: float = 3.0
-    hv_l_um: float = 0.45
-    ctat_cascode_ratio: float = 200.0   # S_mct / S_mc
-    cascode_l_um: float = 1.0
+    # CTAT pair
+    ctat_hv_w_um: float = 1.0        # mh
+    ctat_lv_w_um: float = 2.0        # ml
+    ctat_lv_l_um: float = 1.0
+    # PTAT pair, mf and each mr unit
+    ptat_w_um: float = 2.0
+    ptat_l_um: float = 1.0
+    # gate servos of ml and mr
+    servo_ctat_w_um: float = 1.0
+    servo_ctat_l_um: float = 1.0
+    servo_ptat_w_um: float = 1.0
+    servo_ptat_l_um: float = 8.0
 
-    # averaging capacitors, a to vref and vref to vss
-    cap_upper_w_um: float = 4.0
-    cap_upper_l_um: float = 4.0
-    cap_lower_w_um: float = 4.0
-    cap_lower_l_um: float = 3.0
+    # HV PMOS mirror: precise units feed a and c, feed units drive servos and bias outputs
+    mirror_w_um: float = 6.0
+    mirror_l_um: float = 1.5
+    feed_w_um: float = 4.0
+    feed_l_um: float = 1.0
+    ctat_feed_units: int = 2
+    ptat_feed_units: int = 3
+    # HV NMOS sinks and their diode
+    sink_w_um: float = 4.0
+    sink_l_um: float = 4.0
+    # nbias diode for the amplifier's LV tails
+    nbias_w_um: float = 0.3
+    nbias_l_um: float = 20.0
 
     # bias source
-    bias_p_w_um: float = 1.0
-    bias_p_l_um: float = 4.0
-    bias_n_w_um: float = 0.5
-    bias_n_l_um: float = 8.0
-    bias_ratio: int = 4            # mb4 / mb3
-    bias_set_w_um: float = 0.5     # mb5, gate on vref
-    bias_set_l_um: float = 64.0
-    startup_w_um: float = 0.3
-    startup_l_um: float = 4.0
+    loop_w_um: float = 4.0
+    loop_l_um: float = 4.0
+    loop_ratio: int = 4
+    cascode_w_um: float = 1.0
+    cascode_l_um: float = 1.0
+    resistor_w_um: float = 0.15
+    resistor_l_um: float = 21.0
+    resistor_units: int = 4
+
+    # start-up
+    pullup_w_um: float = 0.3
+    pullup_l_um: float = 20.0
+    pullup_units: int = 4
+    detector_units: int = 4
+    kick_w_um: float = 0.3
+    kick_l_um: float = 1.0
+
+    # rail filter
+    filter_w_um: float = 0.5
+    filter_l_um: float = 2.0
+    filter_cap_w_um: float = 6.0
+    filter_cap_l_um: float = 6.0
+    filter_cap_units: int = 3
+
+    # averaging capacitors, vref to b and vref to c
+    cap_w_um: float = 2.0
+    cap_l_um: float = 2.0
+    cap_ctat_units: int = 2
+    cap_ptat_units: int = 1
 
     def __post_init__(self):
-        if self.ptat_units < 1 or self.ptat_reference_units < 1:
-            raise ValueError("the PTAT pair needs at least one unit on each side")
-        if self.hv_width_um <= 0:
-            raise ValueError(f"hv_width_um must be positive, got {self.hv_width_um}")
+        if self.ptat_units < 1:
+            raise ValueError(f"the PTAT pair needs at least one mr unit, got {self.ptat_units}")
+        if self.ctat_l_um <= 0:
+            raise ValueError(f"ctat_l_um must be positive, got {self.ctat_l_um}")
+        if self.ptat_feed_units < 2 or self.ctat_feed_units < 2:
+            raise ValueError("the pair nodes need at least two feed units, one for each device")
 
     @property
     def k(self) -> float:
-        return self.ptat_units / self.ptat_reference_units
+        """Current density of mf over that of mr."""
+        return (self.ptat_feed_units - 1) * self.ptat_units
 
     @property
     def k_prime(self) -> float:
-        return (self.ctat_w_um / self.ctat_l_um) / (self.hv_width_um / self.hv_l_um)
+        """Current density of mh over that of ml."""
+        hv = (self.ctat_feed_units - 1) / (self.ctat_hv_w_um / self.ctat_l_um)
+        return hv / (1 / (self.ctat_lv_w_um / self.ctat_lv_l_um))
 
-    def with_solution(self, ptat_units: int, hv_width_um: float) -> "ReferenceSizing":
-        return replace(self, ptat_units=ptat_units, hv_width_um=hv_width_um)
+    def with_solution(self, ptat_units: int, ctat_l_um: float) -> "ReferenceSizing":
+        return replace(self, ptat_units=ptat_units, ctat_l_um=ctat_l_um)
 
     def values(self) -> dict:
         return asdict(self)
 
 
+def _chain(prefix, model, w, l, first, gate, last, body, group, units):
+    """Series units from first to last with one gate, named prefix1 (at first) onward."""
+    nodes = [first] + [f"{prefix}_{i}" for i in range(1, units)] + [last]
+    return [netlist.device(f"{prefix}{i + 1}", model, w, l, nodes[i], gate, nodes[i + 1], body, group)
+            for i in range(units)]
+
+
 def devices(sizing: ReferenceSizing) -> list[dict]:
     """Every transistor of the cell, ratio devices as repeated units."""
     s = sizing
-    lv_n, lv_p, hv_n = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos"
-    ctat_squares = s.ctat_units * s.ctat_w_um / s.ctat_l_um
+    lv_n, lv_p, hv_n, hv_p = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"
+    result = []
 
-    # CTAT pair, units of cascode, leaker and HV diode in parallel
-    cascode_w_um = s.ctat_cascode_ratio * ctat_squares / s.ctat_units * s.cascode_l_um
-    result = [netlist.device(f"mct{i + 1}", lv_n, cascode_w_um, s.cascode_l_um, "vin_low", "a", "dc", "vss", "ctat", ng=4)
-              for i in range(s.ctat_units)]
-    result += [netlist.device(f"mc{i + 1}", lv_n, s.ctat_w_um, s.ctat_l_um, "dc", "a", "a", "vss", "ctat")
-               for i in range(s.ctat_units)]
-    result += [netlist.device(f"mh{i + 1}", hv_n, s.hv_width_um, s.hv_l_um, "a", "a", "vss", "vss", "ctat")
-               for i in range(s.ctat_units)]
+    def unit(name, model, w, l, d, g, src, b, group, count=1):
+        if count == 1:
+            result.append(netlist.device(name, model, w, l, d, g, src, b, group))
+        else:
+            result.extend(netlist.device(f"{name}{i + 1}", model, w, l, d, g, src, b, group) for i in range(count))
 
-    # PTAT pair
-    result += [netlist.device(f"mf{i + 1}", lv_n, s.unit_w_um, s.unit_l_um, "vin_low", "a", "vref", "vss", "ptat")
-               for i in range(s.ptat_units)]
-    result += [netlist.device(f"mr{i + 1}", lv_n, s.unit_w_um, s.unit_l_um, "vref", "vref", "vss", "vss", "ptat")
-               for i in range(s.ptat_reference_units)]
-    result += [
-        # averaging capacitors
-        netlist.device("ma1", lv_n, s.cap_upper_w_um, s.cap_upper_l_um, "vref", "a", "vref", "vss", "caps"),
-        netlist.device("ma2", lv_n, s.cap_lower_w_um, s.cap_lower_l_um, "vss", "vref", "vss", "vss", "caps"),
-        # bias source
-        netlist.device("mb1", lv_p, s.bias_p_w_um, s.bias_p_l_um, "pbias", "pbias", "vin_low", "vin_low", "bias_p"),
-        netlist.device("mb2", lv_p, s.bias_p_w_um, s.bias_p_l_um, "nbias", "pbias", "vin_low", "vin_low", "bias_p"),
-        netlist.device("mb3", lv_n, s.bias_n_w_um, s.bias_n_l_um, "nbias", "nbias", "vss", "vss", "bias_n"),
-        netlist.device("mb4", lv_n, s.bias_ratio * s.bias_n_w_um, s.bias_n_l_um, "pbias", "nbias", "nr", "vss", "bias_n"),
-        netlist.device("mb5", lv_n, s.bias_set_w_um, s.bias_set_l_um, "nr", "vref", "vss", "vss", "bias_n"),
-        netlist.device("ms1", hv_n, s.startup_w_um, s.startup_l_um, "vin_low", "pbias", "nbias", "vss", "bias_n"),
-    ]
+    # rail filter
+    unit("mfr", lv_p, s.filter_w_um, s.filter_l_um, "vf", "vss", "vdd", "vdd", "filter")
+    unit("mfc", hv_n, s.filter_cap_w_um, s.filter_cap_l_um, "vss", "vf", "vss", "vss", "filter", s.filter_cap_units)
+
+    # bias source
+    unit("mb1", hv_p, s.mirror_w_um, s.mirror_l_um, "pbias", "pbias", "vf", "vf", "bias")
+    unit("mb2", hv_p, s.mirror_w_um, s.mirror_l_um, "nl", "pbias", "vf", "vf", "bias")
+    unit("mb3", hv_n, s.loop_w_um, s.loop_l_um, "nl", "nl", "vss", "vss", "bias")
+    unit("mb4", hv_n, s.loop_w_um, s.loop_l_um, "x", "nl", "r", "vss", "bias", s.loop_ratio)
+    unit("mb5", hv_n, s.cascode_w_um, s.cascode_l_um, "pbias", "c", "x", "vss", "bias")
+    result += _chain("mres", lv_n, s.resistor_w_um, s.resistor_l_um, "r", "c", "vss", "vss", "bias", s.resistor_units)
+
+    # start-up
+    result += _chain("msp", hv_p, s.pullup_w_um, s.pullup_l_um, "q", "vss", "vf", "vf", "startup", s.pullup_units)
+    unit("msd", hv_n, s.loop_w_um, s.loop_l_um, "q", "nl", "vss", "vss", "startup", s.detector_units)
+    unit("msk", hv_n, s.kick_w_um, s.kick_l_um, "pbias", "q", "vss", "vss", "startup")
+
+    # mirror outputs
+    unit("mpa", hv_p, s.mirror_w_um, s.mirror_l_um, "a", "pbias", "vf", "vf", "mirror", s.ctat_feed_units)
+    unit("mpc", hv_p, s.mirror_w_um, s.mirror_l_um, "c", "pbias", "vf", "vf", "mirror", s.ptat_feed_units)
+    unit("mpn", hv_p, s.mirror_w_um, s.mirror_l_um, "nb", "pbias", "vf", "vf", "mirror")
+    unit("mpb", hv_p, s.feed_w_um, s.feed_l_um, "b", "pbias", "vf", "vf", "mirror")
+    unit("mpv", hv_p, s.feed_w_um, s.feed_l_um, "vref", "pbias", "vf", "vf", "mirror")
+    unit("mpo", hv_p, s.feed_w_um, s.feed_l_um, "nbias", "pbias", "vf", "vf", "mirror")
+
+    # sinks
+    unit("mn", hv_n, s.sink_w_um, s.sink_l_um, "nb", "nb", "vss", "vss", "sinks")
+    unit("mnl", hv_n, s.sink_w_um, s.sink_l_um, "dl", "nb", "vss", "vss", "sinks")
+    unit("mnr", hv_n, s.sink_w_um, s.sink_l_um, "dr", "nb", "vss", "vss", "sinks")
+    unit("mno", lv_n, s.nbias_w_um, s.nbias_l_um, "nbias", "nbias", "vss", "vss", "sinks")
+
+    # CTAT pair and the servo of ml
+    unit("mh", hv_p, s.ctat_hv_w_um, s.ctat_l_um, "vss", "vss", "a", "a", "ctat")
+    unit("ml", lv_p, s.ctat_lv_w_um, s.ctat_lv_l_um, "dl", "b", "a", "a", "ctat")
+    unit("mxl", lv_p, s.servo_ctat_w_um, s.servo_ctat_l_um, "vss", "dl", "b", "b", "ctat")
+
+    # PTAT pair and the servo of mr
+    unit("mf", lv_p, s.ptat_w_um, s.ptat_l_um, "vss", "b", "c", "c", "ptat")
+    unit("mr", lv_p, s.ptat_w_um, s.ptat_l_um, "dr", "vref", "c", "c", "ptat", s.ptat_units)
+    unit("mxr", lv_p, s.servo_ptat_w_um, s.servo_ptat_l_um, "vss", "dr", "vref", "vref", "ptat")
+
+    # averaging capacitors
+    unit("mab", lv_p, s.cap_w_um, s.cap_l_um, "b", "vref", "b", "b", "caps", s.cap_ctat_units)
+    unit("mac", lv_p, s.cap_w_um, s.cap_l_um, "c", "vref", "c", "c", "caps", s.cap_ptat_units)
     return result
 
 

@@ -1,4 +1,10 @@
-"""ngspice runs of the whole reference cell over temperature, for the sizing and the crossings."""
+"""ngspice runs of the reference's own benches, for the sizing, the crossings and the Monte Carlo draw.
+
+The sizing judges a candidate by the deck that the sign-off runs: each run takes benches/reftemp.sp
+(or refripple.sp), puts the candidate's subcircuit in place of the committed netlist, the case's
+model section, temperature and rail in place of the bench's own, and reads the figures that the
+deck prints. Only the pair devices' drain and source nodes are added to the output.
+"""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -6,110 +12,145 @@ from pathlib import Path
 import numpy as np
 
 from cuecells import kit, measure, physics, spec
-from cuecells.blocks.reference.circuit import GROUPS, NAME, PORTS, ReferenceSizing, devices
+from cuecells.blocks import ROOT
+from cuecells.blocks.reference.circuit import GROUPS, NAME, PAIR_NODES, PORTS, ReferenceSizing, devices
 from cuecells.netlist import subcircuit
 from cuecells.spice import Job, run_many
 
-TEMPERATURE_STEP = 5.0
-ABSTOL = 1e-15
+BENCH = ROOT / "benches" / "reftemp.sp"
+RIPPLE_BENCH = ROOT / "benches" / "refripple.sp"
+RAIL_V = 1.05
 
-# pair devices and the nodes across their drain and source
-PAIR_DEVICES = {
-    "mc": ("dc", "a"),
-    "mh": ("a", "vss"),
-    "mf": ("vin_low", "vref"),
-    "mr": ("vref", "vss"),
-}
-NODES = ("vref", "a", "dc")
+FIGURES = ("vref_v", "tc_ppm", "iref_na", "iref_hot_na", "drift_mv", "rail_mv_per_v", "bias_cold_na")
+RIPPLE_FIGURE = "ripple_shift_mv"
+NODES = ("a", "dl", "c", "dr")
+SWEEP_LINE = "wrdata reftemp_tc.dat v(vref)"
+INCLUDE_LINE = ".include ../cells/reference/reference.spice"
+RAIL_LINE = ".param vrail=1.05"
+LOG = "ngspice.log"
+
+
+@dataclass(frozen=True)
+class Case:
+    process: str
+    temp_c: float
+    rail_v: float = RAIL_V
+    seed: int | None = None      # mismatch sample of the typical corner
+
+    @property
+    def section(self) -> str:
+        return kit.MISMATCH_SECTION if self.seed is not None else kit.section(self.process)
 
 
 def corner_cases() -> dict:
-    """Process and vin_low of each specification corner, by corner name."""
-    return {name: (corner.process, corner.vin_low) for name, corner in spec.load().corners.items()}
+    """Each specification corner at its own temperature on the 1.05 V rail, by name."""
+    return {name: Case(corner.process, corner.temp) for name, corner in spec.load().corners.items()}
+
+
+def sample_cases(count: int) -> dict:
+    """Mismatch samples 1 to count of the typical corner, at its temperature."""
+    nominal = spec.load().nominal_temperature()
+    return {f"sample{seed:03d}": Case("tt", nominal, seed=seed) for seed in range(1, count + 1)}
+
+
+def _replace_once(text: str, old: str, new: str) -> str:
+    if text.count(old) != 1:
+        raise ValueError(f"the bench must hold the line {old!r} exactly once")
+    return text.replace(old, new)
+
+
+def deck(sizing: ReferenceSizing, case: Case, bench: Path = BENCH) -> str:
+    """The bench with the candidate's netlist, the case's models, temperature, rail and seed."""
+    text = bench.read_text()
+    for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
+        text = _replace_once(text, f".lib {library} mos_tt", f".lib {library} {case.section}")
+    text = _replace_once(text, INCLUDE_LINE, subcircuit(devices(sizing), NAME, PORTS, GROUPS).rstrip())
+    text = _replace_once(text, RAIL_LINE, f".param vrail={case.rail_v:g}")
+    title, rest = text.split("\n", 1)
+    options = [f".temp {case.temp_c:g}"]
+    if case.seed is not None:
+        options.append(f".option seed={case.seed}")
+    text = "\n".join([title, *options, rest])
+    if bench == BENCH:
+        probes = " ".join(f"v(xdut.{node})" for node in NODES)
+        text = _replace_once(text, SWEEP_LINE, f"{SWEEP_LINE}\nwrdata reftemp_nodes.dat {probes}")
+    return text
 
 
 @dataclass
 class CornerRun:
-    corner: str
-    vin_low: float
-    temps: np.ndarray
-    nodes: dict            # node name: voltages over temps
-    supply_current: np.ndarray
+    case: str
+    temp_c: float
+    figures: dict               # printed figures by name
+    temps: np.ndarray           # sweep, cold to hot
+    vref: np.ndarray
+    nodes: dict                 # node name: voltages over temps
+    settle_us: float
     sizing: ReferenceSizing | None = None
 
     @property
     def tc_ppm(self) -> float:
-        return measure.box_tc_ppm(list(zip(self.temps.tolist(), self.nodes["vref"].tolist())))
+        return self.figures["tc_ppm"]
 
-    def vref_at(self, temp_c: float) -> float:
-        return measure.value_at(list(zip(self.temps.tolist(), self.nodes["vref"].tolist())), temp_c)
+    @property
+    def drift_mv(self) -> float:
+        return self.figures["drift_mv"]
 
     def vds_margins(self) -> dict:
         """Each pair device's saturation margin, its least value over temperature."""
         margins = {}
-        for device, (drain, source) in PAIR_DEVICES.items():
-            vds = self._node(drain) - self._node(source)
+        for device, (low, high) in PAIR_NODES.items():
+            vds = self._node(high) - self._node(low)
             margins[device] = float(np.min(physics.saturation_margin(vds, self.temps)))
         return margins
 
     def _node(self, name):
-        if name == "vss":
-            return np.zeros_like(self.temps)
-        if name == "vin_low":
-            return np.full_like(self.temps, self.vin_low)
-        return self.nodes[name]
+        return np.zeros_like(self.temps) if name == "vss" else self.nodes[name]
 
 
-def deck(sizing: ReferenceSizing, process: str, vin_low: float) -> str:
-    start, stop = spec.load().temperature_range()
-    probes = " ".join(f"v(xdut.{node})" if node not in PORTS else f"v({node})" for node in NODES)
-    return f"""* reference over temperature, sizing run
-{kit.library_line("sg13_lv_nmos", kit.section(process))}
-{kit.library_line("sg13_hv_nmos", kit.section(process))}
-{subcircuit(devices(sizing), NAME, PORTS, GROUPS)}
-vlow vin_low 0 {vin_low}
-xdut {' '.join(PORTS[:-1])} 0 {NAME}
-.option abstol={ABSTOL:g}
-.control
-set num_threads=1
-set wr_singlescale
-dc temp {stop} {start} {-TEMPERATURE_STEP}
-wrdata nodes.dat {probes} i(vlow)
-.endc
-.end
-"""
+def _figures(folder: Path, names) -> dict:
+    return {name: measure.read_deck_value(folder / LOG, name) for name in names}
 
 
 def simulate(sizings, run_dir, workers: int, cases=None) -> list[dict]:
-    """One CornerRun per case for each sizing, in the order given.
-
-    cases maps case names to (process, vin_low); by default the specification's corners.
-    """
+    """One CornerRun per case for each sizing, in the order given; cases default to the corners."""
     run_dir = Path(run_dir)
     cases = corner_cases() if cases is None else cases
     jobs, keys = [], []
     for index, sizing in enumerate(sizings):
-        for corner, (process, vin_low) in cases.items():
-            jobs.append(Job(deck(sizing, process, vin_low), run_dir / f"s{index:03d}_{corner}", ("nodes.dat",)))
-            keys.append((index, corner, vin_low))
+        for name, case in cases.items():
+            folder = run_dir / f"s{index:03d}_{name}"
+            jobs.append(Job(deck(sizing, case), folder, ("reftemp_tc.dat", "reftemp_nodes.dat", "reftemp_settle.dat")))
+            keys.append((index, name, case, folder))
 
     results = [dict() for _ in sizings]
-    for (index, corner, vin_low), output in zip(keys, run_many(jobs, workers)):
-        table = output["nodes.dat"]
-        if table.shape[1] != len(NODES) + 2:
-            raise ValueError(f"nodes.dat of {corner} has {table.shape[1]} columns")
-        # swept from hot to cold, where the currents are picoamperes
-        table = table[np.argsort(table[:, 0])]
-        nodes = {node: table[:, 1 + i] for i, node in enumerate(NODES)}
-        results[index][corner] = CornerRun(corner, vin_low, table[:, 0], nodes, -table[:, -1], sizings[index])
+    for (index, name, case, folder), output in zip(keys, run_many(jobs, workers)):
+        sweep, table = output["reftemp_tc.dat"], output["reftemp_nodes.dat"]
+        columns = 1 + len(NODES)
+        if table.shape[1] != columns or sweep.shape[1] != 2 or len(sweep) != len(table):
+            raise ValueError(f"{folder}: sweep files of unexpected shape {sweep.shape}, {table.shape}")
+        order = np.argsort(sweep[:, 0])
+        nodes = {node: table[order, 1 + i] for i, node in enumerate(NODES)}
+        settle = measure.bench_settle_s(folder) * 1e6
+        results[index][name] = CornerRun(name, case.temp_c, _figures(folder, FIGURES), sweep[order, 0],
+                                         sweep[order, 1], nodes, settle, sizings[index])
     return results
 
 
-def worst_tc(runs: dict) -> float:
-    """The largest box TC over the runs of one sizing."""
+def simulate_ripple(sizing: ReferenceSizing, run_dir, workers: int, cases=None) -> dict:
+    """The ripple figure of one sizing at each case."""
+    run_dir = Path(run_dir)
+    cases = corner_cases() if cases is None else cases
+    jobs = [Job(deck(sizing, case, RIPPLE_BENCH), run_dir / f"ripple_{name}") for name, case in cases.items()]
+    run_many(jobs, workers)
+    return {name: _figures(job.folder, (RIPPLE_FIGURE,))[RIPPLE_FIGURE] for name, job in zip(cases, jobs)}
+
+
+def worst(runs: dict, key) -> float:
+    """The largest of key(run) over the runs of one sizing."""
     if not runs:
         raise ValueError("no corner runs")
-    return max(run.tc_ppm for run in runs.values())
+    return max(key(run) for run in runs.values())
 
 
 def least_margin(runs: dict) -> float:
