@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from cuecells.layout.cell import validate
+from cuecells.layout.cell import build, validate
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -70,6 +70,25 @@ def test_multiplier_is_refused():
         validate(sizes["device"], sizes["ports"])
 
 
+def test_channel_under_nw_b1_is_refused(tmp_path):
+    sizes = listed("layout_mirror.toml")
+    gds = tmp_path / "mirror.gds"
+
+    # 1.75 um, 50 nm short of the PWell between n-wells of different nets
+    with pytest.raises(ValueError, match="NW.b1"):
+        build(sizes["device"], sizes["ports"], str(gds), channel=1.75)
+    assert not gds.exists()
+
+
+def test_mirror_cell_builds_with_a_two_um_channel(tmp_path, run_build, gds_lines):
+    gds = tmp_path / "mirror.gds"
+
+    result = run_build(CASES / "layout_mirror.toml", gds, "channel=2")
+
+    assert result.returncode == 0, result.stderr
+    assert "off_grid 0" in gds_lines(gds)
+
+
 def test_mirror_cell_has_labelled_ports_on_grid(tmp_path, run_build, gds_lines):
     gds = tmp_path / "mirror.gds"
 
@@ -84,23 +103,58 @@ def test_mirror_cell_has_labelled_ports_on_grid(tmp_path, run_build, gds_lines):
     assert "off_grid 0" in lines
 
 
-@pytest.mark.parametrize("case, rule", [("layout_long_row.toml", "LU.b"), ("layout_pmos_long_row.toml", "LU.a")])
-def test_long_row_with_ties_out_of_reach_fails(tmp_path, run_build, case, rule):
-    # NMOS units with substrate ties, or PMOS units with n-well ties, at the row's ends only
-    gds = tmp_path / "long.gds"
+# A 1 um tall strip of N+ in the substrate, or of P+ in an n-well, from x = 2 um to x = END um,
+# with its tie from x = 0 to 1 um; check_ties judges the drawn shapes.
+TIES = """
+import sys
+sys.path.insert(0, root)
+import klayout.db as db
+from cuecells.kit import SG13G2
+from cuecells.layout.cell import check_ties
+layout = db.Layout()
+layout.dbu = SG13G2.dbu_um
+top = layout.create_cell("ties")
+def draw(name, *box):
+    top.shapes(layout.layer(*SG13G2.layer(name).pair)).insert(db.Box(*box))
+end = int(float(end_um) * 1000)
+draw("Activ", 0, 0, 1000, 1000)
+draw("Activ", 2000, 0, end, 1000)
+if rule == "LU.b":
+    draw("pSD", -30, -30, 1030, 1030)
+else:
+    draw("NWell", -1000, -1000, end + 1000, 2000)
+    draw("pSD", 1900, -100, end + 100, 1100)
+try:
+    check_ties(layout, top, {rule})
+    print("pass")
+except ValueError as error:
+    print("fail", error)
+"""
 
-    result = run_build(CASES / case, gds, "row_width=90")
 
-    assert result.returncode != 0
-    assert f"ValueError: {rule}: the point" in result.stderr + result.stdout
-    assert not gds.exists()
+# 19.5 um and the 0.18 um of sampling lie inside the 20 um limit; 20.5 um lies past it
+@pytest.mark.parametrize("rule", ["LU.a", "LU.b"])
+@pytest.mark.parametrize("end_um, verdict", [("20.5", "pass"), ("21.5", "fail")])
+def test_drawn_ties_out_of_reach_fail(tmp_path, run_klayout, rule, end_um, verdict):
+    script = tmp_path / "ties.py"
+    script.write_text(TIES)
+
+    result = run_klayout(script, f"root={ROOT}", f"rule={rule}", f"end_um={end_um}")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split()[0] == verdict, result.stdout
+    if verdict == "fail":
+        assert f"{rule}: the point" in result.stdout
 
 
 @pytest.mark.parametrize("case", ["layout_long_row.toml", "layout_pmos_long_row.toml"])
-def test_long_row_split_by_the_placer_passes(tmp_path, run_build, case):
+@pytest.mark.parametrize("options", [(), ("row_width=90",)])
+def test_long_row_split_by_the_placer_passes(tmp_path, run_build, case, options):
+    # NMOS units with substrate ties, or PMOS units with n-well ties, at the rows' ends only: the
+    # placer ends each row before a unit lies out of reach of both ties
     gds = tmp_path / "long.gds"
 
-    result = run_build(CASES / case, gds)
+    result = run_build(CASES / case, gds, *options)
 
     assert result.returncode == 0, result.stderr
     assert gds.exists()

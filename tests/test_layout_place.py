@@ -359,7 +359,8 @@ def test_tie_columns_only_where_a_point_is_out_of_reach_of_both_strips(top, colu
 
 def test_pmos_groups_are_cut_between_runs_of_identical_devices():
     # the three units and the first wide one would fill a row of 19 um
-    footprints = [pmos(f"a{k}", "vdd", "g") for k in range(3)] + [pmos(f"b{k}", "vdd", "g", width=3000) for k in range(2)]
+    footprints = [pmos(f"a{k}", "vdd", "g") for k in range(3)]
+    footprints += [pmos(f"b{k}", "vdd", "g", width=3000) for k in range(2)]
 
     placement = place_rows(footprints, TAPS, "vss", pitch=PITCH, row_width=19000)
 

@@ -6,7 +6,7 @@ from cuecells import blocks, netlist, sizes_file
 ROOT = Path(__file__).resolve().parents[1]
 ENTRY = ROOT / "cuecells" / "layout" / "build_cell.py"
 FAULT = ROOT / "tests" / "faults" / "k_equals_one.patch"
-PORTS = {"vin_low", "vref", "pbias", "nbias", "vss"}
+PORTS = set(blocks.circuit("reference").PORTS)
 
 
 def ports_on_grid(run_klayout, gds_lines, gds, sizes):
@@ -33,8 +33,8 @@ def test_reference_under_the_k_equals_one_fault_builds(tmp_path, run_klayout, gd
 
     devices = sizes_file.read(copy / "sizes.toml")["device"]
     names = [device["name"] for device in devices]
-    assert names.count("mf1") == 1 and "mf2" in names and "mf3" not in names
-    assert "xmf2 vin_low a vref vss" in netlist.subcircuit(devices, "reference", sorted(PORTS))
+    assert names.count("mr1") == 1 and "mr2" not in names
+    assert "xmr1 dr vref c c sg13_lv_pmos w=1u l=1u" in netlist.subcircuit(devices, "reference", sorted(PORTS))
 
     ports_on_grid(run_klayout, gds_lines, tmp_path / "reference.gds", copy / "sizes.toml")
 

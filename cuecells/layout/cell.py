@@ -97,8 +97,8 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
     strip = tech.nm(kit_devices.TAP_SIZE_UM) if tie_strips else 0
     # a pitch of margin covers the sampling of check_ties
     reach = tech.rule("LU.b") - pitch if tie_strips else None
-    # an n-tap's box is its well, NW.e beyond its Activ
-    tap_reach = tech.rule("LU.a") - pitch - tech.rule("NW.e")
+    # an n-tap's box is its well, NW.e beyond its Activ; a p-tap's reaches less far
+    tap_reach = min(tech.rule("LU.a"), tech.rule("LU.b")) - pitch - tech.rule("NW.e")
     placement = place_rows(footprints, tap_prints, substrate, pitch=pitch, row_width=row_width, gap=2 * pitch,
                            channel=channel, tap_well=tap_well, strip=strip, reach=reach, tap_reach=tap_reach)
     by_name = {entry["name"]: entry for entry in entries}

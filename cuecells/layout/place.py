@@ -1,15 +1,17 @@
-"""Row placement of device footprints, with taps at both ends of every row.
+"""Row placement of device footprints with their taps, the rows packed side by side.
 
 NMOS devices share rows over the substrate; PMOS devices share rows by the net of their n-well,
 and each such row gets one n-well over all of it. Devices of one group stay side by side in one
-row, in the order given, so a matched group is never split while it fits a row:
+row, in the order given, so a matched group is never split while it fits a row, and a longer
+group is cut between its runs of identical devices. A row ends before a device would lie out of
+reach of the taps at its ends, and a row that one tap reaches gets only that one. End taps stand
+centred on the height of the row's devices:
 
     [tap] A1 A2 B1 B2 B3 [tap]      NMOS row, groups A and B
-    [tap] C1 C2 [tap]               PMOS row, well net vin_low
+    [tap] C1 C2                     PMOS row, well net vin_low, one tap reaches it
 
 With tie strips, NMOS rows have a substrate tie along their whole length instead of end taps,
-one strip between two rows, and a group too long for a row is cut only between its runs of
-identical devices:
+and two rows stacked share the strip between them:
 
     ===========================   substrate tie strip
     A1 A2 A3 A4 B1 B2 B3          NMOS row, groups A and B
@@ -19,10 +21,11 @@ identical devices:
     c1 c2 c3 c4 c5 c6
     ===========================
 
-A device too tall for the strip below it to reach its top gets tie columns across the row on both
-sides of its run, and a run wider than two reaches is cut into runs of equal count. Tall devices
+A device too tall for the strip below it to reach its top goes to the tall row. Tall devices
 share one row, however long, and leave the short members of their groups to the short rows,
-since devices of unequal height are never matched units. Short rows are as long as the tall row:
+since devices of unequal height are never matched units. Short rows are as long as the tall
+row. Where a point of the tall row lies out of reach of both strips, tie columns stand across
+it on both sides of each run, and a run wider than two reaches is cut into runs of equal count:
 
     ==================================
     | T1 T2 T3 T4 | T5 T6 T7 T8 | U2 |   group T in two runs, the tall member of group U
@@ -30,10 +33,14 @@ since devices of unequal height are never matched units. Short rows are as long 
     U1 U3 S1 S2                          the short members of group U, group S
     ==================================
 
-Origins are on the routing pitch, so terminals that lie on the pitch in a device stay on it.
+The rows are then packed, widest first, each at its lowest free place a channel from the others,
+so that short rows of any family stand side by side; of the widths from the widest row to twice
+it, the one that gives the smallest box is kept. Origins are on the routing pitch, so terminals
+that lie on the pitch in a device stay on it.
 """
 
 import copy
+import functools
 import math
 from dataclasses import dataclass, field
 
@@ -214,13 +221,15 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
                reach=None, tap_reach=None):
     """Place footprints in rows; taps maps 'ptap' and 'ntap' to their Footprint.
 
-    A PMOS row's n-well reaches tap_well beyond each n-tap's own well on every side. A row whose
-    devices all lie within tap_reach of the box of a tap at its left end gets that tap alone;
-    other rows, and every row without a tap_reach, get one at each end. A strip
+    A PMOS row's n-well reaches tap_well beyond each n-tap's own well on every side. With a
+    tap_reach, a row ends before a device would lie farther than that from the box of a tap at
+    either end, and a row whose devices all lie within it of a tap at its left end gets that tap
+    alone; without one, every row gets a tap at each end. A strip
     height above zero gives every NMOS row tie strips of that height, a gap above and below it.
     With a reach as well (the farthest a device may lie from a tie), devices too tall for the
     strip below them go to the tall row, which gets tie columns as wide as the strip where a
-    point lies out of reach of both strips. Rows then stand a channel apart, packed as in _pack.
+    point lies out of reach of both strips. The rows stand a channel apart, side by side where
+    they fit.
     """
     names = [f.name for f in footprints]
     if len(set(names)) != len(names):
@@ -259,8 +268,7 @@ def place_rows(footprints, taps, substrate, pitch=500, row_width=30000, gap=1000
             columns = _Columns(min(f.box[1] for f in members), _ceil(strip, pitch), gap, pitch, reach)
         reaches = None
         if not stripped and tap_reach is not None:
-            def reaches(row_members, sides, tap=tap):
-                return _reaches(tap, row_members, sides, gap, pitch, tap_reach)
+            reaches = functools.partial(_reaches, tap, gap=gap, pitch=pitch, reach=tap_reach)
         fits = reaches and (lambda row_members: reaches(row_members, 2))
         for row_members in _rows_of(members, row_width, gap, tap_width, pitch, not stripped, columns, fits):
             sides = 0 if stripped else 1 if reaches and reaches(row_members, 1) else 2
@@ -293,11 +301,12 @@ def _packed(placement, width, channel, pitch):
 
 def _reaches(tap, members, sides, gap, pitch, reach):
     """Whether every member of a row lies within reach of the box of a tap at its left end, or at both ends."""
+    lift = _lift(tap, members, pitch)
     cursor, boxes = 0, []
     for footprint in [tap, *members, tap][:len(members) + 1 + sides]:
         origin = _ceil(cursor - footprint.box[0], pitch)
         cursor = origin + footprint.box[2] + gap
-        boxes.append(_moved(footprint.box, (origin, 0 if footprint in members else _lift(tap, members, pitch))))
+        boxes.append(_moved(footprint.box, (origin, lift if footprint is tap else 0)))
     ties = [boxes[0], boxes[-1]] if sides == 2 else boxes[:1]
     # the sampling error counts against the reach, as in check_tie_distance
     _, distance = farthest_from_ties(boxes[1:len(members) + 1], ties, pitch)
@@ -315,7 +324,9 @@ def _row(placement, kind, body, items, ends, tap, columns, pitch, gap, strip, ma
     devices = [item for item in items if item not in ends]
     lift = _lift(tap, devices, pitch) if ends else 0
     floor = _ceil(strip, pitch) + gap if strip else 0
-    lowest = min(f.box[1] for f in devices) if strip else min(min(f.box[1] for f in devices), tap.box[1] + lift - margin)
+    lowest = min(f.box[1] for f in devices)
+    if not strip:
+        lowest = min(lowest, tap.box[1] + lift - margin)
     origin_y = _ceil(floor - lowest, pitch)
     column = Footprint("column", "ptap", (0, _ceil(lowest, pitch), _ceil(strip, pitch),
                                           max(f.box[3] for f in items) // pitch * pitch))

@@ -1,4 +1,5 @@
-# klayout -zz -r tests/cases/layout_build.py -rd sizes=FILE.toml -rd gds=OUT.gds [-rd row_width=UM] [-rd tie_strips=1] [-rd turn_length=UM]
+# klayout -zz -r tests/cases/layout_build.py -rd sizes=FILE.toml -rd gds=OUT.gds [-rd row_width=UM] [-rd channel=UM]
+#   [-rd tie_strips=1] [-rd turn_length=UM]
 import os
 import sys
 import tomllib
@@ -9,6 +10,8 @@ from cuecells.layout.cell import build
 with open(sizes, "rb") as handle:
     listed = tomllib.load(handle)
 options = {"row_width": float(row_width)} if "row_width" in globals() else {}
+if "channel" in globals():
+    options["channel"] = float(channel)
 if "tie_strips" in globals():
     options["tie_strips"] = tie_strips == "1"
 if "turn_length" in globals():
