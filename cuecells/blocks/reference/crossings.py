@@ -27,12 +27,6 @@ def cases() -> dict:
             for process in PROCESSES for rail in RAILS_V for temp in (low, high)}
 
 
-def figures(run) -> dict:
-    values = dict(run.figures)
-    values["settle_us"] = run.settle_us
-    return values
-
-
 def committed(jobs: int) -> int:
     sizing = ReferenceSizing(**sizes_file.read(blocks.sizes_path("reference"))["sizing"])
     runs = simulate([sizing], Path("build/crossings/reference"), jobs, cases())[0]
@@ -41,7 +35,7 @@ def committed(jobs: int) -> int:
     failed, open_rows = [], []
     print("case            vref mV  TC ppm/C  drift mV  settle us  rail mV/V  bias -40C nA  least margin")
     for name, run in runs.items():
-        values = figures(run)
+        values = run.values()
         margin = min(run.vds_margins().values())
         print(f"{name:<15} {values['vref_v'] * 1e3:7.2f} {values['tc_ppm']:9.1f} {values['drift_mv']:9.3f} "
               f"{values['settle_us']:10.2f} {values['rail_mv_per_v']:10.2f} {values['bias_cold_na']:13.2f} {margin:13.2f}")

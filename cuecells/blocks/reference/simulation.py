@@ -96,6 +96,10 @@ class CornerRun:
     def drift_mv(self) -> float:
         return self.figures["drift_mv"]
 
+    def values(self) -> dict:
+        """The printed figures and the settling time, by name."""
+        return dict(self.figures, settle_us=self.settle_us)
+
     def vds_margins(self) -> dict:
         """Each pair device's saturation margin, its least value over temperature."""
         margins = {}

@@ -206,9 +206,9 @@ class Solution:
         """Every target's figure at each corner."""
         table = {}
         for corner, run in self.runs.items():
-            f = run.figures
+            f = run.values()
             table[corner] = {
-                "tc_ppm": f["tc_ppm"], "drift_mv": f["drift_mv"], "settle_us": run.settle_us,
+                "tc_ppm": f["tc_ppm"], "drift_mv": f["drift_mv"], "settle_us": f["settle_us"],
                 "rail_mv_per_v": f["rail_mv_per_v"], "ripple_mv": self.ripple_mv[corner],
                 "bias_cold_na": f["bias_cold_na"], "supply_na": f["iref_na"], "supply_hot_na": f["iref_hot_na"],
                 "vref_low_v": f["vref_v"], "vref_high_v": f["vref_v"],
