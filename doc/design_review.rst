@@ -23,18 +23,18 @@ Findings of the plan's review
      - The averaging stage defines no DC level: off-state pseudo-resistors carry femtoamperes at
        -40 °C and their mismatch gives up to 260 ppm/°C.
      - high
-     - The DC level of ``vref`` comes from the pairs; the MOS capacitors ``ma1``, ``ma2`` set
-       only the high-frequency response.
-     - ``reftemp`` at every corner and 40 samples (``reference_tc``, ``reference_tc_mc``), and
-       the project row ``reference_startup`` (``vref_dc_tran_mv`` at most 1 mV after a 2 s
-       start-up transient from zero).
+     - The DC level of ``vref`` comes from the pairs; the MOS capacitors ``mab`` and ``mac`` set
+       only the response to fast steps.
+     - ``reftemp`` at every corner and 40 samples: ``reference_tc``, ``reference_tc_mc``, and
+       ``reference_settle`` and ``reference_settle_mc``, which time ``vref`` into 1 mV of its DC
+       operating point after the rail's 1 µs ramp from zero.
    * - R2
      - A diode-connected long LV device at a few nanoamperes falls below 4 U_T of V_DS when hot.
      - high
-     - Every pair device keeps 4 U_T of V_DS; ``mct`` holds ``mc``'s drain, and ``mr`` sits at
-       ``vref`` (about 160 mV).
+     - Every pair device keeps 4 U_T of V_DS; the sparse devices ``ml`` and ``mr`` feed HV NMOS
+       sinks, and followers ``mxl`` and ``mxr`` from the sink nodes drive their gates.
      - The sizing reports V_DS / 4 U_T per pair device and corner over -40 °C to 125 °C and
-       fails below 1; ``reftemp`` at ``ff_high_cold`` and ``fs_high_hot``.
+       fails below 1; ``make crossings`` reports the least margin over its 20 cases (1.30).
    * - R3
      - The divider current drifts with temperature when R2's gate voltage is fixed.
      - high
@@ -95,8 +95,9 @@ Findings of the plan's review
    * - R14
      - Stacked pairs do not fit a 0.45 V rail.
      - high
-     - The CTAT pair is the LV-over-HV cell; the PTAT pair is a follower over a diode in a branch
-       of its own, so no pair stands on another.
+     - The reference runs on ``vout`` (1.05 V). The CTAT pair is the HV PMOS ``mh`` under the
+       LV PMOS ``ml``; the PTAT pair is the follower ``mf`` over K units ``mr`` in a branch of its
+       own, so no pair stands on another.
      - ``reference_tc``, ``reference_tc_mc``, ``reference_current`` and the ``k_equals_one``
        fault, which must fail ``reference_tc``.
    * - R15
@@ -107,17 +108,18 @@ Findings of the plan's review
    * - R16
      - The CTAT slope moves with the corner, so zero slope at tt is not enough.
      - high
-     - K and K' solved for the smallest TC at the worst of the five corners; ``vref``'s spread
-       reported.
-     - The sizing's report and ``sizes.toml``; ``reference_tc`` at every corner and
-       ``reference_tc_mc``.
+     - K and K' solved for the smallest largest deviation from the 27 °C value at the worst of
+       the five corners; ``vref``'s spread reported.
+     - The sizing's report and ``sizes.toml``; ``reference_tc`` and ``reference_drift`` at every
+       corner, ``reference_tc_mc``. ``reference_drift`` is not met (R28).
    * - R17
      - The bare LV-over-HV cell moves ``vref`` by 30 to 68 mV/V of ``vin_low``.
      - high
-     - Self-cascode ``mct`` on the CTAT leaker.
-     - ``reftemp.vref_line_mv_per_v`` at every corner. The 3 mV/V design target is not met yet
-       (about 10 mV/V at tt); see the reference's results. ``line_regulation`` is pending with
-       the regulator.
+     - The reference runs on ``vout`` behind an RC filter, and its source is cascoded by
+       ``mb5``.
+     - ``reference_rail`` at every corner at -40 °C, 27 °C and 125 °C (at most 10 mV/V). The
+       figures are in the reference's results. ``line_regulation`` is pending with the
+       regulator.
    * - R18
      - A source-follower level shift overshoots the inverter trip point.
      - medium
@@ -253,16 +255,17 @@ first reference in the sign-off report did not change with them (the same seven 
        ``failures()`` (4 U_T on every pair device, worst TC within ``reference_tc``) gate the
        write; no feasible sizing raises. The K = 1 patch now changes the committed
        ``sizes.toml``, and the fault's build starts from the netlists.
-     - ``tests/test_reference_solve.py``: ``test_written_sizing_under_its_margin_fails_with_nothing_written``,
-       ``test_no_feasible_sizing_fails_with_nothing_written``,
-       ``test_tc_just_past_the_specification_fails_with_nothing_written``,
-       ``test_solution_refuses_runs_of_another_sizing``; the ``k_equals_one`` fault (caught by
-       ``spec:reference_tc`` at 883 ppm/°C in the sign-off run on commit ``fa02156``).
+     - ``tests/test_reference_solve.py``: ``test_sizing_writes_the_sizing_that_it_judged``,
+       ``test_choice_without_a_feasible_sizing_raises``,
+       ``test_drift_just_past_its_row_fails_with_nothing_written``,
+       ``test_solution_refuses_runs_of_another_sizing_and_missing_ripple``; the ``k_equals_one``
+       fault, which the reworked reference's patch makes nine ``mr`` units one, caught by
+       ``spec:reference_tc`` at KEQ1 ppm/°C in the sign-off run on commit COMMIT.
    * - R32
      - The bad-deck tests accepted any error, and the pickers had no test in both orders.
      - medium
      - Every error test names its error (``match=``); the least margin, the worst TC, the
-       sizing's choice (shared with the crossings), the model's best and the crossings' pick are
+       sizing's choice (shared with the crossings) and the survey's pick are
        tested on unequal values in both orders and on a tie; ``run_deck`` has a 1800 s time-out;
        every interpolation raises outside its range.
      - ``tests/test_spice.py`` (``test_hung_run_becomes_an_error``, a 10 ms transient at a 1 ps

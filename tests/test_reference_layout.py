@@ -1,7 +1,10 @@
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from cuecells import blocks, netlist, sizes_file
+from cuecells.layout.cell import upright_groups
 
 ROOT = Path(__file__).resolve().parents[1]
 ENTRY = ROOT / "cuecells" / "layout" / "build_cell.py"
@@ -59,3 +62,21 @@ def test_unknown_block_writes_no_gds(tmp_path, run_klayout):
     assert result.returncode != 0
     assert "unknown block 'noblock'" in result.stderr + result.stdout
     assert not gds.exists()
+
+
+def test_units_of_one_mirror_share_one_orientation():
+    devices = sizes_file.read(blocks.sizes_path("reference"))["device"]
+    upright = upright_groups(devices, blocks.circuit("reference").LAYOUT["turn_length"])
+    turns = {}
+    for device in devices:
+        unit = device["model"], float(device["w"]), float(device["l"]), device["g"]
+        turns.setdefault(unit, set()).add((device["group"] or device["name"]) in upright)
+    assert {unit: turn for unit, turn in turns.items() if len(turn) > 1} == {}
+
+
+@pytest.mark.parametrize("length, upright", [(12.0, set()), (12.001, {"bias"})])
+def test_a_group_stands_upright_just_past_the_turn_length(length, upright):
+    entries = [{"name": "mb1", "group": "bias", "l": 1.5}, {"name": "mres1", "group": "bias", "l": length},
+               {"name": "mh", "group": "", "l": 9.0}]
+    assert upright_groups(entries, 12.0) == upright
+    assert upright_groups(entries, None) == set()

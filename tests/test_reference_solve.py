@@ -123,6 +123,13 @@ def test_survey_takes_the_steady_level_among_fast_falling_pairs_in_either_order(
     assert second.choice() == solve.SURVEY_PAIRS[1]
 
 
+def test_survey_on_a_tie_takes_the_earlier_pair():
+    steady, moving = [300, 301, 302, 300, 301], [400, 450, 380, 420, 410]
+    shifted = [value + 100 for value in steady]
+    chosen = survey([moving, shifted, steady, moving], [[-500] * 5] * 4).choice()
+    assert chosen == solve.SURVEY_PAIRS[1]
+
+
 def test_survey_passes_over_a_pair_that_falls_too_slowly_at_one_corner():
     steady, moving = [300] * 5, [400, 450, 380, 420, 410]
     just_slow = [-500, -500, -249, -500, -500]
@@ -274,3 +281,14 @@ def test_crossings_fail_on_an_unlisted_miss(monkeypatch, capsys, settle_us, list
     monkeypatch.setattr(crossings, "simulate", simulate)
     monkeypatch.setattr(solve, "listed_rows", lambda: listed)
     assert crossings.committed(1) == code
+
+
+@pytest.mark.parametrize("c_minus_dr, code", [(0.1375, 0), (0.1370, 1)])
+def test_crossings_fail_on_a_pair_device_just_under_four_thermal_voltages(monkeypatch, capsys, c_minus_dr, code):
+    def simulate(sizings, run_dir, workers, cases=None):
+        return [{name: corner_run(name, item, c_minus_dr=c_minus_dr) for name in cases} for item in sizings]
+
+    monkeypatch.setattr(crossings, "simulate", simulate)
+    monkeypatch.setattr(solve, "listed_rows", lambda: set())
+    assert crossings.committed(1) == code
+    assert ("pair device under 4 U_T" in capsys.readouterr().out) == bool(code)

@@ -8,8 +8,6 @@ xmfc1 vss vf vss vss sg13_hv_nmos w=6u l=6u
 xmfc2 vss vf vss vss sg13_hv_nmos w=6u l=6u
 xmfc3 vss vf vss vss sg13_hv_nmos w=6u l=6u
 * bias source
-xmb1 pbias pbias vf vf sg13_hv_pmos w=6u l=1.5u
-xmb2 nl pbias vf vf sg13_hv_pmos w=6u l=1.5u
 xmb3 nl nl vss vss sg13_hv_nmos w=4u l=4u
 xmb41 x nl r vss sg13_hv_nmos w=4u l=4u
 xmb42 x nl r vss sg13_hv_nmos w=4u l=4u
@@ -30,7 +28,9 @@ xmsd2 q nl vss vss sg13_hv_nmos w=4u l=4u
 xmsd3 q nl vss vss sg13_hv_nmos w=4u l=4u
 xmsd4 q nl vss vss sg13_hv_nmos w=4u l=4u
 xmsk pbias q vss vss sg13_hv_nmos w=0.3u l=1u
-* mirror outputs
+* pbias mirror
+xmb1 pbias pbias vf vf sg13_hv_pmos w=6u l=1.5u
+xmb2 nl pbias vf vf sg13_hv_pmos w=6u l=1.5u
 xmpa1 a pbias vf vf sg13_hv_pmos w=6u l=1.5u
 xmpa2 a pbias vf vf sg13_hv_pmos w=6u l=1.5u
 xmpc1 c pbias vf vf sg13_hv_pmos w=6u l=1.5u

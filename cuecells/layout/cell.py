@@ -46,6 +46,13 @@ def validate(devices, ports, substrate="vss"):
     return entries
 
 
+def upright_groups(entries, turn_length=None) -> set:
+    """Groups (or lone devices) that stand upright: those with a gate longer than turn_length."""
+    if turn_length is None:
+        return set()
+    return {entry["group"] or entry["name"] for entry in entries if float(entry["l"]) > turn_length}
+
+
 def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=None, row_width=30.0, channel=4.0,
           tie_strips=False, turn_length=None, tech=SG13G2):
     """Write the layout of devices to path (GDS) with ports labelled in the top cell; returns the path.
@@ -73,9 +80,7 @@ def build(devices, ports, path, substrate="vss", name=None, pitch=0.5, widths=No
     top = layout.create_cell(name or os.path.splitext(os.path.basename(path))[0])
 
     # device cells
-    upright = set()
-    if turn_length is not None:
-        upright = {entry["group"] or entry["name"] for entry in entries if float(entry["l"]) > turn_length}
+    upright = upright_groups(entries, turn_length)
     cells, footprints = {}, []
     for entry in entries:
         kind = device_type(entry["model"])

@@ -21,7 +21,7 @@ GROUPS = {
     "filter": "rail filter",
     "bias": "bias source",
     "startup": "start-up",
-    "mirror": "mirror outputs",
+    "mirror": "pbias mirror",
     "sinks": "sinks",
     "ctat": "CTAT pair",
     "ptat": "PTAT pair",
@@ -155,9 +155,7 @@ def devices(sizing: ReferenceSizing) -> list[dict]:
     unit("mfr", lv_p, s.filter_w_um, s.filter_l_um, "vf", "vss", "vdd", "vdd", "filter")
     unit("mfc", hv_n, s.filter_cap_w_um, s.filter_cap_l_um, "vss", "vf", "vss", "vss", "filter", s.filter_cap_units)
 
-    # bias source
-    unit("mb1", hv_p, s.mirror_w_um, s.mirror_l_um, "pbias", "pbias", "vf", "vf", "bias")
-    unit("mb2", hv_p, s.mirror_w_um, s.mirror_l_um, "nl", "pbias", "vf", "vf", "bias")
+    # bias source; its PMOS mb1 and mb2 are units of the pbias mirror, below
     unit("mb3", hv_n, s.loop_w_um, s.loop_l_um, "nl", "nl", "vss", "vss", "bias")
     unit("mb4", hv_n, s.loop_w_um, s.loop_l_um, "x", "nl", "r", "vss", "bias", s.loop_ratio)
     unit("mb5", hv_n, s.cascode_w_um, s.cascode_l_um, "pbias", "c", "x", "vss", "bias")
@@ -168,7 +166,9 @@ def devices(sizing: ReferenceSizing) -> list[dict]:
     unit("msd", hv_n, s.loop_w_um, s.loop_l_um, "q", "nl", "vss", "vss", "startup", s.detector_units)
     unit("msk", hv_n, s.kick_w_um, s.kick_l_um, "pbias", "q", "vss", "vss", "startup")
 
-    # mirror outputs
+    # pbias mirror: the source's diode mb1 and loop unit mb2, then the outputs
+    unit("mb1", hv_p, s.mirror_w_um, s.mirror_l_um, "pbias", "pbias", "vf", "vf", "mirror")
+    unit("mb2", hv_p, s.mirror_w_um, s.mirror_l_um, "nl", "pbias", "vf", "vf", "mirror")
     unit("mpa", hv_p, s.mirror_w_um, s.mirror_l_um, "a", "pbias", "vf", "vf", "mirror", s.ctat_feed_units)
     unit("mpc", hv_p, s.mirror_w_um, s.mirror_l_um, "c", "pbias", "vf", "vf", "mirror", s.ptat_feed_units)
     unit("mpn", hv_p, s.mirror_w_um, s.mirror_l_um, "nb", "pbias", "vf", "vf", "mirror")

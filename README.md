@@ -14,7 +14,7 @@ the plan's review with the test or run that covers each are in `doc/design_revie
 | folder | holds |
 |---|---|
 | `cuecells/` | the library that every block uses: kit facts and the device table (`kit.py`), the specification's corners and limits (`spec.py`), the ngspice runner and wrdata reader (`spice.py`), measurements, device-law fits, the netlist-line writer and the layout library (`layout/`) |
-| `cuecells/blocks/BLOCK/` | a block's design code: circuit, simulation, model, solve |
+| `cuecells/blocks/BLOCK/` | a block's design code: circuit, simulation, solve and, for the reference, crossings |
 | `cells/BLOCK/` | a block's data and generated outputs: `sizes.toml` and the netlist `BLOCK.spice` |
 | `benches/` | sign-off benches; `benches/studies/` holds the decks and scripts behind figures in `doc/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
