@@ -368,9 +368,11 @@ def test_pmos_groups_are_cut_between_runs_of_identical_devices():
     assert rows == [["a0", "a1", "a2"], ["b0", "b1"]]
 
 
-def test_a_pmos_run_longer_than_a_row_is_cut():
-    units = [pmos(f"u{k}", "vdd", "units") for k in range(6)]
+@pytest.mark.parametrize("count, rows", [(4, [4]), (5, [3, 2]), (6, [3, 3]), (9, [3, 3, 3])])
+def test_a_pmos_run_longer_than_a_row_is_cut_into_near_equal_pieces(count, rows):
+    # four units fill a row of 18 um
+    units = [pmos(f"u{k}", "vdd", "units") for k in range(count)]
 
     placement = place_rows(units, TAPS, "vss", pitch=PITCH, row_width=18000)
 
-    assert [len([n for n in row.names if ":" not in n]) for row in placement.rows] == [4, 2]
+    assert [len([n for n in row.names if ":" not in n]) for row in placement.rows] == rows

@@ -29,6 +29,9 @@ xmsd3 q nl vss vss sg13_hv_nmos w=4u l=4u
 xmsd4 q nl vss vss sg13_hv_nmos w=4u l=4u
 xmsk pbias q vss vss sg13_hv_nmos w=0.3u l=1u
 * pbias mirror
+xmpb b pbias vf vf sg13_hv_pmos w=4u l=1u
+xmpv vref pbias vf vf sg13_hv_pmos w=4u l=1u
+xmpo nbias pbias vf vf sg13_hv_pmos w=4u l=1u
 xmb1 pbias pbias vf vf sg13_hv_pmos w=6u l=1.5u
 xmb2 nl pbias vf vf sg13_hv_pmos w=6u l=1.5u
 xmpa1 a pbias vf vf sg13_hv_pmos w=6u l=1.5u
@@ -37,9 +40,6 @@ xmpc1 c pbias vf vf sg13_hv_pmos w=6u l=1.5u
 xmpc2 c pbias vf vf sg13_hv_pmos w=6u l=1.5u
 xmpc3 c pbias vf vf sg13_hv_pmos w=6u l=1.5u
 xmpn nb pbias vf vf sg13_hv_pmos w=6u l=1.5u
-xmpb b pbias vf vf sg13_hv_pmos w=4u l=1u
-xmpv vref pbias vf vf sg13_hv_pmos w=4u l=1u
-xmpo nbias pbias vf vf sg13_hv_pmos w=4u l=1u
 * sinks
 xmn nb nb vss vss sg13_hv_nmos w=4u l=4u
 xmnl dl nb vss vss sg13_hv_nmos w=4u l=4u

@@ -148,7 +148,7 @@ def _rows_of(footprints, width, gap, tap_width, pitch, split=True, columns=None,
     """Split a family into rows of groups, in the order of their first members.
 
     Without tie columns a group longer than a row is split over rows between runs of identical
-    devices; with split, a run longer than a row is cut too. A row also ends where fits, given its
+    devices; with split, a run longer than a row is cut too, into near-equal pieces. A row also ends where fits, given its
     members, says that they would not all reach their ties. With tie columns, a group's tall and
     short members part, since devices of unequal height are never matched units. Every tall part
     goes into one tall row, and the short parts fill rows as long as the tall row or width,
@@ -174,13 +174,16 @@ def _rows_of(footprints, width, gap, tap_width, pitch, split=True, columns=None,
                 runs.append([footprint])
         if not split:
             return runs
+        # a run too long for a row is cut into the fewest near-equal pieces that fit
         cut = []
         for run in runs:
-            cut.append([])
-            for footprint in run:
-                if cut[-1] and not room(cut[-1], [footprint]):
-                    cut.append([])
-                cut[-1].append(footprint)
+            for count in range(1, len(run) + 1):
+                sizes = [len(run) // count + (k < len(run) % count) for k in range(count)]
+                starts = [sum(sizes[:k]) for k in range(count)]
+                even = [run[start:start + size] for start, size in zip(starts, sizes)]
+                if all(room([], piece) for piece in even):
+                    break
+            cut += even
         return cut
 
     # tall row

@@ -29,7 +29,7 @@ GROUPS = {
 }
 
 # Gates longer than 5 um stand upright; the resistor and the pull-up are chains of such units.
-LAYOUT = {"row_width": 40.0, "channel": 2.0, "tie_strips": True, "turn_length": 12.0}
+LAYOUT = {"row_width": 36.0, "channel": 2.0, "tie_strips": True, "turn_length": 12.0}
 
 # the CTAT pair's flavours, falling one minus falling less
 CTAT_PAIR = ("sg13_hv_pmos", "sg13_lv_pmos")
@@ -166,15 +166,16 @@ def devices(sizing: ReferenceSizing) -> list[dict]:
     unit("msd", hv_n, s.loop_w_um, s.loop_l_um, "q", "nl", "vss", "vss", "startup", s.detector_units)
     unit("msk", hv_n, s.kick_w_um, s.kick_l_um, "pbias", "q", "vss", "vss", "startup")
 
-    # pbias mirror: the source's diode mb1 and loop unit mb2, then the outputs
+    # pbias mirror: the feeds, then the source's diode mb1, its loop unit mb2 and the outputs, so
+    # that the rows put the two halves of the 6/1.5 um units next to each other
+    unit("mpb", hv_p, s.feed_w_um, s.feed_l_um, "b", "pbias", "vf", "vf", "mirror")
+    unit("mpv", hv_p, s.feed_w_um, s.feed_l_um, "vref", "pbias", "vf", "vf", "mirror")
+    unit("mpo", hv_p, s.feed_w_um, s.feed_l_um, "nbias", "pbias", "vf", "vf", "mirror")
     unit("mb1", hv_p, s.mirror_w_um, s.mirror_l_um, "pbias", "pbias", "vf", "vf", "mirror")
     unit("mb2", hv_p, s.mirror_w_um, s.mirror_l_um, "nl", "pbias", "vf", "vf", "mirror")
     unit("mpa", hv_p, s.mirror_w_um, s.mirror_l_um, "a", "pbias", "vf", "vf", "mirror", s.ctat_feed_units)
     unit("mpc", hv_p, s.mirror_w_um, s.mirror_l_um, "c", "pbias", "vf", "vf", "mirror", s.ptat_feed_units)
     unit("mpn", hv_p, s.mirror_w_um, s.mirror_l_um, "nb", "pbias", "vf", "vf", "mirror")
-    unit("mpb", hv_p, s.feed_w_um, s.feed_l_um, "b", "pbias", "vf", "vf", "mirror")
-    unit("mpv", hv_p, s.feed_w_um, s.feed_l_um, "vref", "pbias", "vf", "vf", "mirror")
-    unit("mpo", hv_p, s.feed_w_um, s.feed_l_um, "nbias", "pbias", "vf", "vf", "mirror")
 
     # sinks
     unit("mn", hv_n, s.sink_w_um, s.sink_l_um, "nb", "nb", "vss", "vss", "sinks")
