@@ -11,6 +11,9 @@
 vrail rail 0 dc {vrail}
 xdut rail vref pbias nbias 0 reference
 
+* the run's temperature as a voltage, for the control block; it touches no node of the circuit
+btemp runtemp 0 v=temper
+
 * one amplifier tail on nbias, the size of the cell's own nbias diode, carries the unit current
 vtail tail 0 dc 0.5
 xtail tail nbias 0 0 sg13_lv_nmos w=0.3u l=20u
@@ -19,15 +22,16 @@ xtail tail nbias 0 0 sg13_lv_nmos w=0.3u l=20u
 set num_threads=1
 set wr_singlescale
 
-* dc value and start-up from zero at the run's temperature; the post script finds the settling time
-op
-let vref_dc = v(vref)
-let rail_v = v(rail)
+* start-up from zero at the run's temperature; the post script finds the settling time against the
+* dc value at that temperature, which the temperature sweep below gives. A plain op from scratch
+* failed to converge at tt, -40 C, 0.95 V, and a rail ramp in dc at some sizings at -40 C.
+let rail_v = @vrail[dc]
 set rail_value = "$&rail_v"
-echo "vref_dc_v = $&vref_dc" > reftemp_settle.txt
 alter @vrail[pwl] = [ 0 0 1e-6 $rail_value ]
 tran 20n 40u 0 20n
 wrdata reftemp_settle.dat v(vref)
+let run_temp = v(runtemp)[0]
+set run_temp = "$&run_temp"
 
 * back to a constant rail: after the ramp, ngspice's dc analyses may take the ramp's start
 alter @vrail[pwl] = [ 0 $rail_value 1 $rail_value ]
@@ -38,6 +42,8 @@ alter @vrail[pwl] = [ 0 $rail_value 1 $rail_value ]
 * agreed with the end of a 40 us transient within 1 nA
 dc temp 125 -40 -1
 wrdata reftemp_tc.dat v(vref)
+meas dc vref_dc find v(vref) at=$run_temp
+echo "vref_dc_v = $&vref_dc" > reftemp_settle.txt
 meas dc vref_v find v(vref) at=27
 meas dc vref_max max v(vref)
 meas dc vref_min min v(vref)
