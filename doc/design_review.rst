@@ -199,9 +199,10 @@ Review of the first reference
 -----------------------------
 
 The first reference was simulated alone at each corner's own temperature, and its code and tests
-were read. R26 to R29 are answered by the reference rework, whose rows are on the locked pending
-list (``reference_settle``, ``reference_drift``, ``reference_rail``, ``reference_ripple``,
-``reference_bias_cold``). R31 to R33 are answered by the repairs below, and the figures of the
+were read. R26 to R30 are answered by the reference rework. Its figures below are from
+``signoff run signoff/regulator.toml`` on commit ``e13b6ce`` (extracted, every corner at its own
+temperature, 40 samples) and from 300 samples of ``signoff sim signoff/regulator.toml reftemp
+--samples 300`` on the same commit. R31 to R33 are answered by the repairs below, and the figures of the
 first reference in the sign-off report did not change with them (the same seven figures in
 ``report.json`` before and after, and the same 60 values in ``spec/values.csv``).
 
@@ -218,35 +219,49 @@ first reference in the sign-off report did not change with them (the same seven 
      - ``vref`` settles to 1 mV after 2.2 ms at ``tt``, 10 ms at ``ff_high_cold`` and 0.26 s at
        ``sf_low_cold`` after a 1 µs ramp of its rail, against the 50 µs start-up row.
      - high
-     - No node biased by leakage; the bias source gives at least 2 nA at -40 °C.
-     - Reference rework (``reference_settle``, ``reference_settle_mc``, ``reference_bias_cold``
-       pending).
+     - The reference runs on ``vout`` with a self-biased source and a start-up; no node is biased
+       by leakage.
+     - ``reference_settle`` (at most 20 µs): 7.0 µs to 15.4 µs, worst ``ss_low_hot``;
+       ``reference_settle_mc``: 12.4 µs at worst over 300 samples; ``reference_bias_cold`` (at
+       least 2 nA): 20.6 nA to 25.3 nA.
    * - R27
      - On ``vin_low``, ``vref`` moves 10 to 15 mV/V when hot and 32 to 53 mV/V at -40 °C, and
        its mean shifts by 3 to 10 mV under 0.05 V of ripple at the cold corners.
      - high
-     - The reference and the amplifier run on ``vout`` with start-up paths from ``vin_low``.
-     - Reference rework (``reference_rail``, ``reference_ripple`` pending).
+     - The reference and the amplifier run on ``vout`` with start-up paths from ``vin_low``; the
+       reference's RC filter keeps the 960 MHz ripple off its rectifying nodes.
+     - ``reference_rail`` (at most 10 mV/V from 0.95 V to 1.15 V at -40 °C, 27 °C and 125 °C):
+       2.4 to 6.5 mV/V; ``reference_ripple`` (at most 0.3 mV): 0.1 µV to 0.8 µV at the bench's
+       50 ps step. The amplifier's rail row waits for the amplifier issue.
    * - R28
      - ``vref`` moves 1.67 mV from its 27 °C value at ``fs_high_hot``, about 11 mV at ``vout``
        against the 3.2 mV budget term.
      - high
      - The sizing minimises the largest deviation from the 27 °C value at the worst corner.
-     - Reference rework (``reference_drift``, ``reference_drift_mc`` pending).
+     - ``reference_drift`` and ``reference_drift_mc`` (at most 3.2 mV): not met. 3.5 mV to
+       6.6 mV at the corners (worst ``ss_low_hot``), 246 of 300 samples over (worst 10.3 mV).
+       Both stay in ``signoff/pending`` with the best figure; the reference's notes give the
+       cause (the CTAT pair's slope moves by 54 µV/K over the corners) and four attempts.
    * - R29
      - 300 samples of the extracted reference gave a TC sigma of 27 ppm/°C and three samples
        over 150 ppm/°C, the worst 167.
      - high
      - The sizing reports the Monte Carlo sigma and designs for mean plus 4 sigma under
        150 ppm/°C.
-     - Reference rework (``reference_tc_mc`` and a 300-sample draw at each review).
+     - ``reference_tc_mc`` over 40 samples in every sign-off; the 300-sample run gave none over
+       150 ppm/°C, worst 105.4, mean 38.8 and sigma 19.8, so mean plus 4 sigma is 118.0. The
+       sizing's 100 schematic samples gave mean plus 4 sigma 118.4.
    * - R30
      - 15 mV of corner spread plus 8 sigma of 4.1 mV is about 315 mV at ``vout``, against a
        195 mV trim range.
      - medium
      - The reworked reference reports its spread and sigma; the divider's sizing closes the
        budget with them.
-     - Divider issue (``cuecells:cell:divider`` pending).
+     - ``vref`` spreads by 8.0 mV over the five corners (532.5 mV to 540.5 mV) and has a sigma of
+       11.7 mV over the 300 samples (11.7 mV over the sizing's 100 schematic samples). At
+       ``vout``, times 1.05 V / 537 mV, the spread plus 8 sigma is about 198 mV, just over the
+       195 mV trim range; the divider issue must widen the range or narrow the sigma
+       (``cuecells:cell:divider`` pending).
    * - R31
      - The 4 U_T check read the grid's choice while ``sizes.toml`` came from a hook that existed
        only for the K = 1 patch; with no feasible sizing the choice fell back to all sizings.
@@ -260,7 +275,7 @@ first reference in the sign-off report did not change with them (the same seven 
        ``test_drift_just_past_its_row_fails_with_nothing_written``,
        ``test_solution_refuses_runs_of_another_sizing_and_missing_ripple``; the ``k_equals_one``
        fault, which the reworked reference's patch makes nine ``mr`` units one, caught by
-       ``spec:reference_tc`` at KEQ1 ppm/°C in the sign-off run on commit COMMIT.
+       ``spec:reference_tc`` at 868.7 ppm/°C in the sign-off run on commit ``e13b6ce``.
    * - R32
      - The bad-deck tests accepted any error, and the pickers had no test in both orders.
      - medium

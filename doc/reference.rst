@@ -24,7 +24,7 @@ Circuit
 -------
 
 A self-biased source sets one unit current I, about 20 nA at 27 °C, and HV PMOS mirrors copy it
-into every branch. The CTAT node ``b`` and ``vref`` then follow from four gate-source voltages:
+into every branch. The CTAT node ``b`` and ``vref`` then follow from four gate-source voltages::
 
     b = |V_GS(mh)| - |V_GS(ml)|,   vref = b + |V_GS(mf)| - |V_GS(mr)|
 
@@ -106,38 +106,110 @@ the sign-off's benches), ``solve.py`` (survey, grid, choice and checks) and ``cr
    40 ppm/°C.
 
 The chosen sizing is K = 18 (nine ``mr`` units) and K' = 18 (``mh`` 1/9 µm). Its schematic figures
-are in the ``[design]`` table of ``sizes.toml``. Over the 100 samples the TC has a mean of
-40.1 ppm/°C and a sigma of 20.6 ppm/°C (worst 105.9, mean plus 4 sigma 122.4), and ``vref`` a
-sigma of 10.9 mV. Over the corners ``vref`` spreads by 8.0 mV.
+are in the ``[design]`` table of ``sizes.toml``: at the corners they agree with the extracted
+figures below except settling, which the layout's capacitance lengthens by 24 % to 34 %. Over the
+sizing's 100 schematic samples the TC has a mean of 37.9 ppm/°C and a sigma of 20.1 ppm/°C (worst
+99.8, mean plus 4 sigma 118.4), and ``vref`` a sigma of 11.7 mV. Over the corners ``vref`` spreads
+by 8.0 mV. The samples follow the order of the devices in the netlist: the same seeds gave a
+sigma of 20.6 ppm/°C before the mirror's units were regrouped for the layout.
+
+Benches
+-------
+
+Both benches put the cell on a 1.05 V source ``vrail`` (0.95 V and 1.15 V in the crossings), not
+on ``{vdd}``, and the sign-off runs them at each corner's own temperature.
+
+==================  ==============================================================================
+bench               what it runs
+==================  ==============================================================================
+``reftemp``         a 1 µs ramp of the rail from zero and 40 µs of transient (``settle_us``, found
+                    by ``python3 -m cuecells.measure reftemp`` against the DC value at the run's
+                    temperature); a temperature sweep from 125 °C to -40 °C (TC, drift, cold bias
+                    into a 0.3/20 µm LV NMOS tail on ``nbias``, supply current, and the DC value
+                    for the settling); rail sweeps from 1.15 V to 0.95 V at -40 °C, 27 °C and
+                    125 °C (rail sensitivity)
+``refripple``       10 mV amplitude at 960 MHz on the rail for 3 µs at a 50 ps step; the shift of the
+                    mean over the last microsecond from the DC value, printed only when it moved
+                    by less than 0.03 mV from the microsecond before
+==================  ==============================================================================
+
+The DC value for the settling comes from the temperature sweep, which follows its solution down
+from 125 °C. A plain operating point from scratch failed to converge at ``tt``, -40 °C and 0.95 V
+once the netlist's device order changed, and a DC ramp of the rail from zero failed at two grid
+sizings at ``ff_high_cold``.
 
 Results
 -------
 
-The figures below are the schematic runs of ``make sizing`` on the committed sizing (the
-``[design]`` table of ``sizes.toml``), which ``signoff sim signoff/regulator.toml reftemp
---schematic`` and ``... refripple --schematic`` reproduced. The extracted layout has not been run
-through the sign-off at this sizing yet.
+``signoff run signoff/regulator.toml`` on commit ``e13b6ce`` ran ``reftemp`` and ``refripple`` on
+the extracted layout at each corner at its own temperature. Every row of the reference passes
+except ``reference_drift`` and ``reference_drift_mc``, which are listed in ``signoff/pending``.
 
 =================  ========  ==========  ========  =========  =========  =========  ============
 corner             vref      TC ppm/°C   drift mV  settle µs  rail mV/V  ripple µV  bias -40 °C
 =================  ========  ==========  ========  =========  =========  =========  ============
-``tt``             537.0 mV  32.8        4.23      7.40       3.25       0.5        23.2 nA
-``ss_low_hot``     540.1 mV  43.2        6.62      12.45      6.49       0.6        20.6 nA
-``ff_high_cold``   534.2 mV  61.1        5.59      5.22       2.45       0.4        25.3 nA
-``sf_low_cold``    532.5 mV  38.0        5.81      5.93       2.43       0.5        20.8 nA
-``fs_high_hot``    540.5 mV  22.3        3.49      11.50      4.92       0.2        24.8 nA
+``tt``             537.0 mV  32.8        4.23      9.74       3.25       0.8        23.2 nA
+``ss_low_hot``     540.1 mV  43.2        6.62      15.41      6.49       0.1        20.6 nA
+``ff_high_cold``   534.2 mV  60.8        5.58      7.01       2.45       0.7        25.3 nA
+``sf_low_cold``    532.5 mV  37.8        5.81      7.81       2.43       0.7        20.8 nA
+``fs_high_hot``    540.5 mV  22.3        3.50      14.33      4.92       0.1        24.8 nA
+limit                        150         3.2       20         10         300        2
 =================  ========  ==========  ========  =========  =========  =========  ============
 
-The supply current is 142 nA to 172 nA at 27 °C and 87 nA to 118 nA at 125 °C, so the stretch row
-``reference_current`` (100 nA) is missed. The 40 samples of ``signoff sim ... reftemp
---schematic`` gave TC 15.9 to 87.1 ppm/°C and settling 6.5 µs to 8.5 µs; 32 of them miss
-``reference_drift_mc`` (worst 8.52 mV). ``benches/studies/reference_ripple_step.py`` gave the same
-ripple figure, 0.5 µV, at the bench's 50 ps step and at 12.5 ps (``tt``).
-``benches/studies/reference_settle_estimate.py`` estimates the settling at ``tt`` from the node
-capacitances and branch currents as 8.25 µs against the bench's 7.40 µs. The start-up delay and
-the tail's log factor in that estimate are each off by about a factor of 2 in opposite
-directions, so it catches a gross error only. The post script recomputes the drift from the swept
-data, and at every corner it agreed with the deck's figure to 0.0001 mV.
+The supply current is 142 nA to 172 nA at 27 °C and 87 nA to 117 nA at 125 °C, so the stretch row
+``reference_current`` (100 nA) is missed. The K = 1 fault was caught by ``spec:reference_tc`` at
+868.7 ppm/°C (``ss_low_hot``) in the same run. The 40 samples of that run gave TC 96.8 ppm/°C at
+worst, settling 11.2 µs at worst, and 36 of them miss ``reference_drift_mc`` (worst 9.18 mV).
+
+300 samples, ``signoff sim signoff/regulator.toml reftemp --samples 300`` on commit ``e13b6ce``
+(extracted, ``tt``), read by ``benches/studies/reference_results.py``:
+
+=======================  ==========  ===============  ==========================
+row                      limit       samples over it  worst
+=======================  ==========  ===============  ==========================
+``reference_tc_mc``      150 ppm/°C  0                105.4 ppm/°C (sample 229)
+``reference_settle_mc``  20 µs       0                12.4 µs (sample 229)
+``reference_drift_mc``   3.2 mV      246              10.31 mV (sample 229)
+=======================  ==========  ===============  ==========================
+
+Over the 300 samples the TC has a mean of 38.8 ppm/°C and a sigma of 19.8 ppm/°C, so the mean
+plus 4 sigma is 118.0 ppm/°C, and ``vref`` has a mean of 536.3 mV and a sigma of 11.7 mV.
+
+Checks of the figures against a second calculation:
+
+- Ripple step. ``benches/studies/reference_ripple_step.py --signoff-run`` ran the sign-off's own
+  ``refripple`` deck and extracted netlist of ``tt`` from a sign-off run on commit ``9c23df7``
+  (the same deck, netlist and layout as the run above) at the bench's 50 ps step and at 12.5 ps:
+  0.8 µV and 0.5 µV. On an earlier layout of the same sizing
+  (commit ``6a5cac9``) the figure at ``ff_high_cold`` was 24.7 µV at 50 ps and 6.0 µV at
+  12.5 ps, so the bench's step can overstate the shift by a factor of 4, and no understatement
+  was seen. Both stay under 10 % of the 0.3 mV row.
+- Settling. ``benches/studies/reference_settle_estimate.py`` estimates the settling at ``tt`` from
+  the node capacitances and branch currents of the schematic as 8.25 µs against the schematic
+  bench's 7.46 µs (ratio 1.11). The start-up delay and the tail's log factor in that estimate are each off by
+  about a factor of 2 in opposite directions, so it catches a gross error only.
+- Drift. The post script recomputes the drift from the swept data, and at every corner it agreed
+  with the deck's figure to 0.0001 mV (``drift_recomputed_mv`` in each corner's ``post.log``).
+
+Layout
+------
+
+``klayout -zz -rd cell=reference -r cuecells/layout/build_cell.py`` draws the cell from
+``sizes.toml`` with the existing library (``LAYOUT`` in ``circuit.py``: rows of 36 µm, a 2 µm
+channel, substrate tie strips, gates over 12 µm upright). It is clean in the sign-off's DRC, LVS
+and extraction (run above) and takes 4270 µm², against the aim of 1500 µm². The device cells
+alone take 1533 µm² and the taps 249 µm², so the aim cannot be met at these device sizes; the
+HV PMOS mirror units (6/1.5 µm), the HV NMOS sinks and loop pair (4/4 µm) and the three 6/6 µm
+filter capacitors take most of it.
+
+Each group of the circuit stands in its own rows, and every device of a group has one
+orientation, so units of one mirror (same model, size and gate) never differ in orientation
+(``tests/test_reference_layout.py``). The eight 6/1.5 µm units of the ``pbias`` mirror, ``mb1``,
+``mb2``, ``mpa``, ``mpc`` and ``mpn``, stand as two rows of four, one above the other; a row of
+36 µm takes no more than seven of them within reach of its n-taps, and a run too long for a row is
+cut into near-equal pieces. The ten PTAT units (``mf`` and nine ``mr``) stand in two rows of five.
+The units are placed in netlist order; common-centroid placement waits for the array primitive
+(``cuecells:fault:centroid_swap`` is pending).
 
 Drift
 -----
@@ -152,28 +224,36 @@ centres the corners and leaves 3.5 mV to 6.6 mV. The other pairs of the survey m
 to 52 µV/K, and the one that moves least (HV NMOS against LV PMOS) spreads its level by 97 mV,
 which would take ``vref`` under 0.35 V at ``fs_high_hot``.
 
-``benches/studies/reference_drift_attempts.py`` ran the sizing's grid and choice for three
-variants:
+The attempts at the row, each with what changed and what it gave (worst corner, at ``vout``). The
+last three are ``benches/studies/reference_drift_attempts.py``, which runs the sizing's grid and
+choice for each variant, schematic, on commit ``6a5cac9``:
 
-==================  ==========================================  ===============================
-attempt             change                                      worst drift at ``vout``
-==================  ==========================================  ===============================
-larger mirrors      mirror units 8/2 µm instead of 6/1.5 µm     6.81 mV at ``sf_low_cold``
-committed           the committed design and grid               6.62 mV at ``ss_low_hot``
-finer grid          K 12 to 24, K' 16 to 24 in finer steps      not finished in this session
-==================  ==========================================  ===============================
+===================  ===============================================  ================================
+attempt              change                                           worst drift at ``vout``
+===================  ===============================================  ================================
+first design         NMOS pair on ``vin_low``, leakage bias           11 mV at ``fs_high_hot`` (R28)
+rework (committed)   PMOS pair of the survey, self-biased source,     6.62 mV at ``ss_low_hot``
+                     drift as the grid's objective; K = 18, K' = 18
+larger mirrors       mirror units 8/2 µm instead of 6/1.5 µm          6.81 mV at ``sf_low_cold``
+finer grid           K 12 to 24, K' 16 to 24 in finer steps (63       6.36 mV at ``ss_low_hot``
+                     sizings); chooses K = 14, K' = 23
+===================  ===============================================  ================================
 
-The first design reached 11 mV (R28). None of the attempts comes near 3.2 mV, as the analysis
-above predicts for a pair whose slope moves by 54 µV/K.
+The finer grid gains 0.26 mV and still misses the row by a factor of 2. It is not adopted: its
+ripple and Monte Carlo runs were not made, and it would take the sizing in CI from 25 to 63
+sizings. None of the attempts comes near 3.2 mV, as the analysis above predicts for a pair whose
+slope moves by 54 µV/K.
 
 Crossings
 ---------
 
-``make crossings`` ran the committed sizing through ``reftemp`` at every process with the rail at
-0.95 V and 1.15 V and the run at -40 °C and 125 °C (20 cases, schematic). Every case keeps
-4 U_T (least margin 1.30), TC 20.0 to 62.1 ppm/°C, settling 4.9 µs to 14.1 µs (worst
-``sf`` at 0.95 V, hot), rail sensitivity 2.4 to 6.5 mV/V and cold bias 20.5 nA to 25.4 nA. Only the
-listed ``reference_drift`` row is missed (3.2 mV to 6.7 mV), and the command exits 0.
+``make crossings`` on commit ``e13b6ce`` ran the committed sizing through ``reftemp`` at every
+process with the rail at 0.95 V and 1.15 V and the run at -40 °C and 125 °C (20 cases,
+schematic). Every case keeps 4 U_T (least margin 1.30), TC 20.0 to 62.1 ppm/°C, settling 4.9 µs
+to 14.1 µs (worst ``sf`` at 0.95 V, hot), rail sensitivity 2.4 to 6.5 mV/V and cold bias 20.5 nA
+to 25.4 nA. Only the listed ``reference_drift`` row is missed (3.2 mV to 6.7 mV), and the command
+exits 0. The TC, drift, rail and bias figures of a case do not depend on its run temperature,
+since the bench sweeps temperature and the rail itself.
 
 First design
 ------------
