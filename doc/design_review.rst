@@ -305,21 +305,23 @@ first reference in the sign-off report did not change with them (the same seven 
 CI time
 -------
 
-``.ci/run`` was timed on a clean clone of commit ``fa02156`` with an empty HOME, once on all eight
-cores of the development machine and once held to two of them with ``taskset -c 0,1``. The
-steps' times come from the sign-off's own report and pytest; the build is the rest.
+``.ci/run`` was timed on two clean clones of commit ``13a5d38`` with an empty HOME, run at the same
+time on one machine: one held to six cores with ``taskset -c 2-7`` and ``JOBS=6``, one to the other
+two with ``taskset -c 0,1`` and ``JOBS=2``. The steps' times come from the sign-off's own report
+and pytest; the build is the rest.
 
-=========================================================  ==========  ==========
-step                                                       8 cores     2 cores
-=========================================================  ==========  ==========
-venv, sizing (fits and the 650-run grid), netlist, layout  134 s       227 s
-unit tests                                                 68 s        68 s
-sign-off: DRC, LVS, extraction of the reference            10 s        11 s
-sign-off: ``reftemp`` at five corners and 40 samples       8 s         22 s
-sign-off: the ``k_equals_one`` fault (netlist and layout)  9 s         9 s
-total                                                      229 s       337 s
-=========================================================  ==========  ==========
+=================================================================  ==========  ==========
+step                                                               6 cores     2 cores
+=================================================================  ==========  ==========
+venv, sizing (survey, 125-run grid, ripple, 100 samples), netlist  188 s       421 s
+and layout
+unit tests                                                         83 s        87 s
+sign-off: DRC, LVS, extraction of the reference                    10 s        14 s
+sign-off: ``reftemp`` and ``refripple`` at five corners, 40        84 s        194 s
+samples
+sign-off: the ``k_equals_one`` fault (netlist and layout)          15 s        18 s
+total                                                              380 s       734 s
+=================================================================  ==========  ==========
 
-The 60-minute limit on two cores leaves about 54 minutes for the blocks to come; with 25 % margin
-the total may grow to 45 minutes. The sizing is the largest part. The fault no longer repeats it,
-because its patch changes the committed ``sizes.toml`` and its build starts from the netlists.
+The 60-minute limit on two cores leaves about 48 minutes for the blocks to come; with 25 % margin
+the total may grow to 45 minutes. The sizing and the reference's benches are the largest parts.
