@@ -35,19 +35,21 @@ def tc_tolerance_ppm() -> float:
     return spec.load().limit(AGREEMENT_ROW, "max")
 
 
+def _table(path):
+    try:
+        return read_rows(path)
+    except SpiceError as error:
+        raise MeasureError(str(error)) from None
+
+
 def read_sweep(path) -> list[tuple[float, float]]:
     """(temperature in C, vref in V) rows of a wrdata file, sorted by temperature.
 
     wrdata repeats the scale before every vector it writes, so every column but
     the last must equal the first.
     """
-    try:
-        table = read_rows(path)
-    except SpiceError as error:
-        raise MeasureError(str(error)) from None
-
     rows = []
-    for number, fields in enumerate(table, start=1):
+    for number, fields in enumerate(_table(path), start=1):
         if len(fields) < 2:
             raise MeasureError(f"{path}: {len(fields)} column, expected 2 or more")
         if any(not math.isclose(value, fields[0], rel_tol=1e-9, abs_tol=1e-12) for value in fields[1:-1]):
@@ -95,22 +97,19 @@ def box_tc_ppm(rows) -> float:
     return (max(values) - min(values)) / (nominal * (max(temperatures) - min(temperatures))) * 1e6
 
 
-def largest_deviation_v(rows) -> float:
-    """max(vmax - vnom, vnom - vmin) over the sweep, vnom at the typical corner's temperature."""
-    rows = checked(rows)
-    nominal = value_at(rows, nominal_c())
-    values = [v for _, v in rows]
-    return max(max(values) - nominal, nominal - min(values))
-
-
 def drift_at_vout_mv(rows) -> float:
-    """The largest deviation of vref from vnom, at vout through the divider's gain of 1.05 V / vnom."""
+    """max(vmax - vnom, vnom - vmin) of vref, at vout through the divider's gain of 1.05 V / vnom.
+
+    vnom is vref at the typical corner's temperature.
+    """
     rows = checked(rows)
     nominal_temp = nominal_c()
     nominal = value_at(rows, nominal_temp)
     if not nominal > 0:
         raise MeasureError(f"vref at {nominal_temp:g} C is {nominal} V, the drift needs a positive value")
-    return largest_deviation_v(rows) * VOUT_NOMINAL_V / nominal * 1e3
+    values = [v for _, v in rows]
+    deviation = max(max(values) - nominal, nominal - min(values))
+    return deviation * VOUT_NOMINAL_V / nominal * 1e3
 
 
 def transient_checked(rows) -> list[tuple[float, float]]:
@@ -128,10 +127,7 @@ def transient_checked(rows) -> list[tuple[float, float]]:
 
 def read_transient(path) -> list[tuple[float, float]]:
     """(time in s, value) rows of a two-column wrdata file, in the file's order."""
-    try:
-        table = read_rows(path)
-    except SpiceError as error:
-        raise MeasureError(str(error)) from None
+    table = _table(path)
     if len(table[0]) != 2:
         raise MeasureError(f"{path}: {len(table[0])} columns, expected 2")
     try:

@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGURATION = ROOT / "signoff" / "regulator.toml"
+PENDING = ROOT / "signoff" / "pending"
 
 
 class SpecError(ValueError):
@@ -96,3 +97,16 @@ def load(path=CONFIGURATION) -> Specification:
     if not corners:
         raise SpecError(f"{path} and its includes define no corner")
     return Specification(corners, rows)
+
+
+def pending_rows(path: Path = PENDING) -> set:
+    """Rows of the regulator's specification that signoff/pending lists as open."""
+    if not path.is_file():
+        raise SpecError(f"{path} is missing")
+    rows = set()
+    for line in path.read_text().splitlines():
+        key = line.split()[0] if line.strip() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == "regulator" and parts[1] == "spec":
+            rows.add(parts[2].split("/")[0])
+    return rows

@@ -127,7 +127,6 @@ def test_command_line():
 ])
 def test_larger_of_rise_and_fall_wins(rows):
     # 2 mV against 1 mV, at vout 2 mV * 1.05 V / 0.6 V
-    assert measure.largest_deviation_v(rows) == pytest.approx(2e-3, abs=1e-12)
     assert measure.drift_at_vout_mv(rows) == pytest.approx(3.5, abs=1e-9)
 
 

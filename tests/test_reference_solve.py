@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from cuecells import blocks, sizes_file, sizing, spec
-from cuecells.blocks.reference import crossings, solve
+from cuecells.blocks.reference import crossings, simulation, solve
 from cuecells.blocks.reference.circuit import CTAT_PAIR, ReferenceSizing, devices
 from cuecells.blocks.reference.simulation import CornerRun, corner_cases, least_margin, worst
 
@@ -95,15 +95,6 @@ def test_targets_take_the_rows_limits():
     assert goals["drift_mv"].limit == limits.limit("reference_drift", "max") == 3.2
     assert goals["settle_us"].limit == limits.limit("reference_settle", "max") == 20
     assert goals["bias_cold_na"].bound == "min" and goals["bias_cold_na"].limit == 2
-
-
-def test_listed_rows_reads_spec_rows_only(tmp_path):
-    path = tmp_path / "pending"
-    path.write_text("regulator:spec:reference_drift    best 6 mV\nregulator:spec:ripple/*    x\n"
-                    "cuecells:cell:driver   not drawn\n\n")
-    assert solve.listed_rows(path) == {"reference_drift", "ripple"}
-    with pytest.raises(blocks.SizingError, match="is missing"):
-        solve.listed_rows(tmp_path / "absent")
 
 
 # pair survey
@@ -219,7 +210,7 @@ def made_up(monkeypatch):
     monkeypatch.setattr(solve, "survey", lambda run_dir, jobs: good_survey())
     monkeypatch.setattr(solve, "simulate_ripple", lambda item, run_dir, jobs: {corner: 0.01 for corner in corner_cases()})
     monkeypatch.setattr(solve, "monte_carlo", lambda item, run_dir, jobs: monte_carlo())
-    monkeypatch.setattr(solve, "listed_rows", lambda: settings["listed"])
+    monkeypatch.setattr(spec, "pending_rows", lambda: settings["listed"])
     return settings
 
 
@@ -279,7 +270,7 @@ def test_crossings_fail_on_an_unlisted_miss(monkeypatch, capsys, settle_us, list
         return [{name: corner_run(name, item, settle_us=settle_us) for name in cases} for item in sizings]
 
     monkeypatch.setattr(crossings, "simulate", simulate)
-    monkeypatch.setattr(solve, "listed_rows", lambda: listed)
+    monkeypatch.setattr(spec, "pending_rows", lambda: listed)
     assert crossings.committed(1) == code
 
 
@@ -289,6 +280,22 @@ def test_crossings_fail_on_a_pair_device_just_under_four_thermal_voltages(monkey
         return [{name: corner_run(name, item, c_minus_dr=c_minus_dr) for name in cases} for item in sizings]
 
     monkeypatch.setattr(crossings, "simulate", simulate)
-    monkeypatch.setattr(solve, "listed_rows", lambda: set())
+    monkeypatch.setattr(spec, "pending_rows", lambda: set())
     assert crossings.committed(1) == code
     assert ("pair device under 4 U_T" in capsys.readouterr().out) == bool(code)
+
+
+def test_simulate_clears_a_stale_dc_value_before_the_runs(tmp_path, monkeypatch):
+    stale = tmp_path / "s000_tt" / "reftemp_settle.txt"
+    stale.parent.mkdir()
+    stale.write_text("vref_dc_v = 0.5\n")
+    seen = []
+
+    def run_many(jobs, workers):
+        seen.append(stale.exists())
+        raise RuntimeError("stop before ngspice")
+
+    monkeypatch.setattr(simulation, "run_many", run_many)
+    with pytest.raises(RuntimeError, match="stop before ngspice"):
+        simulation.simulate([ReferenceSizing()], tmp_path, 1, {"tt": simulation.Case("tt", 27)})
+    assert seen == [False]

@@ -56,3 +56,15 @@ def test_file_without_corners_or_with_two_typical_corners_fails(tmp_path):
              '[[corner]]\nname = "b"\nprocess = "tt"\nvdd = 1.5\ntemp = 30\n')
     with pytest.raises(spec.SpecError, match="expected one typical corner, found 2"):
         spec.load(write(tmp_path, twice)).nominal_temperature()
+
+
+def test_pending_rows_reads_spec_rows_only(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("regulator:spec:reference_drift    best 6 mV\nregulator:spec:ripple/*    x\n"
+                    "cuecells:cell:driver   not drawn\n\n")
+    assert spec.pending_rows(path) == {"reference_drift", "ripple"}
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="is missing"):
+        spec.pending_rows(tmp_path / "absent")

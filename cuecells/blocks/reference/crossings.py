@@ -30,7 +30,7 @@ def cases() -> dict:
 def committed(jobs: int) -> int:
     sizing = ReferenceSizing(**sizes_file.read(blocks.sizes_path("reference"))["sizing"])
     runs = simulate([sizing], Path("build/crossings/reference"), jobs, cases())[0]
-    goals, listed = solve.targets(), solve.listed_rows()
+    goals, listed = solve.targets(), spec.pending_rows()
 
     failed, open_rows = [], []
     print("case            vref mV  TC ppm/C  drift mV  settle us  rail mV/V  bias -40C nA  least margin")

@@ -124,6 +124,8 @@ def simulate(sizings, run_dir, workers: int, cases=None) -> list[dict]:
     for index, sizing in enumerate(sizings):
         for name, case in cases.items():
             folder = run_dir / f"s{index:03d}_{name}"
+            # the deck writes its DC value as text, which run_deck does not clear between runs
+            (folder / "reftemp_settle.txt").unlink(missing_ok=True)
             jobs.append(Job(deck(sizing, case), folder, ("reftemp_tc.dat", "reftemp_nodes.dat", "reftemp_settle.dat")))
             keys.append((index, name, case, folder))
 

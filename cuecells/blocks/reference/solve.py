@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cuecells import blocks, kit, sizes_file, spec
+from cuecells import kit, sizes_file, spec
 from cuecells.blocks import SizingError
 from cuecells.blocks.reference.circuit import CTAT_PAIR, PAIR_NODES, ReferenceSizing, devices
 from cuecells.blocks.reference.simulation import corner_cases, least_margin, sample_cases, simulate, simulate_ripple, worst
@@ -27,7 +27,6 @@ CTAT_LENGTHS_UM = (8.0, 9.0, 10.0, 11.0, 12.0)
 MC_SAMPLES = 100
 SIGMA_COUNT = 4
 GENERATOR = "python -m cuecells.sizing reference"
-PENDING = blocks.ROOT / "signoff" / "pending"
 
 # plan targets without a sign-off row
 VREF_RANGE_V = (0.35, 0.6)
@@ -41,19 +40,6 @@ SURVEY_FLAVOURS = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos
 SURVEY_MIN_SLOPE_UV_PER_K = 250.0
 SURVEY_PAIRS = (("sg13_hv_pmos", "sg13_lv_pmos"), ("sg13_hv_nmos", "sg13_lv_nmos"),
                 ("sg13_hv_pmos", "sg13_lv_nmos"), ("sg13_hv_nmos", "sg13_lv_pmos"))
-
-
-def listed_rows(path: Path = PENDING) -> set:
-    """Rows of the regulator's specification that signoff/pending lists as open."""
-    if not path.is_file():
-        raise SizingError(f"{path} is missing")
-    rows = set()
-    for line in path.read_text().splitlines():
-        key = line.split()[0] if line.strip() else ""
-        parts = key.split(":")
-        if len(parts) == 3 and parts[0] == "regulator" and parts[1] == "spec":
-            rows.add(parts[2].split("/")[0])
-    return rows
 
 
 @dataclass(frozen=True)
@@ -382,7 +368,7 @@ def solve(run_dir: Path, jobs: int) -> Solution:
         survey=pairs,
         candidates=len(grid),
         feasible=sum(1 for item in runs if least_margin(item) >= 1.0),
-        listed=listed_rows(),
+        listed=spec.pending_rows(),
         notes=[f"paper's reference: 0.34 mV over -40 to 130 C on 50 mV is "
                f"{0.34e-3 / (50e-3 * 170) * 1e6:.0f} ppm/C (box method)"],
     )
