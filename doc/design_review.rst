@@ -280,9 +280,10 @@ first reference in the sign-off report did not change with them (the same seven 
      - The bad-deck tests accepted any error, and the pickers had no test in both orders.
      - medium
      - Every error test names its error (``match=``); the least margin, the worst TC, the
-       sizing's choice (shared with the crossings) and the survey's pick are
-       tested on unequal values in both orders and on a tie; ``run_deck`` has a 1800 s time-out;
-       every interpolation raises outside its range.
+       sizing's choice and the survey's pick are tested on unequal values in both orders, and the
+       choice and the pick on a tie as well; the crossings judge each case against the sizing's
+       own targets; ``run_deck`` has a 1800 s time-out; every interpolation raises outside its
+       range.
      - ``tests/test_spice.py`` (``test_hung_run_becomes_an_error``, a 10 ms transient at a 1 ps
        step against a 1 s time-out), ``tests/test_reference_solve.py``, ``tests/test_measure.py``,
        ``tests/test_fit.py``, ``tests/test_kit.py``, ``tests/test_layout_*.py``. The spice tests
