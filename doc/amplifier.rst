@@ -48,9 +48,10 @@ of ``amplifier_gain``. An r closer to 1 makes the load bistable once mismatch be
 outer devices exceeds 1 - r. Load inverters on the rails also carry a current that no bias sets,
 which grows many times over from -40 °C to 125 °C.
 
-``benches/studies/amplifier_topology.py`` runs six ways of setting the common mode. Each has the
+``benches/studies/amplifier_topology.py`` runs seven variants, six ways of setting the common mode and one
+with self-cascoded NMOS inputs. Each has the
 committed reference supplying ``vref``, ``pbias`` and ``nbias``, and a 1/1 µm LV NMOS on
-``gate`` (drain at 0.5 V). The figures below are its output on the commit that added this page.
+``gate`` (drain at 0.5 V). The figures below are its output on the commit that last changed it and this page.
 At ``tt`` and 27 °C:
 
 ========================  ========  ========  ========  ======  ==========  =========================
@@ -62,12 +63,13 @@ variant                   gate V    sp V      sn V      gain    supply nA   outc
 ``weak_load``             0.354     0.837     0.327     1.1     116         outputs pulled down onto
                                                                             ``sn``, NMOS inputs in
                                                                             triode
-``feedback_halves``       0.572     0.864     0.325     37.8    33          common mode held, gain
+``feedback_halves``       0.572     0.864     0.325     37.7    33          common mode held, gain
                                                                             31.5 dB
 ``feedback_halves_load``  0.386     0.902     0.318     7.5     164         the load undoes the
                                                                             feedback's level
-``common_mode_loop``      0.626     0.877     0.319     55.1    48          common mode held near
-                                                                            ``vref``, gain 34.8 dB
+``common_mode_loop``      0.626     0.877     0.319     55.7    48          common mode held near
+                                                                            ``vref``, gain 34.9 dB
+``self_cascode``          0.557     1.035     0.216     177.5   121         gain 45.0 dB
 ========================  ========  ========  ========  ======  ==========  =========================
 
 ``paper_load`` has both tails fixed and a load of 0.3/8 µm NMOS and 0.6/8 µm PMOS with the inner
@@ -82,48 +84,69 @@ a small pair, the two outputs' halves against two units on ``vref``, so the outp
 tens of millivolts from ``vref`` at every corner. The mirror is HV because the LV NMOS tail units
 of an earlier try leaked as much as the PMOS tail carried at ``ff`` and 125 °C.
 
-The two variants that hold their common mode, at the corners (``--cases`` with every process at
+``self_cascode`` runs the loop at four unit currents (four units of the PMOS tail, the loop's tail,
+mirror and NMOS tail each) and makes each NMOS input a self-cascode: a lower device of 0.15/32 µm
+and an upper one ten times wider on the same gate, so that the lower one works as a degeneration
+and the upper one as a cascode without a bias of its own. Its PMOS inputs are 0.15/16 µm.
+
+The three variants that hold their common mode, at the corners (``--cases`` with every process at
 -40 °C and 125 °C). The last two columns are gm/gds of the NMOS and the PMOS input device at
 balance:
 
 ==================  ========  =====  =====  =====  =====  ========  ========
 variant             case      sp V   sn V   gain   dB     gm/gds N  gm/gds P
 ==================  ========  =====  =====  =====  =====  ========  ========
-feedback_halves     tt 27     0.864  0.325  37.8   31.5   41        901
-feedback_halves     ss -40    0.962  0.242  43.8   32.8   48        1303
-feedback_halves     ss 125    0.804  0.390  27.1   28.7   30        354
+feedback_halves     tt 27     0.864  0.325  37.7   31.5   41        901
+feedback_halves     ss -40    0.962  0.242  43.7   32.8   48        1303
+feedback_halves     ss 125    0.804  0.390  27.2   28.7   30        354
 feedback_halves     ff -40    0.864  0.298  47.0   33.4   55        584
 feedback_halves     ff 125    0.744  0.448  0.9    -0.8   34        1
-feedback_halves     sf -40    0.880  0.251  48.3   33.7   54        763
+feedback_halves     sf -40    0.880  0.251  48.7   33.8   54        763
 feedback_halves     sf 125    0.743  0.410  1.1    0.9    34        1
-feedback_halves     fs -40    0.945  0.288  43.4   32.7   48        1089
-feedback_halves     fs 125    0.794  0.431  25.0   28.0   29        256
-common_mode_loop    tt 27     0.877  0.319  55.1   34.8   62        675
-common_mode_loop    ss -40    0.976  0.224  69.4   36.8   89        573
-common_mode_loop    ss 125    0.824  0.371  35.8   31.1   47        147
-common_mode_loop    ff -40    0.866  0.306  61.2   35.7   71        624
-common_mode_loop    ff 125    0.719  0.458  12.3   21.8   23        25
-common_mode_loop    sf -40    0.885  0.240  65.3   36.3   76        729
-common_mode_loop    sf 125    0.730  0.397  15.7   23.9   44        23
-common_mode_loop    fs -40    0.958  0.289  64.5   36.2   75        708
-common_mode_loop    fs 125    0.810  0.433  35.9   31.1   45        157
+feedback_halves     fs -40    0.945  0.288  43.3   32.7   48        1089
+feedback_halves     fs 125    0.794  0.431  25.2   28.0   29        256
+common_mode_loop    tt 27     0.877  0.319  55.7   34.9   62        675
+common_mode_loop    ss -40    0.976  0.224  70.5   37.0   89        573
+common_mode_loop    ss 125    0.824  0.371  35.6   31.0   47        147
+common_mode_loop    ff -40    0.866  0.306  62.5   35.9   71        624
+common_mode_loop    ff 125    0.719  0.458  12.4   21.9   23        25
+common_mode_loop    sf -40    0.885  0.240  66.2   36.4   76        729
+common_mode_loop    sf 125    0.730  0.397  15.6   23.8   44        23
+common_mode_loop    fs -40    0.958  0.289  65.8   36.4   75        708
+common_mode_loop    fs 125    0.810  0.433  36.1   31.2   45        157
+self_cascode        tt 27     1.035  0.216  177.5  45.0   2         1411
+self_cascode        ss -40    1.047  0.198  517.5  54.3   8         2253
+self_cascode        ss 125    1.028  0.246  204.9  46.2   4         1231
+self_cascode        ff -40    1.025  0.180  147.4  43.4   1         1036
+self_cascode        ff 125    0.953  0.276  84.5   38.5   1         198
+self_cascode        sf -40    1.031  0.129  279.6  48.9   4         1230
+self_cascode        sf 125    0.958  0.228  130.3  42.3   3         309
+self_cascode        fs -40    1.046  0.247  165.4  44.4   1         1857
+self_cascode        fs 125    1.025  0.298  96.9   39.7   2         1089
 ==================  ========  =====  =====  =====  =====  ========  ========
+
+For ``self_cascode`` the NMOS column is the lower device's, which works in triode by design.
 
 Two limits show. The LV NMOS input has a gm/gds of only 23 to 89 at these currents, lengths of 8 µm
 included, while the LV PMOS reaches several hundred, so the NMOS input's output conductance sets
 the gain near 35 dB wherever both inputs are saturated. And at 125 °C in the fast corners the two
 inputs' gate-source voltages add up to under 0.3 V (``sp`` minus ``sn``), which leaves too little
 for both to keep 4 U_T of drain-source voltage, so the PMOS input leaves saturation and the gain
-falls to 12 to 16.
+falls to 12 to 16. The self-cascode removes most of the first limit and narrower inputs ease the
+second, but ``self_cascode`` still gives 38.5 dB at ``ff`` and 125 °C and 39.7 dB at ``fs`` and
+125 °C, against 50 dB. Its PMOS tail has only 3 mV to 25 mV across it at the cold corners, so there
+the loop's NMOS tail alone sets the current. A search over input lengths, self-cascode ratios and
+tail currents was run by hand and not kept as a script. It found no sizing of this form that does
+better than ``self_cascode`` at its worst corner.
 
 Next step
 ---------
 
-The common-mode loop on the NMOS tail is the base to build on. It holds the outputs near ``vref``
-at every corner, so the load inverters, if they stand on the tail nodes, would see the inputs' own
-bias and carry a share set by their sizes. The gain must rise by about 15 dB. The candidates are an
-inner cross-coupled pair that cancels part of the NMOS input's output conductance (its share
-follows the tail current, so its cancellation holds over the corners if the outputs stay near
-``vref``), and narrower input devices, whose larger gate-source voltages widen the room between
-``sp`` and ``sn`` when hot. The sink's size must then put its gate near the outputs' level (about
-0.6 V) at 2 µA. The adaptive bias is not built in any variant yet.
+The single inverter stage does not reach 50 dB at the hot fast corners on a 1.05 V rail with its
+inputs at ``vref``. The candidates for the next attempt are a second gain stage inside the cell,
+an inner cross-coupled pair on the tail nodes that cancels part of the remaining output
+conductance (it must be weak: at ``tt`` the cancellation wanted is under 1 % of the input
+current, which a minimum-width device gated near ``vref`` cannot give, so it needs a current of its
+own), and a closer look at why the PMOS tail leaves saturation at the cold corners. The sink's size
+must then put its gate near the outputs' level (0.52 V to 0.63 V in ``self_cascode``) at 2 µA. The
+adaptive bias is not built in any variant yet.

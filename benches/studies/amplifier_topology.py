@@ -43,6 +43,33 @@ def load(width, length, ratio):
     return lines
 
 
+def loop(units, half_width, reference_width):
+    """The common-mode loop with its tail, mirror and NMOS tail scaled to units of the unit current."""
+    lines = [device("mca", "cd", "comp", "cs", "vss", LV_N, half_width, 8),
+             device("mcb", "cd", "gate", "cs", "vss", LV_N, half_width, 8),
+             device("mcr1", "vdd", "vref", "cs", "vss", LV_N, reference_width, 8),
+             device("mcr2", "vdd", "vref", "cs", "vss", LV_N, reference_width, 8),
+             device("mcp", "cd", "cd", "vdd", "vdd", LV_P, 1, 4),
+             device("mcq", "cn", "cd", "vdd", "vdd", LV_P, 1, 4)]
+    for index in range(units):
+        lines += [device(f"mct{index}", "cs", "nbias", "vss", "vss", LV_N, 0.3, 20),
+                  device(f"mcn{index}", "cn", "cn", "vss", "vss", HV_N, 4, 4),
+                  device(f"mtn{index}", "sn", "cn", "vss", "vss", HV_N, 4, 4),
+                  device(f"mtp{index}", "sp", "pbias", "vdd", "vdd", HV_P, 6, 1.5)]
+    return lines
+
+
+def self_cascode_core(n_size, ratio, p_size):
+    """NMOS inputs as a lower device and an upper one ratio times wider on the same gate."""
+    (nw, nl), (pw, pl) = n_size, p_size
+    return [device("mpa", "comp", "vref", "sp", "sp", LV_P, pw, pl),
+            device("mna", "xa", "vref", "sn", "vss", LV_N, nw, nl),
+            device("mnau", "comp", "vref", "xa", "vss", LV_N, nw * ratio, nl),
+            device("mpb", "gate", "vx", "sp", "sp", LV_P, pw, pl),
+            device("mnb", "xb", "vx", "sn", "vss", LV_N, nw, nl),
+            device("mnbu", "gate", "vx", "xb", "vss", LV_N, nw * ratio, nl)]
+
+
 def core(n_size, p_size):
     (nw, nl), (pw, pl) = n_size, p_size
     return [device("mpa", "comp", "vref", "sp", "sp", LV_P, pw, pl),
@@ -87,6 +114,8 @@ VARIANTS = {
                              + core((1, 8), (2, 8)) + load(0.15, 40, 0.97)),
     "common_mode_loop": ("PMOS tail fixed; NMOS tail set by a loop that holds the outputs near vref, no load",
                          PMOS_TAIL + LOOP + core((0.3, 8), (0.6, 8))),
+    "self_cascode": ("the loop at four unit currents; NMOS inputs self-cascoded, upper ten times wider",
+                     loop(4, 1, 2) + self_cascode_core((0.15, 32), 10, (0.15, 16))),
 }
 
 
@@ -124,7 +153,7 @@ def deck(lines, process, temp_c):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "dc vd -0.01 0.01 0.0005",
+        "dc vd -0.01 0.01 0.0001",
         "let isupply = -i(vamp)",
         f"wrdata {SWEEP} v(gate) v(comp) v(xamp.sp) v(xamp.sn) isupply",
         "op",
