@@ -48,7 +48,7 @@ of ``amplifier_gain``. An r closer to 1 makes the load bistable once mismatch be
 outer devices exceeds 1 - r. Load inverters on the rails also carry a current that no bias sets,
 which grows many times over from -40 °C to 125 °C.
 
-``benches/studies/amplifier_topology.py`` runs seven variants, six ways of setting the common mode and one
+``benches/studies/amplifier_topology.py`` runs eight variants, six ways of setting the common mode and two
 with self-cascoded NMOS inputs. Each has the
 committed reference supplying ``vref``, ``pbias`` and ``nbias``, and a 1/1 µm LV NMOS on
 ``gate`` (drain at 0.5 V). The figures below are its output on the commit that last changed it and this page.
@@ -88,8 +88,9 @@ of an earlier try leaked as much as the PMOS tail carried at ``ff`` and 125 °C.
 mirror and NMOS tail each) and makes each NMOS input a self-cascode: a lower device of 0.15/32 µm
 and an upper one ten times wider on the same gate, so that the lower one works as a degeneration
 and the upper one as a cascode without a bias of its own. Its PMOS inputs are 0.15/16 µm.
+``self_cascode_long`` has NMOS inputs of 0.15/64 µm with the upper device forty times wider.
 
-The three variants that hold their common mode, at the corners (``--cases`` with every process at
+The four variants that hold their common mode, at the corners (``--cases`` with every process at
 -40 °C and 125 °C). The last two columns are gm/gds of the NMOS and the PMOS input device at
 balance:
 
@@ -123,9 +124,18 @@ self_cascode        sf -40    1.031  0.129  279.6  48.9   4         1230
 self_cascode        sf 125    0.958  0.228  130.3  42.3   3         309
 self_cascode        fs -40    1.046  0.247  165.4  44.4   1         1857
 self_cascode        fs 125    1.025  0.298  96.9   39.7   2         1089
+self_cascode_long   tt 27     1.035  0.178  565.5  55.0   12        1391
+self_cascode_long   ss -40    1.047  0.180  947.9  59.5   98        2238
+self_cascode_long   ss 125    1.028  0.204  389.9  51.8   35        1219
+self_cascode_long   ff -40    1.025  0.138  369.7  51.4   5         1021
+self_cascode_long   ff 125    0.953  0.222  130.3  42.3   4         173
+self_cascode_long   sf -40    1.031  0.088  921.5  59.3   31        1220
+self_cascode_long   sf 125    0.958  0.175  256.9  48.2   17        287
+self_cascode_long   fs -40    1.046  0.227  543.2  54.7   7         1837
+self_cascode_long   fs 125    1.025  0.255  105.5  40.5   6         1083
 ==================  ========  =====  =====  =====  =====  ========  ========
 
-For ``self_cascode`` the NMOS column is the lower device's, which works in triode by design.
+For the self-cascodes the NMOS column is the lower device's, which works in triode by design.
 
 Two limits show. The LV NMOS input has a gm/gds of only 23 to 89 at these currents, lengths of 8 µm
 included, while the LV PMOS reaches several hundred, so the NMOS input's output conductance sets
@@ -133,20 +143,29 @@ the gain near 35 dB wherever both inputs are saturated. And at 125 °C in the fa
 inputs' gate-source voltages add up to under 0.3 V (``sp`` minus ``sn``), which leaves too little
 for both to keep 4 U_T of drain-source voltage, so the PMOS input leaves saturation and the gain
 falls to 12 to 16. The self-cascode removes most of the first limit and narrower inputs ease the
-second, but ``self_cascode`` still gives 38.5 dB at ``ff`` and 125 °C and 39.7 dB at ``fs`` and
-125 °C, against 50 dB. Its PMOS tail has only 3 mV to 25 mV across it at the cold corners, so there
-the loop's NMOS tail alone sets the current. A search over input lengths, self-cascode ratios and
-tail currents was run by hand and not kept as a script. It found no sizing of this form that does
-better than ``self_cascode`` at its worst corner.
+second. ``self_cascode_long`` reaches 51 dB to 60 dB at every cold corner and at ``ss`` and
+125 °C, but gives 42.3 dB at ``ff``, 48.2 dB at ``sf`` and 40.5 dB at ``fs``, each at 125 °C,
+against 50 dB. There the lower NMOS takes most of the drain-source voltage, and the upper one, whose
+body is on ground, leaves saturation first (an operating point run by hand at ``fs`` and 125 °C,
+not kept). Its PMOS tail has only 3 mV to 25 mV across it at the cold corners, so there
+the loop's NMOS tail alone sets the current. A search over input lengths, self-cascode ratios, tail currents
+and the loop's level was run by hand and not kept as a script. Its best sizing is
+``self_cascode_long``, and raising the outputs' level by narrower halves did not help at ``ff``
+and 125 °C.
 
 Next step
 ---------
 
-The single inverter stage does not reach 50 dB at the hot fast corners on a 1.05 V rail with its
-inputs at ``vref``. The candidates for the next attempt are a second gain stage inside the cell,
-an inner cross-coupled pair on the tail nodes that cancels part of the remaining output
-conductance (it must be weak: at ``tt`` the cancellation wanted is under 1 % of the input
-current, which a minimum-width device gated near ``vref`` cannot give, so it needs a current of its
-own), and a closer look at why the PMOS tail leaves saturation at the cold corners. The sink's size
-must then put its gate near the outputs' level (0.52 V to 0.63 V in ``self_cascode``) at 2 µA. The
-adaptive bias is not built in any variant yet.
+The single inverter stage does not reach 50 dB at 125 °C in the corners with a fast device, on a
+1.05 V rail with its inputs at ``vref``. The candidates for the next attempt are these:
+
+- a second gain stage inside the cell;
+- an inner cross-coupled pair on the tail nodes that cancels part of the remaining output
+  conductance. By a hand estimate from the gains above it must carry under 1 % of the input
+  current, which a minimum-width device gated near ``vref`` cannot do, so it needs a current of
+  its own;
+- an upper NMOS that does not lose its saturation when hot, and a look at why the PMOS tail has
+  so little voltage across it at the cold corners.
+
+The sink's size must then put its gate near the outputs' level (0.51 V to 0.64 V in
+``self_cascode_long``) at 2 µA. The adaptive bias is not built in any variant yet.

@@ -116,6 +116,8 @@ VARIANTS = {
                          PMOS_TAIL + LOOP + core((0.3, 8), (0.6, 8))),
     "self_cascode": ("the loop at four unit currents; NMOS inputs self-cascoded, upper ten times wider",
                      loop(4, 1, 2) + self_cascode_core((0.15, 32), 10, (0.15, 16))),
+    "self_cascode_long": ("as above, NMOS inputs 0.15/64 um with the upper forty times wider",
+                          loop(4, 1, 2) + self_cascode_core((0.15, 64), 40, (0.15, 16))),
 }
 
 
