@@ -153,6 +153,20 @@ and the loop's level was run by hand and not kept as a script. Its best sizing i
 ``self_cascode_long``, and raising the outputs' level by narrower halves did not help at ``ff``
 and 125 °C.
 
+Bench
+-----
+
+``benches/amp.sp`` is drafted for the rows of the amplifier and is not in the sign-off yet. It
+holds the reference and the amplifier on 1.05 V rails of their own, the sink with its drain at
+0.5 V, and a servo that sets ``vx`` for each sink current (0.2 µA, 2 µA and 4 µA). The gain comes
+from the servoed points at 0.99 and 1.01 times each current at -40 °C, 27 °C and 125 °C, and the
+offset drift from a temperature sweep at 2 µA. ``sense``, ``boost``, the rail sensitivity of the
+offset and the open-loop response with 1 pF on ``comp`` are taken with the servo opened. A figure
+whose servo missed its current, or whose analysis failed, is not printed. It has been run only on
+the first stand-in core and on behavioural stand-ins in a scratch folder, not on a design of this
+page, so no figure of it is given. ``boost`` reads the NMOS input devices by their schematic
+names and will not find them in an extracted netlist.
+
 Next step
 ---------
 
