@@ -149,9 +149,9 @@ against 50 dB. There the lower NMOS takes most of the drain-source voltage, and 
 body is on ground, leaves saturation first (an operating point run by hand at ``fs`` and 125 °C,
 not kept). Its PMOS tail has only 3 mV to 25 mV across it at the cold corners, so there
 the loop's NMOS tail alone sets the current. A search over input lengths, self-cascode ratios, tail currents
-and the loop's level was run by hand and not kept as a script. Its best sizing is
-``self_cascode_long``, and raising the outputs' level by narrower halves did not help at ``ff``
-and 125 °C.
+and the loop's level was run by hand and not kept as a script. None of its sizings gained more
+than about 1 dB over ``self_cascode_long`` at the worst corner, and raising the outputs' level by
+narrower or longer halves made ``ff`` and ``sf`` at 125 °C worse.
 
 Bench
 -----
