@@ -13,7 +13,7 @@ export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
 # blocks with a home in cuecells/blocks and their data in cells/
-CELLS := reference
+CELLS := reference amplifier
 
 .PHONY: all build venv cells sizing netlists layout signoff test pending crossings clean \
 	$(CELLS:%=sizing-%) $(CELLS:%=netlist-%) $(CELLS:%=layout-%)

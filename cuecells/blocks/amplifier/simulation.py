@@ -1,0 +1,74 @@
+"""ngspice runs of the amplifier's bench, for the sizing and the Monte Carlo draw.
+
+Each run takes benches/amp.sp, puts the candidate's subcircuit in place of the committed netlist,
+the committed reference by its path, and the case's model section and seed in place of the bench's
+own, and reads the figures that the deck prints. The deck sets its own temperatures.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from cuecells import blocks, kit, measure
+from cuecells.blocks import ROOT
+from cuecells.blocks.amplifier.circuit import GROUPS, NAME, PORTS, AmplifierSizing, devices
+from cuecells.netlist import subcircuit
+from cuecells.spice import LOG_NAME, Job, run_many
+
+BENCH = ROOT / "benches" / "amp.sp"
+INCLUDE_LINE = ".include ../cells/amplifier/amplifier.spice"
+REFERENCE_LINE = ".include ../cells/reference/reference.spice"
+RAIL_LINE = ".param vrail=1.05"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# the rows' figures, then those printed without a row
+FIGURES = ("gain_db", "sense", "offset_drift_mv", "current_ua", "boost")
+EXTRAS = ("offset_mv", "offset_rail_mv_per_v", "ugf_hz", "phase_deg")
+
+
+@dataclass(frozen=True)
+class Case:
+    process: str
+    seed: int | None = None      # mismatch sample of the typical process
+    rail_v: float = 1.05
+
+    @property
+    def section(self) -> str:
+        return kit.MISMATCH_SECTION if self.seed is not None else kit.section(self.process)
+
+
+def corner_cases() -> dict:
+    return {process: Case(process) for process in PROCESSES}
+
+
+def sample_cases(count: int, first: int = 1) -> dict:
+    return {f"sample{seed:03d}": Case("tt", seed=seed) for seed in range(first, first + count)}
+
+
+def _replace_once(text: str, old: str, new: str) -> str:
+    if text.count(old) != 1:
+        raise ValueError(f"the bench must hold the line {old!r} exactly once")
+    return text.replace(old, new)
+
+
+def deck(sizing: AmplifierSizing, case: Case, bench: Path = BENCH) -> str:
+    """The bench with the candidate's netlist, the committed reference and the case's models."""
+    text = bench.read_text()
+    for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
+        text = _replace_once(text, f".lib {library} mos_tt", f".lib {library} {case.section}")
+    text = _replace_once(text, INCLUDE_LINE, subcircuit(devices(sizing), NAME, PORTS, GROUPS).rstrip())
+    text = _replace_once(text, REFERENCE_LINE, f".include {blocks.netlist_path('reference')}")
+    text = _replace_once(text, RAIL_LINE, f".param vrail={case.rail_v:g}")
+    if case.seed is not None:
+        title, rest = text.split("\n", 1)
+        text = "\n".join([title, f".option seed={case.seed}", rest])
+    return text
+
+
+def simulate(sizing: AmplifierSizing, run_dir, workers: int, cases=None) -> dict:
+    """The printed figures of each case by name; a figure not printed raises MeasureError."""
+    run_dir = Path(run_dir)
+    cases = corner_cases() if cases is None else cases
+    jobs = [Job(deck(sizing, case), run_dir / name) for name, case in cases.items()]
+    run_many(jobs, workers)
+    return {name: {figure: measure.read_deck_value(job.folder / LOG_NAME, figure) for figure in FIGURES + EXTRAS}
+            for name, job in zip(cases, jobs)}
