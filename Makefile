@@ -62,3 +62,4 @@ clean:
 # crossings that CI does not run, once per release
 crossings: $(PY)
 	$(PY) -m cuecells.blocks.reference.crossings --jobs $(JOBS)
+	$(PY) -m cuecells.blocks.amplifier.crossings --jobs $(JOBS)

@@ -34,6 +34,10 @@ xreplica replica_drain replica_gate replica_source amp_rail sg13_hv_pmos w=6u l=
 .control
 set num_threads=1
 option reltol=1e-4
+* Some Monte Carlo samples at -40 C found no operating point without a shunt on every node;
+* 1e13 ohm draws 0.1 pA per volt, against unit currents of 20 nA. More iterations also served,
+* at three times the run time.
+option rshunt=1e13
 
 * The sink currents for 5 uA, 50 uA and 100 uA of load (light, middle, full) at the plan's mirror
 * ratio of 25. A sweep of vx in 1 mV steps finds them, a sweep of 20 uV steps over all of them
@@ -49,6 +53,7 @@ set least_boost = 1e9
 set most_current = 0
 set least_offset = 1e9
 set most_offset = -1e9
+set monotonic = 1
 foreach run_temp $temps
   option temp=$run_temp
   set full = 0
@@ -73,12 +78,25 @@ foreach run_temp $temps
     set points = ( 1 2 3 )
   end
 
-  * the light point lies at the lowest vx and the full point at the highest
-  dc vd -30m 30m 1m
+  * the light point lies at the highest vx and the full point at the lowest. More than 3 mV below
+  * the full point the sink must carry at least 4 uA all the way down, and more than 3 mV above the
+  * light point at most 0.2 uA all the way up, or the output turns back somewhere.
+  dc vd -60m 60m 1m
   meas dc coarse_first when i(vsink)=-$targets[$first]
   meas dc coarse_last when i(vsink)=-$targets[$last]
-  let low = coarse_first - 1.5m
-  let high = coarse_last + 1.5m
+  if $full eq 1
+    let sink_current = -i(vsink)
+    let sweep_vd = -60m + vector(length(sink_current)) * 1m
+    let below = sweep_vd lt coarse_last - 3m
+    let above = sweep_vd gt coarse_first + 3m
+    let least_below = vecmin(sink_current * below + (1 - below))
+    let most_above = vecmax(sink_current * above)
+    if least_below lt 4u or most_above gt 0.2u
+      set monotonic = 0
+    end
+  end
+  let low = coarse_last - 1.5m
+  let high = coarse_first + 1.5m
   set low = "$&low"
   set high = "$&high"
   dc vd $low $high 20u
@@ -125,22 +143,23 @@ foreach run_temp $temps
     end
   end
 
-  * supply current and the tail at the 2 uA point, then with vx 50 mV above and below it
+  * supply current and the tail at the 2 uA point, then with vx 50 mV above and below it, reached
+  * in 5 mV steps (a 50 mV step failed to converge at tt and 0.95 V)
   if $full eq 1
     let step_low = $balance - 50m
     let step_high = $balance + 50m
     set step_low = "$&step_low"
     set step_high = "$&step_high"
-    dc vd $step_low $step_high 50m
-    let current_ua_$temp_name = -i(vamp)[1] * 1e6
+    dc vd $step_low $step_high 5m
+    let current_ua_$temp_name = -i(vamp)[10] * 1e6
     print current_ua_$temp_name
-    let current_value = -i(vamp)[1] * 1e6
+    let current_value = -i(vamp)[10] * 1e6
     set current_value = "$&current_value"
     if $current_value gt $most_current
       set most_current = "$current_value"
     end
-    let boost_up = i(vtail)[2] / i(vtail)[1]
-    let boost_down = i(vtail)[0] / i(vtail)[1]
+    let boost_up = i(vtail)[20] / i(vtail)[10]
+    let boost_down = i(vtail)[0] / i(vtail)[10]
     let boost_value = boost_up
     if boost_down lt boost_up
       let boost_value = boost_down
@@ -164,7 +183,8 @@ let current_ua = $most_current
 let offset_drift_mv = ($most_offset - $least_offset) * 1000
 print gain_db boost current_ua offset_drift_mv
 
-* Sense at 27 C about the 2 uA point: vx up by 10 uV, then the vref pin alone up by 10 uV
+* Sense at 27 C about the 2 uA point: vx up by 10 uV, then the vref pin alone up by 10 uV; and the
+* sink held on below and off above the crossings at -40, 27 and 125 C
 option temp=27
 let vx_high = $room_balance + 10u
 set vx_high = "$&vx_high"
@@ -174,7 +194,7 @@ set vx_falls = "$&vx_falls"
 alter vd dc = $room_balance
 dc vrefstep 0 10u 5u
 let vref_raises = v(gate)[length(v(gate)) - 1] gt v(gate)[0]
-let sense = $vx_falls and vref_raises
+let sense = $vx_falls and vref_raises and $monotonic
 print sense
 alter vrefstep dc = 0
 
@@ -192,7 +212,7 @@ set rails = ( 0.95 1.15 )
 foreach r 1 2
   alter vrail dc = $rails[$r]
   alter vamp dc = $rails[$r]
-  dc vd -30m 30m 1m
+  dc vd -60m 60m 1m
   meas dc coarse when i(vsink)=-2u
   let low = coarse - 1.5m
   let high = coarse + 1.5m

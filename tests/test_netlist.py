@@ -71,7 +71,7 @@ def test_bad_subcircuits_are_refused(devices, ports, message):
 
 
 def test_unknown_block_is_refused(capsys):
-    with pytest.raises(ValueError, match="unknown block 'noblock'; the blocks are reference"):
+    with pytest.raises(ValueError, match="unknown block 'noblock'; the blocks are amplifier, reference"):
         netlist.write("noblock")
     assert netlist.main(["noblock"]) == 1
     assert "unknown block 'noblock'" in capsys.readouterr().err
@@ -80,11 +80,14 @@ def test_unknown_block_is_refused(capsys):
 def test_reference_netlist_names_its_generator():
     lines = netlist.write("reference").splitlines()
     assert lines[1] == "* Written by python -m cuecells.netlist reference from cells/reference/sizes.toml; do not edit."
-    assert blocks.names() == ["reference"]
+    assert blocks.names() == ["amplifier", "reference"]
 
 
 def test_makefile_cells_are_the_blocks():
     root = Path(__file__).resolve().parents[1]
     listed = subprocess.run(["make", "-s", "cells"], cwd=root, capture_output=True, text=True, timeout=60)
     assert listed.returncode == 0, listed.stderr
-    assert listed.stdout.split() == blocks.names()
+    cells = listed.stdout.split()
+    assert sorted(cells) == blocks.names()
+    # the amplifier's sizing runs on the reference's committed netlist
+    assert cells.index("reference") < cells.index("amplifier")

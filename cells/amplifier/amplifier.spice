@@ -50,6 +50,8 @@ xmqn r2 r2 vss vss sg13_hv_nmos w=0.5u l=4u
 * adaptive bias: boosters
 xmba pt r1 vss vss sg13_hv_nmos w=10u l=1u
 xmbb pt r2 vss vss sg13_hv_nmos w=10u l=1u
-xmbc cd r1 vss vss sg13_hv_nmos w=10u l=1u
-xmbd cd r2 vss vss sg13_hv_nmos w=10u l=1u
+xmbc1 cs r1 vss vss sg13_hv_nmos w=10u l=1u
+xmbc2 cs r1 vss vss sg13_hv_nmos w=10u l=1u
+xmbd1 cs r2 vss vss sg13_hv_nmos w=10u l=1u
+xmbd2 cs r2 vss vss sg13_hv_nmos w=10u l=1u
 .ends amplifier

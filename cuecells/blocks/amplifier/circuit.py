@@ -7,8 +7,10 @@ loop does: two halves on the outputs against two devices on vref steer a unit cu
 NMOS mirror that is the whole NMOS tail, and the outputs settle near vref at every corner. The
 second stage is a PMOS pair on comp and xo with an HV NMOS mirror load; its output is gate, which
 falls when vx rises. The adaptive bias senses vref against vx with a pair of its own; each branch
-current less 4/3 of the other, where positive, is mirrored into both tails, so a step at the input
-raises the tails many times and a balanced input leaves them alone. Every bias comes from the
+current less 4/3 of the other, where positive, is mirrored into the PMOS tail's diode and, twice
+over, into the loop's tail, so a step at the input raises both tails many times and a balanced
+input leaves them alone. Boosting the loop's tail rather than the NMOS tail keeps the halves near
+half the loop current, so the loop still holds the common mode while boosted. Every bias comes from the
 reference's pbias and nbias units.
 """
 
@@ -155,11 +157,12 @@ def devices(sizing: AmplifierSizing) -> list[dict]:
     unit("mqm", HV_N, s.rectifier_w_um, s.rectifier_l_um, "r1", "r1", "vss", "vss", "sense")
     unit("mqn", HV_N, s.rectifier_w_um, s.rectifier_l_um, "r2", "r2", "vss", "vss", "sense")
 
-    # boosters: into pt (PMOS tail) and into cd, whose mirror feeds cn (NMOS tail)
+    # boosters: one unit each into pt, which raises the PMOS tail, and two each into the loop's
+    # tail cs, whose halves then carry the NMOS tail's share; the loop keeps its range when boosted
     unit("mba", HV_N, s.booster_w_um, s.booster_l_um, "pt", "r1", "vss", "vss", "boost")
     unit("mbb", HV_N, s.booster_w_um, s.booster_l_um, "pt", "r2", "vss", "vss", "boost")
-    unit("mbc", HV_N, s.booster_w_um, s.booster_l_um, "cd", "r1", "vss", "vss", "boost")
-    unit("mbd", HV_N, s.booster_w_um, s.booster_l_um, "cd", "r2", "vss", "vss", "boost")
+    unit("mbc", HV_N, s.booster_w_um, s.booster_l_um, "cs", "r1", "vss", "vss", "boost", 2)
+    unit("mbd", HV_N, s.booster_w_um, s.booster_l_um, "cs", "r2", "vss", "vss", "boost", 2)
     return result
 
 
