@@ -34,10 +34,11 @@ xreplica replica_drain replica_gate replica_source amp_rail sg13_hv_pmos w=6u l=
 .control
 set num_threads=1
 option reltol=1e-4
-* Some Monte Carlo samples at -40 C found no operating point without a shunt on every node;
-* 1e13 ohm draws 0.1 pA per volt, against unit currents of 20 nA. More iterations also served,
-* at three times the run time.
-option rshunt=1e13
+* Without a shunt on every node some sweeps at -40 C found no operating point (Monte Carlo
+* samples; ss on a 0.95 V rail, at the reference's vf). 1e11 ohm is some 600 times the amplifier's
+* output resistances and lowered the gain by 0.2 dB where it was compared; more iterations served
+* the samples too, at three times the run time, but not the 0.95 V rail.
+option rshunt=1e11
 
 * The sink currents for 5 uA, 50 uA and 100 uA of load (light, middle, full) at the plan's mirror
 * ratio of 25. A sweep of vx in 1 mV steps finds them, a sweep of 20 uV steps over all of them
