@@ -1,20 +1,36 @@
 Amplifier
 =========
 
-The amplifier compares ``vref`` with the divider tap ``vx`` and drives the gate of the driver's
-LV NMOS sink. It follows the paper's Section 4: two inverters whose gates are the inputs share a
-PMOS and an NMOS tail, winner-take-all circuits raise the tail currents when the inputs differ, and
-a load of four inverters (two diode-connected, two cross-coupled) raises the output impedance.
-It runs on ``vout`` (1.05 V), and its tails take the reference's ``pbias`` and ``nbias``.
+The amplifier compares ``vref`` with the divider tap ``vx`` and drives the gate of the driver's LV
+NMOS sink. It runs on ``vout`` (1.05 V) and takes every bias from the reference's ``pbias`` and
+``nbias``. It has two stages:
 
-The amplifier is not designed yet. This page holds the topology runs made so far and what they
-show, so that the next step starts from them. No cell, sizing, layout or sign-off row of the
-amplifier exists, and every ``amplifier_*`` row stays in ``signoff/pending``.
+- **First stage**, the inverter-input core of the paper's Section 4. An LV PMOS and an LV NMOS on
+  ``vref`` drive ``comp``, and a matched pair on ``vx`` drives ``xo``. They sit between a PMOS tail
+  (``sp``) and an NMOS tail (``sn``).
+- **Common-mode loop.** Nothing in the core sets the level of the two outputs, so a loop does. Two
+  halves gated by ``comp`` and ``xo``, against two devices gated by ``vref``, share a loop current
+  on ``cs``. The halves' share is mirrored (``cd`` to ``cn``) into the HV NMOS mirror that forms the
+  whole NMOS tail, so the outputs settle a few tens of millivolts below ``vref`` at every corner.
+- **Second stage.** A PMOS pair on ``comp`` and ``xo``, with its tail on ``pbias`` and an HV NMOS
+  mirror load. Its output is ``gate``, which falls when ``vx`` rises.
+- **Adaptive bias.** A sensing pair of its own on ``vref`` and ``vx`` gives branch currents ``qa``
+  and ``qb``. Each branch, less 4/3 of the other, flows into a rectifying diode (``r1``, ``r2``)
+  wherever that difference is positive. Boosters mirror the rectified current into the PMOS tail's
+  diode ``pt`` (one unit) and into the loop's tail ``cs`` (two units). A step at the input raises
+  both tails about twelve times or more. A balanced input leaves them alone, since the 4/3 ratio is
+  a dead zone for the pair's mismatch.
+
+The paper's winner-take-all circuits pass the larger of the two inputs in voltage. Across the
+corners and -40 °C to 125 °C the threshold voltages move by more than the 1.05 V rail allows for
+such a stage, so the adaptive bias here compares currents instead. Only the larger branch's excess
+passes, through one rectifier or the other.
+
+The paper's load of diode and cross-coupled inverters is not used. It cannot set the outputs'
+common mode against the tail mismatch and still give gain (`Single-stage attempts`_).
 
 Ports
 -----
-
-The planned ports of the subcircuit ``amplifier``:
 
 ==========  =========  ==========================================================================
 port        direction  notes
@@ -22,164 +38,245 @@ port        direction  notes
 ``vdd``     supply     ``vout`` in the regulator, 1.05 V
 ``vref``    input      from the reference, 532 mV to 541 mV over the corners
 ``vx``      input      the divider tap; ``gate`` falls when ``vx`` rises above ``vref``
-``pbias``   input      the reference's HV PMOS mirror gate
-``nbias``   input      the reference's LV NMOS diode gate
-``gate``    output     the output of the ``vx`` inverter, to the sink's gate
-``comp``    internal   the output of the ``vref`` inverter, for the compensation capacitor from
-                       ``vout`` (it moves against ``gate``, so the capacitor splits the poles)
+``pbias``   input      the reference's HV PMOS mirror gate; the second stage's tail
+``nbias``   input      the reference's LV NMOS diode gate; the PMOS tail's diode feed, the loop's
+                       tail and the sensing pair's tail
+``gate``    output     to the driver's LV NMOS sink
+``comp``    internal   the ``vref`` inverter's output, for the compensation capacitor from ``vout``:
+                       it rises with ``vout``, and the path from it to ``vout`` inverts, so the
+                       capacitor splits the poles (R9)
 ``vss``     ground     substrate
 ==========  =========  ==========================================================================
 
-Common mode of the outputs
---------------------------
+Sizing
+------
 
-Both tails are current sources, so nothing in the core sets the level at which the two outputs
-sit. In the paper the diode-connected inverters of the load set it. They must then carry at least
-the difference between the PMOS and the NMOS tail currents, and that difference is not small,
-since the tails are an HV PMOS unit on ``pbias`` and an LV NMOS unit on ``nbias``. The diodes'
-conductance enters the differential gain reduced by the cross-coupled inverters, so the gain is
-roughly
+``python -m cuecells.sizing amplifier`` writes ``cells/amplifier/sizes.toml``. The sizes are the
+defaults of ``AmplifierSizing`` in ``cuecells/blocks/amplifier/circuit.py``, found in the
+exploration below. The exception is the boosters' width, which the sizing finds by ngspice runs.
+It tries widths from 6 µm up, each with the whole ``amp`` bench at the five processes, and keeps
+the first that meets every row, with the boost held to 11.5 (the row's 10 with a 15 % margin). On
+the committed sizing, 6 µm gave a least boost of 7.69, 8 µm gave 9.82, and 10 µm gave 11.93, so
+10 µm is kept: a booster ratio of 80 over the rectifying diodes.
 
-    A = 1 / (x (1 - r))
+A subthreshold estimate from the sensing pair's imbalance at 50 mV and 125 °C asked for about a
+third of that width, so the width comes from the runs and not from the fitted device laws. The
+sizing uses no law fitted for the reference.
 
-where x is the tail mismatch as a fraction of the tail current and r the strength of the inner
-inverters over the outer ones. With x = 10 % and r = 0.9 that is 100, against the 316 (50 dB)
-of ``amplifier_gain``. An r closer to 1 makes the load bistable once mismatch between inner and
-outer devices exceeds 1 - r. Load inverters on the rails also carry a current that no bias sets,
-which grows many times over from -40 °C to 125 °C.
+=================================  ===========================  ==============================
+devices                            size (µm)                    units
+=================================  ===========================  ==============================
+PMOS tail ``mtd``, ``mtp``         HV PMOS 6 / 1.5              diode and 2 (the reference's
+                                                                mirror unit)
+NMOS tail ``mcn``, ``mtn``         HV NMOS 4 / 4                diode and 2
+inputs ``mpa``, ``mpb``            LV PMOS 2 / 2, body on sp
+inputs ``mna``, ``mnb``            LV NMOS 1 / 2
+nbias units                        LV NMOS 0.3 / 20             PMOS tail feed 1, loop 2,
+                                                                sensing 1
+loop halves and ``vref`` devices   LV NMOS 1 / 8                2 and 2
+loop mirror ``mcp``, ``mcq``       LV PMOS 1 / 4
+second stage ``m2a``, ``m2b``      LV PMOS 1 / 4                tail 2 units on pbias
+second stage load                  HV NMOS 1 / 4
+sensing pair ``mqa``, ``mqb``      LV NMOS 2 / 4
+copies ``mqc`` to ``mqh``          LV PMOS 1 / 4
+copy diodes and sinks              HV NMOS 3 / 4 and 4 / 4      the 4/3 dead zone
+rectifying diodes                  HV NMOS 0.5 / 4
+boosters                           HV NMOS 10 / 1               1 each into pt, 2 each into cs
+=================================  ===========================  ==============================
 
-``benches/studies/amplifier_topology.py`` runs eight variants, six ways of setting the common mode and two
-with self-cascoded NMOS inputs. Each has the
-committed reference supplying ``vref``, ``pbias`` and ``nbias``, and a 1/1 µm LV NMOS on
-``gate`` (drain at 0.5 V). The figures below are its output on the commit that last changed it and this page.
-At ``tt`` and 27 °C:
-
-========================  ========  ========  ========  ======  ==========  =========================
-variant                   gate V    sp V      sn V      gain    supply nA   outcome
-========================  ========  ========  ========  ======  ==========  =========================
-``paper_load``            0.379     0.755     0.370     0.2     845         load far stronger than
-                                                                            the tails
-``tail_on_outputs``       0.160     0.796     0.159     0.0     31          NMOS inputs in triode
-``weak_load``             0.354     0.837     0.327     1.1     116         outputs pulled down onto
-                                                                            ``sn``, NMOS inputs in
-                                                                            triode
-``feedback_halves``       0.572     0.864     0.325     37.7    33          common mode held, gain
-                                                                            31.5 dB
-``feedback_halves_load``  0.386     0.902     0.318     7.5     164         the load undoes the
-                                                                            feedback's level
-``common_mode_loop``      0.626     0.877     0.319     55.7    48          common mode held near
-                                                                            ``vref``, gain 34.9 dB
-``self_cascode``          0.557     1.035     0.216     177.5   121         gain 45.0 dB
-========================  ========  ========  ========  ======  ==========  =========================
-
-``paper_load`` has both tails fixed and a load of 0.3/8 µm NMOS and 0.6/8 µm PMOS with the inner
-inverters at 0.9 of the outer ones. ``tail_on_outputs`` gates two NMOS tail halves by the
-outputs, which sets the common mode at the tail's own gate voltage, below where the NMOS inputs
-can stay saturated with ``vref`` at 537 mV. ``weak_load`` has a load of 0.15/40 µm with the inner
-inverters at 0.97. ``feedback_halves`` doubles the NMOS tail and adds two LV PMOS halves of
-0.15/20 µm beside the PMOS tail, gated by the two outputs. They supply whatever the NMOS tail
-needs beyond the PMOS tail, so the outputs settle where the halves carry that current.
-``common_mode_loop`` keeps the PMOS tail and makes the whole NMOS tail an HV NMOS mirror driven by
-a small pair, the two outputs' halves against two units on ``vref``, so the outputs settle a few
-tens of millivolts from ``vref`` at every corner. The mirror is HV because the LV NMOS tail units
-of an earlier try leaked as much as the PMOS tail carried at ``ff`` and 125 °C.
-
-``self_cascode`` runs the loop at four unit currents (four units of the PMOS tail, the loop's tail,
-mirror and NMOS tail each) and makes each NMOS input a self-cascode: a lower device of 0.15/32 µm
-and an upper one ten times wider on the same gate, so that the lower one works as a degeneration
-and the upper one as a cascode without a bias of its own. Its PMOS inputs are 0.15/16 µm.
-``self_cascode_long`` has NMOS inputs of 0.15/64 µm with the upper device forty times wider.
-
-The four variants that hold their common mode, at the corners (``--cases`` with every process at
--40 °C and 125 °C). The last two columns are gm/gds of the NMOS and the PMOS input device at
-balance:
-
-==================  ========  =====  =====  =====  =====  ========  ========
-variant             case      sp V   sn V   gain   dB     gm/gds N  gm/gds P
-==================  ========  =====  =====  =====  =====  ========  ========
-feedback_halves     tt 27     0.864  0.325  37.7   31.5   41        901
-feedback_halves     ss -40    0.962  0.242  43.7   32.8   48        1303
-feedback_halves     ss 125    0.804  0.390  27.2   28.7   30        354
-feedback_halves     ff -40    0.864  0.298  47.0   33.4   55        584
-feedback_halves     ff 125    0.744  0.448  0.9    -0.8   34        1
-feedback_halves     sf -40    0.880  0.251  48.7   33.8   54        763
-feedback_halves     sf 125    0.743  0.410  1.1    0.9    34        1
-feedback_halves     fs -40    0.945  0.288  43.3   32.7   48        1089
-feedback_halves     fs 125    0.794  0.431  25.2   28.0   29        256
-common_mode_loop    tt 27     0.877  0.319  55.7   34.9   62        675
-common_mode_loop    ss -40    0.976  0.224  70.5   37.0   89        573
-common_mode_loop    ss 125    0.824  0.371  35.6   31.0   47        147
-common_mode_loop    ff -40    0.866  0.306  62.5   35.9   71        624
-common_mode_loop    ff 125    0.719  0.458  12.4   21.9   23        25
-common_mode_loop    sf -40    0.885  0.240  66.2   36.4   76        729
-common_mode_loop    sf 125    0.730  0.397  15.6   23.8   44        23
-common_mode_loop    fs -40    0.958  0.289  65.8   36.4   75        708
-common_mode_loop    fs 125    0.810  0.433  36.1   31.2   45        157
-self_cascode        tt 27     1.035  0.216  177.5  45.0   2         1411
-self_cascode        ss -40    1.047  0.198  517.5  54.3   8         2253
-self_cascode        ss 125    1.028  0.246  204.9  46.2   4         1231
-self_cascode        ff -40    1.025  0.180  147.4  43.4   1         1036
-self_cascode        ff 125    0.953  0.276  84.5   38.5   1         198
-self_cascode        sf -40    1.031  0.129  279.6  48.9   4         1230
-self_cascode        sf 125    0.958  0.228  130.3  42.3   3         309
-self_cascode        fs -40    1.046  0.247  165.4  44.4   1         1857
-self_cascode        fs 125    1.025  0.298  96.9   39.7   2         1089
-self_cascode_long   tt 27     1.035  0.178  565.5  55.0   12        1391
-self_cascode_long   ss -40    1.047  0.180  947.9  59.5   98        2238
-self_cascode_long   ss 125    1.028  0.204  389.9  51.8   35        1219
-self_cascode_long   ff -40    1.025  0.138  369.7  51.4   5         1021
-self_cascode_long   ff 125    0.953  0.222  130.3  42.3   4         173
-self_cascode_long   sf -40    1.031  0.088  921.5  59.3   31        1220
-self_cascode_long   sf 125    0.958  0.175  256.9  48.2   17        287
-self_cascode_long   fs -40    1.046  0.227  543.2  54.7   7         1837
-self_cascode_long   fs 125    1.025  0.255  105.5  40.5   6         1083
-==================  ========  =====  =====  =====  =====  ========  ========
-
-For the self-cascodes the NMOS column is the lower device's, which works in triode by design.
-
-Two limits show. The LV NMOS input has a gm/gds of only 23 to 89 at these currents, lengths of 8 µm
-included, while the LV PMOS reaches several hundred, so the NMOS input's output conductance sets
-the gain near 35 dB wherever both inputs are saturated. And at 125 °C in the fast corners the two
-inputs' gate-source voltages add up to under 0.3 V (``sp`` minus ``sn``), which leaves too little
-for both to keep 4 U_T of drain-source voltage, so the PMOS input leaves saturation and the gain
-falls to 12 to 16. The self-cascode removes most of the first limit and narrower inputs ease the
-second. ``self_cascode_long`` reaches 51 dB to 60 dB at every cold corner and at ``ss`` and
-125 °C, but gives 42.3 dB at ``ff``, 48.2 dB at ``sf`` and 40.5 dB at ``fs``, each at 125 °C,
-against 50 dB. There the lower NMOS takes most of the drain-source voltage, and the upper one, whose
-body is on ground, leaves saturation first (an operating point run by hand at ``fs`` and 125 °C,
-not kept). Its PMOS tail has only 3 mV to 25 mV across it at the cold corners, so there
-the loop's NMOS tail alone sets the current. A search over input lengths, self-cascode ratios, tail currents
-and the loop's level was run by hand and not kept as a script. None of its sizings gained more
-than about 1 dB over ``self_cascode_long`` at the worst corner, and raising the outputs' level by
-narrower or longer halves made ``ff`` and ``sf`` at 125 °C worse.
+Every device that must stay off at ``ff`` and 125 °C is HV (the rectifiers and boosters, the second
+stage's load), since an LV NMOS of 0.3/20 µm leaks about 2.4 nA at V_GS = 0 there. An LV NMOS
+mirror load in the second stage was tried first. At ``ff`` and 125 °C its diode sat at 20 mV, and
+the stage's offset reached 1.4 mV.
 
 Bench
 -----
 
-``benches/amp.sp`` is drafted for the rows of the amplifier and is not in the sign-off yet. It
-holds the reference and the amplifier on 1.05 V rails of their own, the sink with its drain at
-0.5 V, and a servo that sets ``vx`` for each sink current (0.2 µA, 2 µA and 4 µA). The gain comes
-from the servoed points at 0.99 and 1.01 times each current at -40 °C, 27 °C and 125 °C, and the
-offset drift from a temperature sweep at 2 µA. ``sense``, ``boost``, the rail sensitivity of the
-offset and the open-loop response with 1 pF on ``comp`` are taken with the servo opened. A figure
-whose servo missed its current, or whose analysis failed, is not printed. It has been run only on
-the first stand-in core and on behavioural stand-ins in a scratch folder, not on a design of this
-page, so no figure of it is given. ``boost`` reads the NMOS input devices by their schematic
-names and will not find them in an extracted netlist.
+``benches/amp.sp`` holds the reference and the amplifier, each on its own 1.05 V source, with
+the load that the driver will present. That load is the LV NMOS sink of 1/4 µm with its drain at
+0.5 V. A longer sink leaks less at 125 °C: the first choice of 2/1 µm leaked about 55 nA at
+``ff`` and 125 °C with its gate at 0 V, which pushed the 0.2 µA point down to a gate voltage at
+which the second stage's load left saturation. The sink currents for 5 µA, 50 µA and 100 µA of
+load are 0.2 µA, 2 µA and 4 µA, at the mirror ratio of 25.
 
-Next step
+The amplifier runs open loop. Three sweeps of ``vx`` about ``vref`` find each sink current, in
+steps of 1 mV, 20 µV and 1 µV. The finest gives the input offset and the gain -d(gate)/d(vx) at
+that point. A crossing that is not found is a failed measure, which voids the run. The deck
+prints:
+
+==========================  ======================================================================
+figure                      what
+==========================  ======================================================================
+``gain_db``                 least gain at the three currents and at -40 °C, 27 °C and 125 °C
+``sense``                   1 when, at 2 µA and 27 °C, a rise of 10 µV on ``vx`` lowers ``gate``
+                            and one on the amplifier's ``vref`` pin alone raises it, and when at
+                            -40 °C, 27 °C and 125 °C the sink carries at least 4 µA everywhere
+                            more than 3 mV below the 4 µA point and at most 0.2 µA everywhere
+                            more than 3 mV above the 0.2 µA point, over ±60 mV
+``offset_drift_mv``         spread of the 2 µA offset at -40, 0, 27, 75 and 125 °C
+``current_ua``              largest supply current at the 2 µA point, at -40 °C, 27 °C and 125 °C
+``boost``                   least ratio of the PMOS tail current, with ``vx`` 50 mV above or below
+                            the 2 µA point, to its value there, at -40 °C, 27 °C and 125 °C
+``offset_mv``               the 2 µA offset at 27 °C (its Monte Carlo sigma is below)
+``offset_rail_mv_per_v``    change of the 2 µA offset with both rails from 0.95 V to 1.15 V
+``ugf_hz``, ``phase_deg``   unity-gain frequency and phase of -gate/vx with 1 pF on ``comp``
+==========================  ======================================================================
+
+The sink figures in ``sense`` were added after a sign-off run of an earlier circuit, in which the
+boosters fed the loop's mirror ``cd`` and not its tail ``cs``. In 12 of its 40 extracted samples,
+boosted tails that differed by more than the loop's range drove both outputs to one rail. ``gate``
+then turned back: in sample 20 at -40 °C it fell to 0.28 V with ``vx`` 20 mV to 44 mV below
+``vref``. In the regulator that would hold the pass device off while ``vout`` is low. The figures
+above give ``sense`` = 0 on that sample's extracted deck (offset drift 39.1 mV). Feeding the boost
+into ``cs`` keeps the halves near half the loop current however far the tails are boosted.
+
+The tail current is read on a kit replica of one PMOS tail unit, whose gate and drain follow the
+cell's ``pt`` and ``sp`` through unity voltage sources. Devices are renumbered in an extracted
+netlist, but these two nets keep their names. Because ``boost`` is a ratio, the replica's own
+mismatch cancels out of it.
+
+The deck sets ``rshunt`` to 1e11 Ω on every node. Without it, some sweeps at -40 °C found no
+operating point: some Monte Carlo samples, and ``ss`` on a 0.95 V rail, where ngspice named the
+reference's ``vf``. At ``ss`` on 0.95 V the shunt lowered the gain by 0.2 dB, from 77.31 dB to
+77.09 dB. Raising the iteration limits also fixed the samples, at three times the run time, but
+did not fix the 0.95 V rail.
+
+Hand check of the gain. ``tests/test_amplifier_gain_hand.py`` runs the committed cell at ``tt``
+and 27 °C, at the 2 µA point. It reads g_m and g_ds from the operating point and forms
+A1 = (g_m,mna + g_m,mpa) / (g_ds,mna + g_ds,mpa) = 51.3 for the first stage, from ``vx`` to
+``comp - xo``. It forms A2 = g_m,m2a / (g_ds,m2a + g_ds,m2d) = 309 for the second stage, a pair
+with a mirror load. The sink's g_ds does not load ``gate``, because its drain is held at 0.5 V.
+The product, 15 883, is within 4.5 % of the simulated 15 202 (83.6 dB), and the test fails beyond
+a factor of 1.5.
+
+Results
+-------
+
+Sign-off run ``signoff run signoff/regulator.toml`` on commit 2af39cd, on the extracted cell and
+extracted reference. Every amplifier row passes. Gain in dB at each sink current (light 0.2 µA,
+middle 2 µA, full 4 µA):
+
+=============  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+corner         light -40   middle -40  full -40    light 27    middle 27   full 27     light 125   middle 125  full 125
+=============  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+tt             82.7        83.9        84.0        82.0        83.5        83.2        67.9        74.3        72.3
+ss_low_hot     84.0        85.0        85.1        83.2        84.4        84.1        77.2        80.0        78.2
+ff_high_cold   81.6        83.0        83.1        80.7        82.6        82.0        52.7        65.8        62.8
+sf_low_cold    83.6        84.6        84.5        83.1        84.1        83.6        70.9        74.4        70.3
+fs_high_hot    82.0        83.4        83.6        81.1        83.0        82.8        62.1        72.0        70.1
+=============  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The other figures, with the row limits:
+
+=============  =====  ==========  ============  =====  ==========  ==========  =======  =======
+corner         sense  drift (mV)  current (µA)  boost  offset      rail        UGF      phase
+                                                       (µV)        (µV/V)      (MHz)    (°)
+=============  =====  ==========  ============  =====  ==========  ==========  =======  =======
+limit          ≥ 1    ≤ 1         ≤ 1           ≥ 10
+tt             1      0.018       0.269         12.32  7.4         0.1         1.46     -204.4
+ss_low_hot     1      0.013       0.237         11.93  6.8         4.9         1.36     -203.9
+ff_high_cold   1      0.035       0.293         12.44  7.2         0.9         1.50     -204.8
+sf_low_cold    1      0.019       0.240         11.93  6.7         0.8         1.30     -204.1
+fs_high_hot    1      0.020       0.289         12.50  7.6         3.2         1.55     -204.5
+=============  =====  ==========  ============  =====  ==========  ==========  =======  =======
+
+The current is largest at -40 °C. At 125 °C it is 0.10 µA to 0.15 µA. The boost is least at
+125 °C, where the sensing pair splits its current only 3 to 1 for 50 mV, and at -40 °C it is 12.2
+to 26.5. The phase is that of the amplifier alone with 1 pF from ``comp`` to ground. Two poles lie
+under the unity-gain frequency, so the amplifier alone is not stable with that load. The
+regulator's capacitor from ``vout`` to ``comp`` is sized in the regulator issue (R9), and no phase
+figure of the amplifier is a row.
+
+``amplifier_offset_drift_mc``, over 40 extracted samples of the same run: worst 0.468 mV
+(sample 29), least 0.011 mV. The offset sigma, the drift and the boost over 300 samples are in
+`Monte Carlo`_.
+
+Monte Carlo
+-----------
+
+MC300
+
+Crossings
 ---------
 
-The single inverter stage does not reach 50 dB at 125 °C in the corners with a fast device, on a
-1.05 V rail with its inputs at ``vref``. The candidates for the next attempt are these:
+``make crossings`` runs ``python -m cuecells.blocks.amplifier.crossings``: the committed
+schematic at every process on a 0.95 V and a 1.15 V rail. The bench sweeps -40 °C to 125 °C itself,
+so every case also crosses slow and cold with fast and hot. Run on commit 2af39cd:
 
-- a second gain stage inside the cell;
-- an inner cross-coupled pair on the tail nodes that cancels part of the remaining output
-  conductance. By a hand estimate from the gains above it must carry under 1 % of the input
-  current, which a minimum-width device gated near ``vref`` cannot do, so it needs a current of
-  its own;
-- an upper NMOS that does not lose its saturation when hot, and a look at why the PMOS tail has
-  so little voltage across it at the cold corners.
+=========  =======  =====  ==========  ============  =====
+case       gain dB  sense  drift (mV)  current (µA)  boost
+=========  =======  =====  ==========  ============  =====
+tt 0.95    67.66    1      0.017       0.256         5.06
+tt 1.15    68.13    1      0.017       0.272         12.41
+ss 0.95    77.09    0      0.010       0.198         1.70
+ss 1.15    77.39    1      0.013       0.242         12.02
+ff 0.95    52.40    1      0.036       0.289         11.86
+ff 1.15    52.91    1      0.034       0.297         12.54
+sf 0.95    68.18    1      0.019       0.234         9.59
+sf 1.15    71.12    1      0.018       0.243         12.00
+fs 0.95    61.82    1      0.017       0.258         2.54
+fs 1.15    62.30    1      0.019       0.292         12.62
+=========  =======  =====  ==========  ============  =====
 
-The sink's size must then put its gate near the outputs' level (0.51 V to 0.64 V in
-``self_cascode_long``) at 2 µA. The adaptive bias is not built in any variant yet.
+Every case holds the gain, the drift and the current. On the 0.95 V rail the boost misses at
+``tt``, ``ss``, ``sf`` and ``fs``, and ``sense`` misses at ``ss``. These are listed misses, not
+mended:
+
+- **Boost.** It falls at -40 °C (``ss`` 1.70, ``fs`` 2.54, ``tt`` 5.06), reaches 4.8 to 9.6 at
+  27 °C, and meets the row at 125 °C. At 0.95 V and cold there is no room for the boosted tails:
+  the PMOS inputs' V_SG and the NMOS inputs' V_GS together leave the tails too little voltage.
+- **Sense at ``ss``.** The sink's current droops from 4.5 µA to about 3.5 µA at -40 °C as ``vx``
+  goes from 6 mV to 60 mV below ``vref``: ``gate`` falls from 0.94 V to 0.90 V. It does not turn
+  back towards the other rail. The figure counts this as a miss, since the sink ends under 4 µA.
+
+The regulator holds ``vout`` at 1.05 V, and 0.95 V is the edge of the rail range of the reference's
+rail row.
+
+Single-stage attempts
+---------------------
+
+Before the second stage, ``benches/studies/amplifier_topology.py`` measured eight single-stage
+variants on the committed reference, sweeping ``vx`` by ±10 mV at each process at -40 °C and
+125 °C. Its figures are those of the study's last commit. The attempts, in order:
+
+#. **The paper's load** (diode and cross-coupled inverters, inner at 0.9 of outer): gain 0.2 at tt.
+   To set the common mode, the diodes must carry the difference between the two tail currents,
+   and that conductance takes the gain.
+#. **Common-mode feedback, single stage.** PMOS halves on the outputs gave 31.5 dB. A loop on an
+   HV NMOS tail (``common_mode_loop``) held the outputs near ``vref`` but gave 21.9 dB to 37.0 dB.
+   The LV NMOS input's g_m/g_ds of 23 to 89 sets the gain near 35 dB.
+#. **Self-cascoded NMOS inputs** (0.15/64 µm, upper device 40 times wider): 51 dB to 60 dB at every
+   cold corner and at ``ss`` and 125 °C, but 42.3 dB (``ff``), 48.2 dB (``sf``) and 40.5 dB
+   (``fs``) at 125 °C. There the upper device leaves saturation. A search by hand over lengths,
+   ratios, tail currents and the loop's level, not kept as a script, gained about 1 dB at the
+   worst corner.
+
+A single inverter stage does not reach 50 dB at 125 °C in the fast corners on a 1.05 V rail. So
+the design was given a second stage. A first trial with a common-source second stage needed the
+first stage's output level at that stage's V_GS. That level was 0.1 V to 0.33 V for an LV NMOS
+stage, below what the NMOS inputs need. A PMOS stage left the PMOS tail in triode at -40 °C. The
+differential second stage takes the first stage at whatever level the loop holds.
+
+The adaptive bias was first a follower on the lower of the two first-stage outputs. It latched
+at -40 °C with both outputs low and the booster on, so it was replaced by the sensing pair.
+
+Layout
+------
+
+``klayout -zz -rd cell=amplifier -r cuecells/layout/build_cell.py`` builds the cell from
+``sizes.toml`` with the library's row placer. The devices of one group of ``circuit.GROUPS``
+stand side by side in one row, in the netlist's order, so each matched pair (``mpa`` and ``mpb``,
+``mna`` and ``mnb``, ``mqa`` and ``mqb``, ``m2a`` and ``m2b``) is adjacent. The placer turns a whole
+group upright when its gates are longer than 12 µm, and mirrors no device. PMOS rows share one
+n-well for each well net, with its taps. The input PMOS have theirs on ``sp``. NMOS rows lie
+between substrate tie strips, and the pins are on metal. The area is 3627 µm² (the sign-off's
+``amplifier.area_um2``), against 345 µm² of gate area. DRC, LVS and extraction pass in the
+sign-off run above.
+
+What is not done
+----------------
+
+- The 300-sample figures are of the extracted cell at ``tt`` and 27 °C. No Monte Carlo run was made
+  at the other processes.
+- The transient behaviour (slewing, settling after a step) is not run. The boost is a DC figure.
+- The phase and the compensation are left to the regulator issue (R9).

@@ -70,7 +70,11 @@ Findings of the plan's review
      - The phase margin is worst at 100 µA into a current sink.
      - medium
      - Pole-splitting compensation sized at that load.
-     - Regulator issue (``phase_margin`` pending).
+     - The amplifier has the port ``comp``, the ``vref`` inverter's output, for the capacitor from
+       ``vout``; the path from ``comp`` to ``vout`` inverts. The ``amp`` bench prints the
+       amplifier's own UGF with 1 pF on ``comp`` (1.30 MHz to 1.55 MHz, extracted, commit
+       ``2af39cd``), with no row. The capacitor and ``phase_margin`` wait for the regulator issue
+       (pending).
    * - R10
      - The ripple window ends before the loop settles.
      - medium
@@ -124,7 +128,13 @@ Findings of the plan's review
      - A source-follower level shift overshoots the inverter trip point.
      - medium
      - No followers; the trip point is matched by sizing.
-     - Amplifier issue (DC sweep at ``ss`` and ``sf``, -40 °C, 0.45 V).
+     - The amplifier has no follower. Its inputs sit at ``vref`` on a 1.05 V rail (R27), so no trip
+       point is matched. The ``amp`` bench's sweeps of ``vx`` at -40 °C, 27 °C and 125 °C at every
+       corner, extracted, find every sink current; the 2 µA point lies 6.7 µV to 7.6 µV from
+       ``vref`` at 27 °C.
+       ``amplifier_sense`` also holds the sink on and off on either side over ±60 mV. On a 0.95 V
+       rail at ``ss`` and -40 °C the sink droops to about 3.5 µA far below the 4 µA point, a listed
+       crossing miss (the amplifier's design notes, section Crossings).
    * - R19
      - The over-voltage path must be fast.
      - medium
@@ -170,7 +180,10 @@ in the reason of the pending row that the block will close.
      - high
      - The ``dc`` bench holds the trimmed code and includes 5 µA and 100 µA loads in
        ``vout_min_v`` and ``vout_max_v``; the amplifier's DC gain target is 50 dB.
-     - Regulator and amplifier issues (``vout_low``, ``vout_high``, ``amplifier_gain`` pending).
+     - ``amplifier_gain`` (at least 50 dB at 0.2 µA, 2 µA and 4 µA of sink, -40 °C to 125 °C),
+       extracted, commit ``2af39cd``: 52.7 dB at worst (``ff_high_cold`` at 125 °C, 0.2 µA), 62.1
+       dB to 77.2 dB elsewhere at 125 °C and above 80 dB when cold. ``vout_low`` and
+       ``vout_high`` wait for the regulator issue (pending).
    * - R23
      - A probe in series with the one ``vout`` port of the extracted regulator measures an
        impedance ratio, not loop gain, because divider and compensation join inside the cell.
@@ -232,7 +245,8 @@ first reference in the sign-off report did not change with them (the same seven 
        reference's RC filter keeps the 960 MHz ripple off its rectifying nodes.
      - ``reference_rail`` (at most 10 mV/V from 0.95 V to 1.15 V at -40 °C, 27 °C and 125 °C):
        2.4 to 6.5 mV/V; ``reference_ripple`` (at most 0.3 mV): 0.1 µV to 0.8 µV at the bench's
-       50 ps step. The amplifier's rail row waits for the amplifier issue.
+       50 ps step. The amplifier's offset moves 0.1 µV/V to 4.9 µV/V over the same rail range,
+       as the ``amp`` bench prints without a row (extracted, commit ``2af39cd``).
    * - R28
      - ``vref`` moves 1.67 mV from its 27 °C value at ``fs_high_hot``, about 11 mV at ``vout``
        against the 3.2 mV budget term.
