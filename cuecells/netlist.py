@@ -40,6 +40,13 @@ def device(name, model, w, l, d, g, s, b, group="", ng=1) -> dict:
             "d": d, "g": g, "s": s, "b": b, "group": group}
 
 
+def units(name, model, w, l, d, g, s, b, group="", count=1) -> list[dict]:
+    """One device, or count identical ones named name1 onward, for a ratio drawn as repeated units."""
+    if count == 1:
+        return [device(name, model, w, l, d, g, s, b, group)]
+    return [device(f"{name}{i + 1}", model, w, l, d, g, s, b, group) for i in range(count)]
+
+
 def _snap(value_um: float, step_um: float = 0.005) -> float:
     return round(round(value_um / step_um) * step_um, 3)
 

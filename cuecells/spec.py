@@ -4,6 +4,7 @@ Code takes corners, supplies and limits from here rather than keeping copies of 
 """
 
 import functools
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,6 +16,20 @@ PENDING = ROOT / "signoff" / "pending"
 
 class SpecError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Target:
+    """A sizing's target at each corner; row names the sign-off row that it stands for, if any."""
+    name: str
+    row: str | None
+    bound: str               # "max" or "min"
+    limit: float
+
+    def missed(self, value: float) -> bool:
+        if not math.isfinite(value):
+            return True
+        return value > self.limit if self.bound == "max" else value < self.limit
 
 
 @dataclass(frozen=True)

@@ -158,3 +158,10 @@ def run_many(jobs, workers: int) -> list[dict]:
             for future in futures:
                 future.cancel()
             raise
+
+
+def replace_once(text: str, old: str, new: str) -> str:
+    """A deck's text with the one line old replaced; a line missing or repeated is an error."""
+    if text.count(old) != 1:
+        raise ValueError(f"the bench must hold the line {old!r} exactly once")
+    return text.replace(old, new)

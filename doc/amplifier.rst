@@ -194,7 +194,28 @@ figure of the amplifier is a row.
 Monte Carlo
 -----------
 
-MC300
+``signoff sim signoff/regulator.toml amp --samples 300`` on commit 2af39cd: 300 mismatch samples
+of the extracted cell and the extracted reference at ``tt``, each swept over -40 °C to 125 °C by the
+bench. Every sample gave every figure.
+
+====================  ===========  ===========  ===========  ===========  ==========
+figure                least        greatest     mean         sigma        limit
+====================  ===========  ===========  ===========  ===========  ==========
+``gain_db``           63.1         70.6         67.8         1.2          ≥ 50
+``sense``             1            1            1            0            ≥ 1
+``offset_drift_mv``   0.011        0.729        0.181        0.131        ≤ 1
+``current_ua``        0.154        0.569        0.282        0.054        ≤ 1
+``boost``             6.11         14.98        11.20        1.30         ≥ 10
+``offset_mv``         -6.24        6.21         0.14         2.16
+``ugf_hz`` (MHz)      1.06         1.89         1.47         0.14
+====================  ===========  ===========  ===========  ===========  ==========
+
+The drift row holds in every sample: mean plus 4 sigma is 0.70 mV. The boost misses its limit in
+56 of the 300 samples, at worst 6.11. Its row is judged at the corners only, where it holds from
+11.93. The sensing pair's mismatch shifts the 4/3 dead zone, and the pair splits its current only
+3 to 1 for 50 mV at 125 °C. A wider booster or a narrower dead zone would raise it, at the cost of
+a larger boosted current at -40 °C. This miss is listed here and was not mended. The offset sigma
+of 2.16 mV at the input is trimmed out with the reference's spread.
 
 Crossings
 ---------

@@ -105,11 +105,8 @@ def devices(sizing: AmplifierSizing) -> list[dict]:
     s = sizing
     result = []
 
-    def unit(name, model, w, l, d, g, src, b, group, count=1):
-        if count == 1:
-            result.append(netlist.device(name, model, w, l, d, g, src, b, group))
-        else:
-            result.extend(netlist.device(f"{name}{i + 1}", model, w, l, d, g, src, b, group) for i in range(count))
+    def unit(*arguments):
+        result.extend(netlist.units(*arguments))
 
     # tails: the PMOS tail mirrors its own diode pt, fed by one nbias unit; the NMOS tail mirrors cn
     unit("mtd", HV_P, s.unit_w_um, s.unit_l_um, "pt", "pt", "vdd", "vdd", "tails")

@@ -12,7 +12,7 @@ from cuecells import blocks, kit, measure
 from cuecells.blocks import ROOT
 from cuecells.blocks.amplifier.circuit import GROUPS, NAME, PORTS, AmplifierSizing, devices
 from cuecells.netlist import subcircuit
-from cuecells.spice import LOG_NAME, Job, run_many
+from cuecells.spice import Job, LOG_NAME, replace_once, run_many
 
 BENCH = ROOT / "benches" / "amp.sp"
 INCLUDE_LINE = ".include ../cells/amplifier/amplifier.spice"
@@ -44,20 +44,14 @@ def sample_cases(count: int, first: int = 1) -> dict:
     return {f"sample{seed:03d}": Case("tt", seed=seed) for seed in range(first, first + count)}
 
 
-def _replace_once(text: str, old: str, new: str) -> str:
-    if text.count(old) != 1:
-        raise ValueError(f"the bench must hold the line {old!r} exactly once")
-    return text.replace(old, new)
-
-
 def deck(sizing: AmplifierSizing, case: Case, bench: Path = BENCH) -> str:
     """The bench with the candidate's netlist, the committed reference and the case's models."""
     text = bench.read_text()
     for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
-        text = _replace_once(text, f".lib {library} mos_tt", f".lib {library} {case.section}")
-    text = _replace_once(text, INCLUDE_LINE, subcircuit(devices(sizing), NAME, PORTS, GROUPS).rstrip())
-    text = _replace_once(text, REFERENCE_LINE, f".include {blocks.netlist_path('reference')}")
-    text = _replace_once(text, RAIL_LINE, f".param vrail={case.rail_v:g}")
+        text = replace_once(text, f".lib {library} mos_tt", f".lib {library} {case.section}")
+    text = replace_once(text, INCLUDE_LINE, subcircuit(devices(sizing), NAME, PORTS, GROUPS).rstrip())
+    text = replace_once(text, REFERENCE_LINE, f".include {blocks.netlist_path('reference')}")
+    text = replace_once(text, RAIL_LINE, f".param vrail={case.rail_v:g}")
     if case.seed is not None:
         title, rest = text.split("\n", 1)
         text = "\n".join([title, f".option seed={case.seed}", rest])

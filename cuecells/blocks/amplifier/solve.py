@@ -15,23 +15,11 @@ from pathlib import Path
 from cuecells import blocks, sizes_file, spec
 from cuecells.blocks.amplifier import simulation
 from cuecells.blocks.amplifier.circuit import AmplifierSizing, devices
+from cuecells.spec import Target
 
 GENERATOR = "python -m cuecells.sizing amplifier"
 BOOSTER_WIDTHS_UM = (6.0, 8.0, 10.0, 12.0, 14.0)
 BOOST_MARGIN = 1.15
-
-
-@dataclass(frozen=True)
-class Target:
-    name: str
-    row: str
-    bound: str               # "max" or "min"
-    limit: float
-
-    def missed(self, value: float) -> bool:
-        if not math.isfinite(value):
-            return True
-        return value > self.limit if self.bound == "max" else value < self.limit
 
 
 def targets() -> dict:

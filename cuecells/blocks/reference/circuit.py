@@ -145,11 +145,8 @@ def devices(sizing: ReferenceSizing) -> list[dict]:
     lv_n, lv_p, hv_n, hv_p = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"
     result = []
 
-    def unit(name, model, w, l, d, g, src, b, group, count=1):
-        if count == 1:
-            result.append(netlist.device(name, model, w, l, d, g, src, b, group))
-        else:
-            result.extend(netlist.device(f"{name}{i + 1}", model, w, l, d, g, src, b, group) for i in range(count))
+    def unit(*arguments):
+        result.extend(netlist.units(*arguments))
 
     # rail filter
     unit("mfr", lv_p, s.filter_w_um, s.filter_l_um, "vf", "vss", "vdd", "vdd", "filter")

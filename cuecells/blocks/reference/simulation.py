@@ -15,7 +15,7 @@ from cuecells import kit, measure, physics, spec
 from cuecells.blocks import ROOT
 from cuecells.blocks.reference.circuit import GROUPS, NAME, PAIR_NODES, PORTS, ReferenceSizing, devices
 from cuecells.netlist import subcircuit
-from cuecells.spice import Job, run_many
+from cuecells.spice import Job, replace_once, run_many
 
 BENCH = ROOT / "benches" / "reftemp.sp"
 RIPPLE_BENCH = ROOT / "benches" / "refripple.sp"
@@ -53,19 +53,13 @@ def sample_cases(count: int) -> dict:
     return {f"sample{seed:03d}": Case("tt", nominal, seed=seed) for seed in range(1, count + 1)}
 
 
-def _replace_once(text: str, old: str, new: str) -> str:
-    if text.count(old) != 1:
-        raise ValueError(f"the bench must hold the line {old!r} exactly once")
-    return text.replace(old, new)
-
-
 def deck(sizing: ReferenceSizing, case: Case, bench: Path = BENCH) -> str:
     """The bench with the candidate's netlist, the case's models, temperature, rail and seed."""
     text = bench.read_text()
     for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
-        text = _replace_once(text, f".lib {library} mos_tt", f".lib {library} {case.section}")
-    text = _replace_once(text, INCLUDE_LINE, subcircuit(devices(sizing), NAME, PORTS, GROUPS).rstrip())
-    text = _replace_once(text, RAIL_LINE, f".param vrail={case.rail_v:g}")
+        text = replace_once(text, f".lib {library} mos_tt", f".lib {library} {case.section}")
+    text = replace_once(text, INCLUDE_LINE, subcircuit(devices(sizing), NAME, PORTS, GROUPS).rstrip())
+    text = replace_once(text, RAIL_LINE, f".param vrail={case.rail_v:g}")
     title, rest = text.split("\n", 1)
     options = [f".temp {case.temp_c:g}"]
     if case.seed is not None:
@@ -73,7 +67,7 @@ def deck(sizing: ReferenceSizing, case: Case, bench: Path = BENCH) -> str:
     text = "\n".join([title, *options, rest])
     if bench == BENCH:
         probes = " ".join(f"v(xdut.{node})" for node in NODES)
-        text = _replace_once(text, SWEEP_LINE, f"{SWEEP_LINE}\nwrdata reftemp_nodes.dat {probes}")
+        text = replace_once(text, SWEEP_LINE, f"{SWEEP_LINE}\nwrdata reftemp_nodes.dat {probes}")
     return text
 
 

@@ -8,7 +8,6 @@ target of the plan is judged on these runs. A missed target fails the sizing unl
 row behind it is listed in signoff/pending; sizes.toml is written only when nothing fails.
 """
 
-import math
 import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,6 +20,7 @@ from cuecells.blocks.reference.circuit import CTAT_PAIR, PAIR_NODES, ReferenceSi
 from cuecells.blocks.reference.simulation import corner_cases, least_margin, sample_cases, simulate, simulate_ripple, worst
 from cuecells.physics import SATURATION_THERMAL_VOLTAGES
 from cuecells.spice import Job, run_many
+from cuecells.spec import Target
 
 PTAT_UNITS = (6, 7, 8, 9, 10)
 CTAT_LENGTHS_UM = (8.0, 9.0, 10.0, 11.0, 12.0)
@@ -40,19 +40,6 @@ SURVEY_FLAVOURS = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos
 SURVEY_MIN_SLOPE_UV_PER_K = 250.0
 SURVEY_PAIRS = (("sg13_hv_pmos", "sg13_lv_pmos"), ("sg13_hv_nmos", "sg13_lv_nmos"),
                 ("sg13_hv_pmos", "sg13_lv_nmos"), ("sg13_hv_nmos", "sg13_lv_pmos"))
-
-
-@dataclass(frozen=True)
-class Target:
-    name: str
-    row: str | None          # sign-off row that the target stands for, if any
-    bound: str               # "max" or "min"
-    limit: float
-
-    def missed(self, value: float) -> bool:
-        if not math.isfinite(value):
-            return True
-        return value > self.limit if self.bound == "max" else value < self.limit
 
 
 def targets() -> dict:
