@@ -320,7 +320,7 @@ first reference in the sign-off report did not change with them (the same seven 
 CI time
 -------
 
-``.ci/run`` was timed on two clean clones of commit ``13a5d38`` with an empty HOME, run at the same
+``.ci/run`` was timed on two clean clones of commit ``b6c9262`` with an empty HOME, run at the same
 time on one machine: one held to six cores with ``taskset -c 2-7`` and ``JOBS=6``, one to the other
 two with ``taskset -c 0,1`` and ``JOBS=2``. The steps' times come from the sign-off's own report
 and pytest; the build is the rest.
@@ -328,15 +328,16 @@ and pytest; the build is the rest.
 =================================================================  ==========  ==========
 step                                                               6 cores     2 cores
 =================================================================  ==========  ==========
-venv, sizing (survey, 125-run grid, ripple, 100 samples), netlist  188 s       421 s
-and layout
-unit tests                                                         83 s        87 s
-sign-off: DRC, LVS, extraction of the reference                    10 s        14 s
-sign-off: ``reftemp`` and ``refripple`` at five corners, 40        84 s        194 s
-samples
-sign-off: the ``k_equals_one`` fault (netlist and layout)          15 s        18 s
-total                                                              380 s       734 s
+venv, sizing (reference: survey, grid, ripple, 100 samples;        273 s       580 s
+amplifier: three booster widths at five processes), netlist and
+layout
+unit tests                                                         69 s        69 s
+sign-off: DRC, LVS, extraction of the reference and the amplifier  9 s         14 s
+sign-off: ``reftemp``, ``refripple`` and ``amp`` at five corners,  214 s       594 s
+40 samples
+sign-off: the ``k_equals_one`` fault (netlist and layout)          16 s        24 s
+total                                                              581 s       1281 s
 =================================================================  ==========  ==========
 
-The 60-minute limit on two cores leaves about 48 minutes for the blocks to come; with 25 % margin
-the total may grow to 45 minutes. The sizing and the reference's benches are the largest parts.
+The 60-minute limit on two cores leaves about 38 minutes for the blocks to come. The ``amp``
+bench's 45 runs and the sizing's 15 are the largest new parts.

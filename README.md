@@ -6,15 +6,16 @@ regulator fed from two rectifier taps (0.5 V and 1.5 V): an all-MOS subthreshold
 class-AB inverter-input error amplifier with adaptive bias, an `sg13_hv_pmos` pass device and a
 MOS divider with a 4-bit trim. A 16x16 SRAM for tag state follows.
 
-The first cell is the reference. Its design notes are in `doc/reference.rst`, and the findings of
-the plan's review with the test or run that covers each are in `doc/design_review.rst`.
+The cells built so far are the reference (`doc/reference.rst`) and the amplifier
+(`doc/amplifier.rst`). The findings of the plan's review, each with the test or run that covers
+it, are in `doc/design_review.rst`.
 
 ## Folders
 
 | folder | holds |
 |---|---|
 | `cuecells/` | the library that every block uses: kit facts and the device table (`kit.py`), the specification's corners and limits (`spec.py`), the ngspice runner and wrdata reader (`spice.py`), measurements, device-law fits, the netlist-line writer and the layout library (`layout/`) |
-| `cuecells/blocks/BLOCK/` | a block's design code: circuit, simulation, solve and, for the reference, crossings |
+| `cuecells/blocks/BLOCK/` | a block's design code: circuit, simulation, solve and crossings |
 | `cells/BLOCK/` | a block's data and generated outputs: `sizes.toml` and the netlist `BLOCK.spice` |
 | `benches/` | sign-off benches; `benches/studies/` holds the decks and scripts behind figures in `doc/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
