@@ -35,9 +35,9 @@ xreplica replica_drain replica_gate replica_source amp_rail sg13_hv_pmos w=6u l=
 set num_threads=1
 option reltol=1e-4
 * Without a shunt on every node some sweeps at -40 C found no operating point (Monte Carlo
-* samples; ss on a 0.95 V rail, at the reference's vf). 1e11 ohm is some 600 times the amplifier's
-* output resistances and lowered the gain by 0.2 dB where it was compared; more iterations served
-* the samples too, at three times the run time, but not the 0.95 V rail.
+* samples; ss on a 0.95 V rail, at the reference's vf). By a hand estimate 1e11 ohm is about 600
+* times the first stage's output resistance. itl1 and itl2 of 500 also served the samples, at three
+* times the run time; itl2 of 200 did not serve ss on 0.95 V.
 option rshunt=1e11
 
 * The sink currents for 5 uA, 50 uA and 100 uA of load (light, middle, full) at the plan's mirror

@@ -137,9 +137,10 @@ mismatch cancels out of it.
 
 The deck sets ``rshunt`` to 1e11 Ω on every node. Without it, some sweeps at -40 °C found no
 operating point: some Monte Carlo samples, and ``ss`` on a 0.95 V rail, where ngspice named the
-reference's ``vf``. At ``ss`` on 0.95 V the shunt lowered the gain by 0.2 dB, from 77.31 dB to
-77.09 dB. Raising the iteration limits also fixed the samples, at three times the run time, but
-did not fix the 0.95 V rail.
+reference's ``vf``. By a hand estimate the shunt is about 600 times the first stage's output
+resistance. At ``ss`` on 0.95 V the least gain was 77.1 dB with it. With 1e13 Ω it was 77.3 dB,
+from runs whose cold sweep failed. Iteration limits of 500 (``itl1``, ``itl2``) also fixed the
+samples, at three times the run time. An ``itl2`` of 200 did not fix ``ss`` on 0.95 V.
 
 Hand check of the gain. ``tests/test_amplifier_gain_hand.py`` runs the committed cell at ``tt``
 and 27 °C, at the 2 µA point. It reads g_m and g_ds from the operating point and forms
