@@ -109,37 +109,35 @@ foreach run_temp $temps
     set fine_high_$c = "$&fine_high"
   end
   foreach c $points
-    if 1
-      if $c eq 1
-        dc vd $fine_low_1 $fine_high_1 1u
+    if $c eq 1
+      dc vd $fine_low_1 $fine_high_1 1u
+    end
+    if $c eq 2
+      dc vd $fine_low_2 $fine_high_2 1u
+    end
+    if $c eq 3
+      dc vd $fine_low_3 $fine_high_3 1u
+    end
+    let slope = -deriv(v(gate))
+    meas dc offset when i(vsink)=-$targets[$c]
+    meas dc gain find slope when i(vsink)=-$targets[$c]
+    if $full eq 1
+      let gain_db_$target_names[$c]_$temp_name = db(gain)
+      print gain_db_$target_names[$c]_$temp_name
+      let gain_value = db(gain)
+      set gain_value = "$&gain_value"
+      if $gain_value lt $least_gain
+        set least_gain = "$gain_value"
       end
-      if $c eq 2
-        dc vd $fine_low_2 $fine_high_2 1u
+    end
+    if $c eq 2
+      let balance = offset
+      set balance = "$&balance"
+      if $balance lt $least_offset
+        set least_offset = "$balance"
       end
-      if $c eq 3
-        dc vd $fine_low_3 $fine_high_3 1u
-      end
-      let slope = -deriv(v(gate))
-      meas dc offset when i(vsink)=-$targets[$c]
-      meas dc gain find slope when i(vsink)=-$targets[$c]
-      if $full eq 1
-        let gain_db_$target_names[$c]_$temp_name = db(gain)
-        print gain_db_$target_names[$c]_$temp_name
-        let gain_value = db(gain)
-        set gain_value = "$&gain_value"
-        if $gain_value lt $least_gain
-          set least_gain = "$gain_value"
-        end
-      end
-      if $c eq 2
-        let balance = offset
-        set balance = "$&balance"
-        if $balance lt $least_offset
-          set least_offset = "$balance"
-        end
-        if $balance gt $most_offset
-          set most_offset = "$balance"
-        end
+      if $balance gt $most_offset
+        set most_offset = "$balance"
       end
     end
   end

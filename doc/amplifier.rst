@@ -56,7 +56,7 @@ defaults of ``AmplifierSizing`` in ``cuecells/blocks/amplifier/circuit.py``, fou
 exploration below. The exception is the boosters' width, which the sizing finds by ngspice runs.
 It tries widths from 6 µm up, each with the whole ``amp`` bench at the five processes, and keeps
 the first that meets every row, with the boost held to 11.5 (the row's 10 with a 15 % margin). On
-the committed sizing, 6 µm gave a least boost of 7.69, 8 µm gave 9.82, and 10 µm gave 11.93, so
+the committed sizing (``make sizing-amplifier`` on commit 2af39cd), 6 µm gave a least boost of 7.69, 8 µm gave 9.82, and 10 µm gave 11.93, so
 10 µm is kept: a booster ratio of 80 over the rectifying diodes.
 
 A subthreshold estimate from the sensing pair's imbalance at 50 mV and 125 °C asked for about a
@@ -86,15 +86,15 @@ boosters                           HV NMOS 10 / 1               1 each into pt, 
 
 Every device that must stay off at ``ff`` and 125 °C is HV (the rectifiers and boosters, the second
 stage's load), since an LV NMOS of 0.3/20 µm leaks about 2.4 nA at V_GS = 0 there. An LV NMOS
-mirror load in the second stage was tried first. At ``ff`` and 125 °C its diode sat at 20 mV, and
-the stage's offset reached 1.4 mV.
+mirror load in the second stage was tried first. In a scratch sweep at ``ff`` and 125 °C (not
+kept) its diode sat at 20 mV, and the stage's offset reached 1.4 mV.
 
 Bench
 -----
 
 ``benches/amp.sp`` holds the reference and the amplifier, each on its own 1.05 V source, with
 the load that the driver will present. That load is the LV NMOS sink of 1/4 µm with its drain at
-0.5 V. A longer sink leaks less at 125 °C: the first choice of 2/1 µm leaked about 55 nA at
+0.5 V. A longer sink leaks less at 125 °C: in a scratch sweep (not kept) the first choice of 2/1 µm leaked about 55 nA at
 ``ff`` and 125 °C with its gate at 0 V, which pushed the 0.2 µA point down to a gate voltage at
 which the second stage's load left saturation. The sink currents for 5 µA, 50 µA and 100 µA of
 load are 0.2 µA, 2 µA and 4 µA, at the mirror ratio of 25.
@@ -122,12 +122,14 @@ figure                      what
 ``ugf_hz``, ``phase_deg``   unity-gain frequency and phase of -gate/vx with 1 pF on ``comp``
 ==========================  ======================================================================
 
-The sink figures in ``sense`` were added after a sign-off run of an earlier circuit, in which the
-boosters fed the loop's mirror ``cd`` and not its tail ``cs``. In 12 of its 40 extracted samples,
-boosted tails that differed by more than the loop's range drove both outputs to one rail. ``gate``
-then turned back: in sample 20 at -40 °C it fell to 0.28 V with ``vx`` 20 mV to 44 mV below
-``vref``. In the regulator that would hold the pass device off while ``vout`` is low. The figures
-above give ``sense`` = 0 on that sample's extracted deck (offset drift 39.1 mV). Feeding the boost
+The sink figures in ``sense`` were added after the sign-off run of commit 0a4312c, an earlier
+circuit in which the boosters fed the loop's mirror ``cd`` and not its tail ``cs``. In 7 of its 40
+extracted samples the offset drift came out at 17 mV to 28 mV. There, boosted tails that differed
+by more than the loop's range drove both outputs to one rail, and ``gate`` turned back. A sweep of
+sample 20's extracted deck at -40 °C, run by hand and not kept, showed ``gate`` falling to 0.28 V
+with ``vx`` 20 mV to 44 mV below ``vref``. In the regulator that would hold the pass device off
+while ``vout`` is low. On that deck the present figures give ``sense`` = 0 and an offset drift of
+39.1 mV. Feeding the boost
 into ``cs`` keeps the halves near half the loop current however far the tails are boosted.
 
 The tail current is read on a kit replica of one PMOS tail unit, whose gate and drain follow the
@@ -138,8 +140,8 @@ mismatch cancels out of it.
 The deck sets ``rshunt`` to 1e11 Ω on every node. Without it, some sweeps at -40 °C found no
 operating point: some Monte Carlo samples, and ``ss`` on a 0.95 V rail, where ngspice named the
 reference's ``vf``. By a hand estimate the shunt is about 600 times the first stage's output
-resistance. At ``ss`` on 0.95 V the least gain was 77.1 dB with it. With 1e13 Ω it was 77.3 dB,
-from runs whose cold sweep failed. Iteration limits of 500 (``itl1``, ``itl2``) also fixed the
+resistance. Reruns by hand of the crossings deck at ``ss`` on 0.95 V (not kept) gave a least gain
+of 77.1 dB with it, and 77.3 dB with 1e13 Ω, from runs whose cold sweep failed. Iteration limits of 500 (``itl1``, ``itl2``) also fixed the
 samples, at three times the run time. An ``itl2`` of 200 did not fix ``ss`` on 0.95 V.
 
 Hand check of the gain. ``tests/test_amplifier_gain_hand.py`` runs the committed cell at ``tt``
@@ -269,18 +271,19 @@ variants on the committed reference, sweeping ``vx`` by ±10 mV at each process 
    The LV NMOS input's g_m/g_ds of 23 to 89 sets the gain near 35 dB.
 #. **Self-cascoded NMOS inputs** (0.15/64 µm, upper device 40 times wider): 51 dB to 60 dB at every
    cold corner and at ``ss`` and 125 °C, but 42.3 dB (``ff``), 48.2 dB (``sf``) and 40.5 dB
-   (``fs``) at 125 °C. There the upper device leaves saturation. A search by hand over lengths,
+   (``fs``) at 125 °C. An operating point at ``fs`` and 125 °C, run by hand and not kept, showed the
+   upper device out of saturation there. A search by hand over lengths,
    ratios, tail currents and the loop's level, not kept as a script, gained about 1 dB at the
    worst corner.
 
 A single inverter stage does not reach 50 dB at 125 °C in the fast corners on a 1.05 V rail. So
 the design was given a second stage. A first trial with a common-source second stage needed the
-first stage's output level at that stage's V_GS. That level was 0.1 V to 0.33 V for an LV NMOS
-stage, below what the NMOS inputs need. A PMOS stage left the PMOS tail in triode at -40 °C. The
+first stage's output level at that stage's V_GS. In scratch sweeps (not kept) that level was
+0.1 V to 0.33 V for an LV NMOS stage, below what the NMOS inputs need. A PMOS stage left the PMOS tail in triode at -40 °C. The
 differential second stage takes the first stage at whatever level the loop holds.
 
-The adaptive bias was first a follower on the lower of the two first-stage outputs. It latched
-at -40 °C with both outputs low and the booster on, so it was replaced by the sensing pair.
+The adaptive bias was first a follower on the lower of the two first-stage outputs. In scratch
+sweeps (not kept) it latched at -40 °C with both outputs low and the booster on, so it was replaced by the sensing pair.
 
 Layout
 ------

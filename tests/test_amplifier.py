@@ -87,39 +87,40 @@ BOOST = solve.Target("boost", "amplifier_boost", "min", 10.0)
 def test_misses_name_the_corner_that_misses_in_either_order(order):
     good, bad = order
     found = solve.misses({order[0]: {"gain_db": 60.0}, order[1]: {"gain_db": 40.0}}, {"gain_db": GAIN})
-    assert found == [f"gain at {bad} is 40, min 50 (amplifier_gain)"]
-    assert good not in found[0]
+    assert found == [("amplifier_gain", f"gain at {bad} is 40, min 50 (amplifier_gain)")]
+    assert good not in found[0][1]
 
 
 def test_a_figure_missing_from_a_corner_is_a_miss():
     found = solve.misses({"tt": {"gain_db": 60.0}, "ss": {}}, {"gain_db": GAIN})
-    assert found == ["gain at ss is nan, min 50 (amplifier_gain)"]
+    assert found == [("amplifier_gain", "gain at ss is nan, min 50 (amplifier_gain)")]
 
 
 def test_a_boost_over_its_row_but_under_the_goal_is_a_miss():
     figures = {"tt": {"boost": 11.0}}
     assert solve.misses(figures, {"boost": BOOST}) == []
     found = solve.misses(figures, {"boost": BOOST}, boost_wanted=11.5)
-    assert found == ["boost at tt is 11, under the sizing's goal 11.5"]
+    assert found == [(None, "boost at tt is 11, under the sizing's goal 11.5")]
     assert solve.misses({"tt": {"boost": 11.5}}, {"boost": BOOST}, boost_wanted=11.5) == []
 
 
 def test_a_boost_missing_is_a_miss_of_the_goal_too():
     found = solve.misses({"tt": {}}, {}, boost_wanted=11.5)
-    assert found == ["boost at tt is nan, under the sizing's goal 11.5"]
+    assert found == [(None, "boost at tt is nan, under the sizing's goal 11.5")]
 
 
-@pytest.mark.parametrize("values", [(52.0, 61.0), (61.0, 52.0)])
-def test_worst_is_the_least_or_greatest_in_either_order(values):
-    result = solve.Solution(AmplifierSizing(), {"tt": {"gain_db": values[0]}, "ss": {"gain_db": values[1]}})
-    assert result.worst("gain_db", least=True) == 52.0
-    assert result.worst("gain_db", least=False) == 61.0
+FIGURES = {"gain_db": 60.0, "sense": 1.0, "offset_drift_mv": 0.1, "current_ua": 0.3, "boost": 12.0}
 
 
-def test_worst_of_a_figure_missing_at_a_corner_fails():
-    result = solve.Solution(AmplifierSizing(), {"tt": {"gain_db": 52.0}, "ss": {}})
-    with pytest.raises(KeyError):
-        result.worst("gain_db", least=True)
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_failures_name_the_row_missed_in_either_order(order):
+    result = solve.Solution(AmplifierSizing(), {order[0]: dict(FIGURES), order[1]: dict(FIGURES, current_ua=1.001)})
+    assert result.failures() == [f"supply current at {order[1]} is 1.001, max 1 (amplifier_current)"]
+
+
+def test_failures_of_a_figure_missing_at_a_corner():
+    result = solve.Solution(AmplifierSizing(), {"tt": dict(FIGURES), "ss": {}})
+    assert len(result.failures()) == len(FIGURES)
 
 
 def test_a_solution_without_runs_fails():

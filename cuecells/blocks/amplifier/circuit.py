@@ -76,7 +76,7 @@ class AmplifierSizing:
     copy_l_um: float = 4.0
     rectifier_w_um: float = 0.5      # HV NMOS diodes of the differences
     rectifier_l_um: float = 4.0
-    booster_w_um: float = 10.0       # HV NMOS into pt and cd
+    booster_w_um: float = 10.0       # HV NMOS into pt and cs
     booster_l_um: float = 1.0
 
     def __post_init__(self):

@@ -30,8 +30,7 @@ def committed(jobs: int) -> int:
         print(f"{name:<10} {f['gain_db']:7.2f} {f['sense']:6.0f} {f['offset_drift_mv']:9.4f} {f['current_ua']:11.3f} "
               f"{f['boost']:7.2f} {f['offset_mv']:10.4f}")
     failed = []
-    for line in solve.misses(figures, solve.targets()):
-        row = line.rsplit("(", 1)[-1].rstrip(")")
+    for row, line in solve.misses(figures, solve.targets()):
         print(f"missed{', listed in signoff/pending' if row in listed else ''}: {line}")
         if row not in listed:
             failed.append(line)

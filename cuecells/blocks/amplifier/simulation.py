@@ -1,4 +1,4 @@
-"""ngspice runs of the amplifier's bench, for the sizing and the Monte Carlo draw.
+"""ngspice runs of the amplifier's bench, for the sizing and the crossings.
 
 Each run takes benches/amp.sp, puts the candidate's subcircuit in place of the committed netlist,
 the committed reference by its path, and the case's model section and seed in place of the bench's
@@ -38,10 +38,6 @@ class Case:
 
 def corner_cases() -> dict:
     return {process: Case(process) for process in PROCESSES}
-
-
-def sample_cases(count: int, first: int = 1) -> dict:
-    return {f"sample{seed:03d}": Case("tt", seed=seed) for seed in range(first, first + count)}
 
 
 def deck(sizing: AmplifierSizing, case: Case, bench: Path = BENCH) -> str:

@@ -12,7 +12,7 @@ import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from cuecells import blocks, sizes_file, spec
+from cuecells import sizes_file, spec
 from cuecells.blocks.amplifier import simulation
 from cuecells.blocks.amplifier.circuit import AmplifierSizing, devices
 from cuecells.spec import Target
@@ -41,17 +41,19 @@ def boost_goal() -> float:
     return targets()["boost"].limit * BOOST_MARGIN
 
 
-def misses(figures_by_corner: dict, goals: dict, boost_wanted: float | None = None) -> list[str]:
-    """One line for each target missed at a corner; the boost may be held to a higher goal."""
+def misses(figures_by_corner: dict, goals: dict, boost_wanted: float | None = None) -> list[tuple]:
+    """(row, line) for each target missed at a corner; the boost may be held to a higher goal, whose
+    misses have no row."""
     found = []
     for corner, figures in figures_by_corner.items():
         for key, target in goals.items():
             value = figures.get(key, math.nan)
             if target.missed(value):
-                found.append(f"{target.name} at {corner} is {value:.4g}, {target.bound} {target.limit:g} ({target.row})")
+                found.append((target.row, f"{target.name} at {corner} is {value:.4g}, {target.bound} "
+                                          f"{target.limit:g} ({target.row})"))
         if boost_wanted is not None and not figures.get("boost", math.nan) >= boost_wanted:
-            found.append(f"boost at {corner} is {figures.get('boost', math.nan):.4g}, under the sizing's goal "
-                         f"{boost_wanted:.4g}")
+            found.append((None, f"boost at {corner} is {figures.get('boost', math.nan):.4g}, under the sizing's "
+                                f"goal {boost_wanted:.4g}"))
     return found
 
 
@@ -66,11 +68,7 @@ class Solution:
             raise ValueError("a solution needs the runs of its sizing")
 
     def failures(self) -> list[str]:
-        return misses(self.figures, targets())
-
-    def worst(self, key: str, least: bool) -> float:
-        values = [figures[key] for figures in self.figures.values()]
-        return min(values) if least else max(values)
+        return [line for _, line in misses(self.figures, targets())]
 
     def design_table(self) -> dict:
         def per_corner(key, digits):
@@ -114,9 +112,3 @@ def solve(run_dir: Path, jobs: int, base: AmplifierSizing = AmplifierSizing()) -
             return Solution(sizing, figures, tried)
     # the widest tried, so that the sizing names what it misses
     return Solution(sizing, figures, tried)
-
-
-def write(solution: Solution, path=None) -> Path:
-    path = Path(path or blocks.sizes_path("amplifier"))
-    path.write_text(solution.render())
-    return path
