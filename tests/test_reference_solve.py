@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from cuecells import blocks, sizes_file, sizing, spec
-from cuecells.blocks.reference import crossings, simulation, solve
+from cuecells.blocks.reference import crossings, laws, simulation, solve
 from cuecells.blocks.reference.circuit import CTAT_PAIR, ReferenceSizing, devices
 from cuecells.blocks.reference.simulation import CornerRun, corner_cases, least_margin, worst
 
@@ -144,15 +144,30 @@ def monte_carlo(tc=(30.0, 35.0, 40.0), drift=(2.0, 2.5, 3.0), settle=(8.0, 9.0, 
     return solve.MonteCarlo(list(tc), list(drift), list(settle), [0.54, 0.545, 0.55])
 
 
-def solution(sizing=None, listed=(), mc=None, **figures):
+def solution(sizing=None, listed=(), mc=None, prediction=None, **figures):
     sizing = sizing or ReferenceSizing()
     corner_runs = {corner: corner_run(corner, sizing, **figures) for corner in corner_cases()}
     return solve.Solution(sizing, corner_runs, {corner: 0.01 for corner in corner_cases()}, mc or monte_carlo(),
-                          good_survey(), 1, 1, set(listed))
+                          good_survey(), 1, 1, set(listed), prediction=prediction)
+
+
+def prediction(tt_drift_mv=2.0):
+    """The laws agreeing with the made-up bench (drift 2 mV) everywhere but at tt."""
+    drifts = {corner: FIGURES["drift_mv"] for corner in corner_cases()}
+    drifts["tt"] = tt_drift_mv
+    return laws.Prediction({corner: 40.0 for corner in drifts}, drifts, {corner: 0.54 for corner in drifts})
 
 
 def test_a_sizing_that_meets_every_target_has_no_failures():
     assert solution().failures() == []
+
+
+@pytest.mark.parametrize("tt_drift_mv, missed", [(2.0 + 1.99, False), (2.0 + 2.01, True),
+                                                  (2.0 - 1.99, False), (2.0 - 2.01, True)])
+def test_laws_further_than_the_agreement_from_the_bench_fail(tt_drift_mv, missed):
+    failures = solution(prediction=prediction(tt_drift_mv)).failures()
+    assert any("the laws' drift at tt" in line for line in failures) == missed
+    assert not any("the laws' drift at ss_low_hot" in line for line in failures)
 
 
 def test_a_missed_target_fails_unless_its_row_is_listed():
@@ -201,17 +216,35 @@ def test_solution_refuses_runs_of_another_sizing_and_missing_ripple():
 @pytest.fixture
 def made_up(monkeypatch):
     """Grid runs replaced: sizing index i gets drift drift(i); ripple, Monte Carlo and survey made up too."""
-    settings = {"drift": lambda index: 3.0 - index * 0.01, "listed": set()}
+    settings = {"drift": lambda index: 3.0 - index * 0.01, "listed": set(), "failed": {}}
 
-    def simulate(sizings, run_dir, workers, cases=None):
-        return [runs([settings["drift"](index)] * 5, sizing) for index, sizing in enumerate(sizings)]
+    def simulate(sizings, run_dir, workers, cases=None, dropped=None):
+        dropped.update(settings["failed"])
+        return [None if index in settings["failed"] else runs([settings["drift"](index)] * 5, sizing)
+                for index, sizing in enumerate(sizings)]
 
     monkeypatch.setattr(solve, "simulate", simulate)
     monkeypatch.setattr(solve, "survey", lambda run_dir, jobs: good_survey())
+    monkeypatch.setattr(solve, "fitted", lambda run_dir, jobs: MadeUpLaws(settings))
     monkeypatch.setattr(solve, "simulate_ripple", lambda item, run_dir, jobs: {corner: 0.01 for corner in corner_cases()})
     monkeypatch.setattr(solve, "monte_carlo", lambda item, run_dir, jobs: monte_carlo())
     monkeypatch.setattr(spec, "pending_rows", lambda: settings["listed"])
     return settings
+
+
+class MadeUpLaws:
+    """Laws that solve to the default grid's center and give the first sizing's drift everywhere."""
+
+    def __init__(self, settings):
+        self.settings = settings
+
+    def solve(self):
+        return 8.0, 10.0, 3.0
+
+    def predict(self, units, length_um):
+        drift = self.settings["drift"](0)
+        return laws.Prediction({corner: 40.0 for corner in corner_cases()}, {corner: drift for corner in corner_cases()},
+                               {corner: 0.54 for corner in corner_cases()})
 
 
 def run_sizing(tmp_path):
@@ -230,6 +263,23 @@ def test_sizing_writes_the_sizing_that_it_judged(tmp_path, made_up):
     assert written["device"] == devices(last)
     assert written["design"]["worst_drift_mv"] == pytest.approx(3.0 - 0.01 * (len(solve.candidates()) - 1))
     assert written["design"]["ctat_pair"] == " - ".join(CTAT_PAIR)
+
+
+def test_a_grid_sizing_whose_bench_failed_is_passed_over_and_named(tmp_path, made_up, capsys):
+    last = len(solve.candidates()) - 1
+    made_up["failed"] = {last: "sf_low_cold: vref still more than 1 mV from its DC value"}
+
+    code, out = run_sizing(tmp_path)
+
+    assert code == 0
+    assert sizes_file.read(out)["sizing"] == solve.candidates()[last - 1].values()
+    assert "is passed over, its bench failed at sf_low_cold" in capsys.readouterr().out
+
+
+def test_the_grid_sits_around_the_laws_solution():
+    grid = solve.candidates(ReferenceSizing(), 10.4, 8.35)
+    assert sorted({item.ptat_units for item in grid}) == [8, 9, 10, 11, 12]
+    assert sorted({item.ctat_l_um for item in grid}) == [6.0, 7.0, 8.0, 9.0, 10.0]
 
 
 @pytest.mark.parametrize("offset, code", [(-0.01, 0), (0.01, 1)])

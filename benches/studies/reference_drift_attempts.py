@@ -27,7 +27,7 @@ BASE = ReferenceSizing()
 VARIANTS = {
     "larger_mirrors": ("mirror units 8/2 um instead of 6/1.5 um, for closer matching",
                        [replace(item, mirror_w_um=8.0, mirror_l_um=2.0) for item in solve.candidates(BASE)]),
-    "committed": ("the committed design and grid", solve.candidates(BASE)),
+    "committed": ("the committed design on the earlier grid, K 12 to 20 and K' 16 to 24", solve.candidates(BASE)),
     "finer_grid": ("K from 12 to 24 in steps of 2 and K' from 16 to 24 in steps of 1",
                    [BASE.with_solution(units, length) for units in range(6, 13) for length in (8, 8.5, 9, 9.5, 10, 10.5, 11, 11.5, 12)]),
 }

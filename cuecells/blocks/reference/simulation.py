@@ -110,8 +110,12 @@ def _figures(folder: Path, names) -> dict:
     return {name: measure.read_deck_value(folder / LOG, name) for name in names}
 
 
-def simulate(sizings, run_dir, workers: int, cases=None) -> list[dict]:
-    """One CornerRun per case for each sizing, in the order given; cases default to the corners."""
+def simulate(sizings, run_dir, workers: int, cases=None, dropped: dict | None = None) -> list[dict | None]:
+    """One CornerRun per case for each sizing, in the order given; cases default to the corners.
+
+    Without dropped, a run whose figures cannot be read is an error. With it, such a sizing gets None
+    and dropped[index] says which case failed and why, so that a grid can pass over it.
+    """
     run_dir = Path(run_dir)
     cases = corner_cases() if cases is None else cases
     jobs, keys = [], []
@@ -125,16 +129,24 @@ def simulate(sizings, run_dir, workers: int, cases=None) -> list[dict]:
 
     results = [dict() for _ in sizings]
     for (index, name, case, folder), output in zip(keys, run_many(jobs, workers)):
-        sweep, table = output["reftemp_tc.dat"], output["reftemp_nodes.dat"]
-        columns = 1 + len(NODES)
-        if table.shape[1] != columns or sweep.shape[1] != 2 or len(sweep) != len(table):
-            raise ValueError(f"{folder}: sweep files of unexpected shape {sweep.shape}, {table.shape}")
-        order = np.argsort(sweep[:, 0])
-        nodes = {node: table[order, 1 + i] for i, node in enumerate(NODES)}
-        settle = measure.bench_settle_s(folder) * 1e6
-        results[index][name] = CornerRun(name, case.temp_c, _figures(folder, FIGURES), sweep[order, 0],
-                                         sweep[order, 1], nodes, settle, sizings[index])
-    return results
+        try:
+            results[index][name] = _corner_run(name, case, folder, output, sizings[index])
+        except ValueError as error:
+            if dropped is None:
+                raise
+            dropped.setdefault(index, f"{name}: {error}")
+    return [None if index in (dropped or {}) else runs for index, runs in enumerate(results)]
+
+
+def _corner_run(name, case, folder, output, sizing) -> CornerRun:
+    sweep, table = output["reftemp_tc.dat"], output["reftemp_nodes.dat"]
+    columns = 1 + len(NODES)
+    if table.shape[1] != columns or sweep.shape[1] != 2 or len(sweep) != len(table):
+        raise ValueError(f"{folder}: sweep files of unexpected shape {sweep.shape}, {table.shape}")
+    order = np.argsort(sweep[:, 0])
+    nodes = {node: table[order, 1 + i] for i, node in enumerate(NODES)}
+    settle = measure.bench_settle_s(folder) * 1e6
+    return CornerRun(name, case.temp_c, _figures(folder, FIGURES), sweep[order, 0], sweep[order, 1], nodes, settle, sizing)
 
 
 def simulate_ripple(sizing: ReferenceSizing, run_dir, workers: int, cases=None) -> dict:

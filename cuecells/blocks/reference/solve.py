@@ -1,7 +1,8 @@
 """Solve the reference's K and K' for the smallest largest deviation from the 27 C value at the worst corner.
 
 A survey first measures the four flavours at the bias current over the five corners and picks the
-CTAT pair. The sign-off's own bench then runs over a grid of (K, K') at every corner, and the choice
+CTAT pair. The subthreshold laws of the pair devices then solve K and K' (laws.py), and the
+sign-off's own bench runs over a grid of (K, K') around that solution at every corner. The choice
 is the sizing whose worst drift is least among those that keep every pair device at 4 U_T. The
 chosen sizing is run again for ripple and over a Monte Carlo draw of the typical corner, and every
 target of the plan is judged on these runs. A missed target fails the sizing unless the sign-off
@@ -9,7 +10,7 @@ row behind it is listed in signoff/pending; sizes.toml is written only when noth
 """
 
 import statistics
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -17,14 +18,18 @@ import numpy as np
 from cuecells import kit, sizes_file, spec
 from cuecells.blocks import SizingError
 from cuecells.blocks.reference.circuit import CTAT_PAIR, PAIR_NODES, ReferenceSizing, devices
+from cuecells.blocks.reference.laws import Prediction, fitted
 from cuecells.blocks.reference.simulation import corner_cases, least_margin, sample_cases, simulate, simulate_ripple, worst
 from cuecells.physics import SATURATION_THERMAL_VOLTAGES
 from cuecells.spice import Job, run_many
 from cuecells.spec import Target
 
-PTAT_UNITS = (6, 7, 8, 9, 10)
-CTAT_LENGTHS_UM = (8.0, 9.0, 10.0, 11.0, 12.0)
+# grid around the laws' solution, in mr units and um of mh length
+UNITS_STEPS = (-2, -1, 0, 1, 2)
+LENGTH_STEPS_UM = (-2.0, -1.0, 0.0, 1.0, 2.0)
 MC_SAMPLES = 100
+# The laws place the grid; further from the bench than this, the placement is not trusted.
+LAW_AGREEMENT_MV = 2.0
 SIGMA_COUNT = 4
 GENERATOR = "python -m cuecells.sizing reference"
 
@@ -114,17 +119,22 @@ def survey(run_dir: Path, jobs: int) -> Survey:
     return Survey(level, slope)
 
 
-def candidates(base: ReferenceSizing = ReferenceSizing()) -> list[ReferenceSizing]:
-    return [base.with_solution(units, length) for units in PTAT_UNITS for length in CTAT_LENGTHS_UM]
+def candidates(base: ReferenceSizing = ReferenceSizing(), units: float = 8, length_um: float = 10.0) -> list[ReferenceSizing]:
+    """The grid around (units, length), both rounded to whole steps; mh stays 2 um long or more."""
+    center_units, center_length = round(units), round(length_um)
+    return [base.with_solution(center_units + step, center_length + offset)
+            for step in UNITS_STEPS if center_units + step >= 1
+            for offset in LENGTH_STEPS_UM if center_length + offset >= 2.0]
 
 
 def choose(runs_by_sizing: list) -> int:
     """Index of the sizing to keep, from each sizing's runs ({case: CornerRun}).
 
     Among the sizings whose pair devices keep 4 U_T in every run, the smallest drift at the worst
-    run wins, then the smaller mean drift; a full tie goes to the earlier sizing.
+    run wins, then the smaller mean drift; a full tie goes to the earlier sizing. A sizing whose
+    bench failed comes as None and is passed over.
     """
-    pool = [index for index, runs in enumerate(runs_by_sizing) if least_margin(runs) >= 1.0]
+    pool = [index for index, runs in enumerate(runs_by_sizing) if runs is not None and least_margin(runs) >= 1.0]
     if not pool:
         raise SizingError(f"no sizing of the {len(runs_by_sizing)} keeps every pair device at "
                           f"{SATURATION_THERMAL_VOLTAGES} U_T of V_DS")
@@ -164,6 +174,8 @@ class Solution:
     feasible: int
     listed: set = field(default_factory=set)
     notes: list = field(default_factory=list)
+    solved: tuple | None = None          # the laws' (mr units, mh length, worst drift)
+    prediction: Prediction | None = None  # the laws at the chosen sizing
 
     def __post_init__(self):
         if not self.runs:
@@ -211,6 +223,13 @@ class Solution:
                 if margin < 1.0:
                     found.append((f"{device} at {corner} has V_DS of {margin * SATURATION_THERMAL_VOLTAGES:.2f} U_T, "
                                   f"under {SATURATION_THERMAL_VOLTAGES} U_T", False))
+
+        if self.prediction is not None:
+            for corner, run in self.runs.items():
+                law = self.prediction.drift_mv[corner]
+                if abs(law - run.drift_mv) > LAW_AGREEMENT_MV:
+                    found.append((f"the laws' drift at {corner} is {law:.3g} mV, the bench's {run.drift_mv:.3g} mV, "
+                                  f"more than {LAW_AGREEMENT_MV:g} mV apart", False))
 
         mc = self.monte_carlo
         limits = spec.load()
@@ -299,6 +318,18 @@ class Solution:
                          f"(spread {self.survey.spread(self.survey.level_mv, pair):5.1f}), "
                          f"{statistics.fmean(slope.values()):6.0f} uV/K (spread {self.survey.spread(self.survey.slope_uv_per_k, pair):4.0f})")
         lines.append(f"  chosen: {' - '.join(self.survey.choice())}")
+        if self.solved is not None:
+            units, length, drift = self.solved
+            solved_sizing = replace(s, ctat_l_um=length)
+            lines += ["", f"subthreshold laws: solved K = {(s.ptat_feed_units - 1) * units:.1f}, "
+                          f"K' = {solved_sizing.k_prime:.1f} ({units:.2f} mr units, mh {s.ctat_hv_w_um:g}/{length:.2f} um), "
+                          f"worst drift {drift:.2f} mV; chosen K = {s.k:g}, K' = {s.k_prime:.4g}"]
+        if self.prediction is not None:
+            lines.append("corner        TC law / bench ppm/C   drift law / bench mV   vref at 27 C law / bench mV")
+            for corner, run in self.runs.items():
+                p = self.prediction
+                lines.append(f"{corner:<13} {p.tc_ppm[corner]:9.1f} / {run.tc_ppm:<9.1f}  {p.drift_mv[corner]:8.2f} / "
+                             f"{run.drift_mv:<9.2f}  {p.vref_v[corner] * 1e3:11.2f} / {run.figures['vref_v'] * 1e3:.2f}")
         lines += ["", "corner         vref mV   TC ppm/C  drift mV  settle us  rail mV/V  ripple mV  bias -40C nA  "
                       "supply 27C / 125C nA"]
         for corner, f in figures.items():
@@ -340,12 +371,17 @@ def monte_carlo(sizing: ReferenceSizing, run_dir: Path, jobs: int, count: int = 
 
 def solve(run_dir: Path, jobs: int) -> Solution:
     pairs = survey(run_dir / "survey", jobs)
-    grid = candidates()
+    laws = fitted(run_dir / "laws", jobs)
+    solved = laws.solve()
+    grid = candidates(ReferenceSizing(), solved[0], solved[1])
 
     # the sign-off's bench over the grid
-    runs = simulate(grid, run_dir / "grid", jobs)
+    dropped = {}
+    runs = simulate(grid, run_dir / "grid", jobs, dropped=dropped)
     chosen = choose(runs)
     sizing = grid[chosen]
+    failed = [f"grid sizing K = {grid[index].k:g}, K' = {grid[index].k_prime:.4g} is passed over, its bench failed at {reason}"
+              for index, reason in sorted(dropped.items())]
 
     return Solution(
         sizing=sizing,
@@ -354,8 +390,10 @@ def solve(run_dir: Path, jobs: int) -> Solution:
         monte_carlo=monte_carlo(sizing, run_dir / "monte_carlo", jobs),
         survey=pairs,
         candidates=len(grid),
-        feasible=sum(1 for item in runs if least_margin(item) >= 1.0),
+        feasible=sum(1 for item in runs if item is not None and least_margin(item) >= 1.0),
         listed=spec.pending_rows(),
-        notes=[f"paper's reference: 0.34 mV over -40 to 130 C on 50 mV is "
+        solved=solved,
+        prediction=laws.predict(sizing.ptat_units, sizing.ctat_l_um),
+        notes=failed + [f"paper's reference: 0.34 mV over -40 to 130 C on 50 mV is "
                f"{0.34e-3 / (50e-3 * 170) * 1e6:.0f} ppm/C (box method)"],
     )
