@@ -79,6 +79,7 @@ def test_vref_tc_and_drift_against_the_hand_calculation():
     assert prediction.tc_ppm["tt"] == pytest.approx(1e-4 / vref * 1e6, rel=0.01)
     # the hot end is 98 K from 27 C, the cold end 67 K
     assert prediction.drift_mv["tt"] == pytest.approx(1e-4 * 98 * laws.RAIL_V / vref * 1e3, rel=0.01)
+    assert prediction.unit_na["tt"] == pytest.approx(UNIT_CURRENT * 1e9)
 
 
 def test_mh_length_counts_as_k_prime():

@@ -155,7 +155,8 @@ def prediction(tt_drift_mv=2.0):
     """The laws agreeing with the made-up bench (drift 2 mV) everywhere but at tt."""
     drifts = {corner: FIGURES["drift_mv"] for corner in corner_cases()}
     drifts["tt"] = tt_drift_mv
-    return laws.Prediction({corner: 40.0 for corner in drifts}, drifts, {corner: 0.54 for corner in drifts})
+    return laws.Prediction({corner: 40.0 for corner in drifts}, drifts, {corner: 0.54 for corner in drifts},
+                           {corner: 12.0 for corner in drifts})
 
 
 def test_a_sizing_that_meets_every_target_has_no_failures():
@@ -244,7 +245,7 @@ class MadeUpLaws:
     def predict(self, units, length_um):
         drift = self.settings["drift"](0)
         return laws.Prediction({corner: 40.0 for corner in corner_cases()}, {corner: drift for corner in corner_cases()},
-                               {corner: 0.54 for corner in corner_cases()})
+                               {corner: 0.54 for corner in corner_cases()}, {corner: 12.0 for corner in corner_cases()})
 
 
 def run_sizing(tmp_path):

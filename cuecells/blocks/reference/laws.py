@@ -228,6 +228,7 @@ class Prediction:
     tc_ppm: dict                 # corner: law's TC
     drift_mv: dict               # corner: law's drift
     vref_v: dict                 # corner: law's 27 C value
+    unit_na: dict                # corner: mh's drain current at 27 C, from the bias runs
 
 
 @dataclass(frozen=True)
@@ -235,13 +236,15 @@ class Laws:
     corners: dict                # corner name: Corner
 
     def predict(self, units, length_um) -> Prediction:
-        tc, drift, vref = {}, {}, {}
+        tc, drift, vref, unit = {}, {}, {}, {}
         for name, corner in self.corners.items():
             values = corner.vref(units, length_um)
             temps = corner.temps
+            nominal = int(np.argmin(np.abs(temps - NOMINAL_C)))
             tc[name], drift[name] = float(tc_ppm(temps, values)), float(drift_mv(temps, values))
-            vref[name] = float(values[int(np.argmin(np.abs(temps - NOMINAL_C)))])
-        return Prediction(tc, drift, vref)
+            vref[name] = float(values[nominal])
+            unit[name] = float(corner.bias_at(np.asarray(length_um, dtype=float))[0]["mh"][..., nominal]) * 1e9
+        return Prediction(tc, drift, vref, unit)
 
     def worst_drift(self, units, lengths_um) -> np.ndarray:
         """Largest drift over the corners, [length, units]."""

@@ -325,11 +325,13 @@ class Solution:
                           f"K' = {solved_sizing.k_prime:.1f} ({units:.2f} mr units, mh {s.ctat_hv_w_um:g}/{length:.2f} um), "
                           f"worst drift {drift:.2f} mV; chosen K = {s.k:g}, K' = {s.k_prime:.4g}"]
         if self.prediction is not None:
-            lines.append("corner        TC law / bench ppm/C   drift law / bench mV   vref at 27 C law / bench mV")
+            lines.append("corner        TC law / bench ppm/C   drift law / bench mV   vref at 27 C law / bench mV   "
+                         "unit current at 27 C nA")
             for corner, run in self.runs.items():
                 p = self.prediction
                 lines.append(f"{corner:<13} {p.tc_ppm[corner]:9.1f} / {run.tc_ppm:<9.1f}  {p.drift_mv[corner]:8.2f} / "
-                             f"{run.drift_mv:<9.2f}  {p.vref_v[corner] * 1e3:11.2f} / {run.figures['vref_v'] * 1e3:.2f}")
+                             f"{run.drift_mv:<9.2f}  {p.vref_v[corner] * 1e3:11.2f} / {run.figures['vref_v'] * 1e3:<11.2f}  "
+                             f"{p.unit_na[corner]:8.2f}")
         lines += ["", "corner         vref mV   TC ppm/C  drift mV  settle us  rail mV/V  ripple mV  bias -40C nA  "
                       "supply 27C / 125C nA"]
         for corner, f in figures.items():
