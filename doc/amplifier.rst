@@ -17,9 +17,9 @@ NMOS sink. It runs on ``vout`` (1.05 V) and takes every bias from the reference'
 - **Adaptive bias.** A sensing pair of its own on ``vref`` and ``vx`` gives branch currents ``qa``
   and ``qb``. Each branch, less 4/3 of the other, flows into a rectifying diode (``r1``, ``r2``)
   wherever that difference is positive. Boosters mirror the rectified current into the PMOS tail's
-  diode ``pt`` (one unit) and into the loop's tail ``cs`` (two units). A step at the input raises
-  both tails about twelve times or more. A balanced input leaves them alone, since the 4/3 ratio is
-  a dead zone for the pair's mismatch.
+  diode ``pt`` (one unit) and into the loop's tail ``cs`` (two units). At the sign-off corners a
+  50 mV step at the input raises both tails about twelve times or more (``boost`` in `Results`_).
+  A balanced input leaves them alone, since the 4/3 ratio is a dead zone for the pair's mismatch.
 
 The paper's winner-take-all circuits pass the larger of the two inputs in voltage. Across the
 corners and -40 °C to 125 °C the threshold voltages move by more than the 1.05 V rail allows for
@@ -36,15 +36,17 @@ Ports
 port        direction  notes
 ==========  =========  ==========================================================================
 ``vdd``     supply     ``vout`` in the regulator, 1.05 V
-``vref``    input      from the reference, 532 mV to 541 mV over the corners
+``vref``    input      from the reference, 532 mV to 541 mV over the corners (the
+                       reference's results)
 ``vx``      input      the divider tap; ``gate`` falls when ``vx`` rises above ``vref``
 ``pbias``   input      the reference's HV PMOS mirror gate; the second stage's tail
 ``nbias``   input      the reference's LV NMOS diode gate; the PMOS tail's diode feed, the loop's
                        tail and the sensing pair's tail
 ``gate``    output     to the driver's LV NMOS sink
-``comp``    internal   the ``vref`` inverter's output, for the compensation capacitor from ``vout``:
-                       it rises with ``vout``, and the path from it to ``vout`` inverts, so the
-                       capacitor splits the poles (R9)
+``comp``    internal   the ``vref`` inverter's output, for a compensation capacitor from
+                       ``vout``. It rises with ``vout``, and the path from it to ``vout`` inverts.
+                       In the review's stand-in loop such a capacitor did not split the poles
+                       (`What is not done`_).
 ``vss``     ground     substrate
 ==========  =========  ==========================================================================
 
@@ -56,8 +58,9 @@ defaults of ``AmplifierSizing`` in ``cuecells/blocks/amplifier/circuit.py``, fou
 exploration below. The exception is the boosters' width, which the sizing finds by ngspice runs.
 It tries widths from 6 µm up, each with the whole ``amp`` bench at the five processes, and keeps
 the first that meets every row, with the boost held to 11.5 (the row's 10 with a 15 % margin). On
-the committed sizing (``make sizing-amplifier`` on commit 2af39cd), 6 µm gave a least boost of 7.69, 8 µm gave 9.82, and 10 µm gave 11.93, so
-10 µm is kept: a booster ratio of 80 over the rectifying diodes.
+the committed sizing (``make sizing-amplifier`` on commit 2af39cd), 6 µm gave a least boost of
+7.69, 8 µm gave 9.82, and 10 µm gave 11.93, so 10 µm is kept: a booster ratio of 80 over the
+rectifying diodes.
 
 A subthreshold estimate from the sensing pair's imbalance at 50 mV and 125 °C asked for about a
 third of that width, so the width comes from the runs and not from the fitted device laws. The
@@ -85,19 +88,26 @@ boosters                           HV NMOS 10 / 1               1 each into pt, 
 =================================  ===========================  ==============================
 
 Every device that must stay off at ``ff`` and 125 °C is HV (the rectifiers and boosters, the second
-stage's load), since an LV NMOS of 0.3/20 µm leaks about 2.4 nA at V_GS = 0 there. An LV NMOS
-mirror load in the second stage was tried first. In a scratch sweep at ``ff`` and 125 °C (not
-kept) its diode sat at 20 mV, and the stage's offset reached 1.4 mV.
+stage's load), since an LV NMOS of 0.3/20 µm leaks about 2 nA at V_GS = 0 there (2.0 nA with its
+drain at 0.5 V, 2.2 nA at 1.05 V, from an operating point of the lone device at ``mos_ff`` and
+125 °C, a scratch run on commit dc3ddf3 that was not kept).
+
+An LV NMOS mirror load in the second stage was tried first and dropped after scratch sweeps that
+were not kept. A scratch run on commit dc3ddf3 (not kept) repeats the comparison. It is the deck
+that ``cuecells.blocks.amplifier.simulation`` writes for ``ff`` on the schematic, with ``m2c`` and
+``m2d`` made LV NMOS of the same 1/4 µm. The offset drift came out at 9.5 mV against the 1 mV row,
+and the least gain at 36.5 dB.
 
 Bench
 -----
 
 ``benches/amp.sp`` holds the reference and the amplifier, each on its own 1.05 V source, with
 the load that the driver will present. That load is the LV NMOS sink of 1/4 µm with its drain at
-0.5 V. A longer sink leaks less at 125 °C: in a scratch sweep (not kept) the first choice of 2/1 µm leaked about 55 nA at
-``ff`` and 125 °C with its gate at 0 V, which pushed the 0.2 µA point down to a gate voltage at
-which the second stage's load left saturation. The sink currents for 5 µA, 50 µA and 100 µA of
-load are 0.2 µA, 2 µA and 4 µA, at the mirror ratio of 25.
+0.5 V. A longer sink leaks less at 125 °C. The first choice of 2/1 µm leaks about 55 nA at
+``ff`` and 125 °C with its gate at 0 V and its drain at 0.5 V (the same scratch run as the 2 nA
+above), which pushed the 0.2 µA point down to a gate voltage at which the second stage's load left
+saturation. The sink currents for 5 µA, 50 µA and 100 µA of load are 0.2 µA, 2 µA and 4 µA,
+at the mirror ratio of 25.
 
 The amplifier runs open loop. Three sweeps of ``vx`` about ``vref`` find each sink current, in
 steps of 1 mV, 20 µV and 1 µV. The finest gives the input offset and the gain -d(gate)/d(vx) at
@@ -122,15 +132,17 @@ figure                      what
 ``ugf_hz``, ``phase_deg``   unity-gain frequency and phase of -gate/vx with 1 pF on ``comp``
 ==========================  ======================================================================
 
-The sink figures in ``sense`` were added after the sign-off run of commit 0a4312c, an earlier
-circuit in which the boosters fed the loop's mirror ``cd`` and not its tail ``cs``. In 7 of its 40
-extracted samples the offset drift came out at 17 mV to 28 mV. There, boosted tails that differed
-by more than the loop's range drove both outputs to one rail, and ``gate`` turned back. A sweep of
-sample 20's extracted deck at -40 °C, run by hand and not kept, showed ``gate`` falling to 0.28 V
-with ``vx`` 20 mV to 44 mV below ``vref``. In the regulator that would hold the pass device off
-while ``vout`` is low. On that deck the present figures give ``sense`` = 0 and an offset drift of
-39.1 mV. Feeding the boost
-into ``cs`` keeps the halves near half the loop current however far the tails are boosted.
+The sink figures in ``sense`` were added after the sign-off run (``signoff run
+signoff/regulator.toml``) of commit 0a4312c, an earlier circuit in which the boosters fed the loop's
+mirror ``cd`` and not its tail ``cs``. In 7 of its 40 extracted samples the offset drift came out
+at 17 mV to 28 mV. There, boosted tails that differed by more than the loop's range drove both
+outputs to one rail, and ``gate`` turned back. In a sweep of sample 20's extracted deck at -40 °C
+(a scratch run, not kept), ``gate`` fell to 0.28 V with ``vx`` 20 mV to 44 mV below ``vref``. In
+the regulator that would hold the pass device off while ``vout`` is low. The present bench on that
+sample's extracted netlist gives ``sense`` = 0 and an offset drift of 39.1 mV (a scratch run, not
+kept). Both can be repeated from the decks and extracted netlists that the sign-off run of commit
+0a4312c leaves. Feeding the boost into ``cs`` keeps the halves near half the loop current however
+far the tails are boosted.
 
 The tail current is read on a kit replica of one PMOS tail unit, whose gate and drain follow the
 cell's ``pt`` and ``sp`` through unity voltage sources. Devices are renumbered in an extracted
@@ -140,17 +152,23 @@ mismatch cancels out of it.
 The deck sets ``rshunt`` to 1e11 Ω on every node. Without it, some sweeps at -40 °C found no
 operating point: some Monte Carlo samples, and ``ss`` on a 0.95 V rail, where ngspice named the
 reference's ``vf``. By a hand estimate the shunt is about 600 times the first stage's output
-resistance. Reruns by hand of the crossings deck at ``ss`` on 0.95 V (not kept) gave a least gain
-of 77.1 dB with it, and 77.3 dB with 1e13 Ω, from runs whose cold sweep failed. Iteration limits of 500 (``itl1``, ``itl2``) also fixed the
-samples, at three times the run time. An ``itl2`` of 200 did not fix ``ss`` on 0.95 V.
+resistance. The crossings deck of ``ss`` on 0.95 V gives a least gain of 77.09 dB with the shunt
+(`Crossings`_). Scratch runs of that deck on commit dc3ddf3 (not kept), with the shunt's line
+changed, gave 77.31 dB with 1e13 Ω, with no shunt, with ``itl2`` of 200 and with ``itl1`` and
+``itl2`` of 500, and in each of them the operating point at -40 °C failed, which voids the run.
+The shunt thus lowers the least gain by 0.2 dB. Iteration limits of 500 made the failing Monte
+Carlo samples converge, at three times the run time. That run was not kept, and ``signoff sim
+signoff/regulator.toml amp --samples 40`` with the shunt's line replaced by those limits would
+repeat it.
 
 Hand check of the gain. ``tests/test_amplifier_gain_hand.py`` runs the committed cell at ``tt``
 and 27 °C, at the 2 µA point. It reads g_m and g_ds from the operating point and forms
 A1 = (g_m,mna + g_m,mpa) / (g_ds,mna + g_ds,mpa) = 51.3 for the first stage, from ``vx`` to
 ``comp - xo``. It forms A2 = g_m,m2a / (g_ds,m2a + g_ds,m2d) = 309 for the second stage, a pair
 with a mirror load. The sink's g_ds does not load ``gate``, because its drain is held at 0.5 V.
-The product, 15 883, is within 4.5 % of the simulated 15 202 (83.6 dB), and the test fails beyond
-a factor of 1.5.
+The product, 15 883, is within 4.5 % of the simulated 15 205 (83.6 dB), and the test fails beyond
+a factor of 1.5. The test prints none of these figures. They come from the test's own deck, run on
+commit dc3ddf3 with the products printed (a scratch run, not kept).
 
 Results
 -------
@@ -186,9 +204,8 @@ fs_high_hot    1      0.020       0.289         12.50  7.6         3.2         1
 The current is largest at -40 °C. At 125 °C it is 0.10 µA to 0.15 µA. The boost is least at
 125 °C, where the sensing pair splits its current only 3 to 1 for 50 mV, and at -40 °C it is 12.2
 to 26.5. The phase is that of the amplifier alone with 1 pF from ``comp`` to ground. Two poles lie
-under the unity-gain frequency, so the amplifier alone is not stable with that load. The
-regulator's capacitor from ``vout`` to ``comp`` is sized in the regulator issue (R9), and no phase
-figure of the amplifier is a row.
+under the unity-gain frequency, so the amplifier alone is not stable with that load. No phase
+figure of the amplifier is a row, and the loop's compensation is open (`What is not done`_).
 
 ``amplifier_offset_drift_mc``, over 40 extracted samples of the same run: worst 0.468 mV
 (sample 29), least 0.011 mV. The offset sigma, the drift and the boost over 300 samples are in
@@ -197,9 +214,14 @@ figure of the amplifier is a row.
 Monte Carlo
 -----------
 
-``signoff sim signoff/regulator.toml amp --samples 300`` on commit 2af39cd: 300 mismatch samples
-of the extracted cell and the extracted reference at ``tt``, each swept over -40 °C to 125 °C by the
-bench. Every sample gave every figure.
+``signoff sim signoff/regulator.toml amp --samples 300`` on commit 2af39cd ran 300 mismatch
+samples of the extracted cell and the extracted reference, with the typical process's models, on
+the bench's 1.05 V rail. The bench sets its own temperatures, so each sample ran through the same
+ones as a corner. Its gain, current and boost are the worst of -40 °C, 27 °C and 125 °C, its
+offset drift spans the five temperatures from -40 °C to 125 °C, and its offset, rail sensitivity
+and UGF are taken at 27 °C. The least gains, 63.1 dB to 70.6 dB, lie near the corners' 125 °C
+gains and far under their -40 °C and 27 °C gains, so the samples did run hot. Every sample gave
+every figure.
 
 ====================  ===========  ===========  ===========  ===========  ==========
 figure                least        greatest     mean         sigma        limit
@@ -223,9 +245,12 @@ of 2.16 mV at the input is trimmed out with the reference's spread.
 Crossings
 ---------
 
-``make crossings`` runs ``python -m cuecells.blocks.amplifier.crossings``: the committed
-schematic at every process on a 0.95 V and a 1.15 V rail. The bench sweeps -40 °C to 125 °C itself,
-so every case also crosses slow and cold with fast and hot. Run on commit 2af39cd:
+``make crossings`` runs ``python -m cuecells.blocks.amplifier.crossings``, which puts the
+committed schematic at every process on a 0.95 V and a 1.15 V rail and writes each case's deck
+and log to ``build/crossings/amplifier/``. The bench sweeps -40 °C to 125 °C itself, so every case
+also crosses slow and cold with fast and hot. The table is the run on commit 2af39cd, and
+``python -m cuecells.blocks.amplifier.crossings --jobs 2`` on commit dc3ddf3 gave the same
+figures:
 
 =========  =======  =====  ==========  ============  =====
 case       gain dB  sense  drift (mV)  current (µA)  boost
@@ -243,15 +268,22 @@ fs 1.15    62.30    1      0.019       0.292         12.62
 =========  =======  =====  ==========  ============  =====
 
 Every case holds the gain, the drift and the current. On the 0.95 V rail the boost misses at
-``tt``, ``ss``, ``sf`` and ``fs``, and ``sense`` misses at ``ss``. These are listed misses, not
-mended:
+``tt``, ``ss``, ``sf`` and ``fs``, and ``sense`` misses at ``ss``. These misses are not mended.
+The crossings row of ``signoff/pending`` names them, but the rows ``amplifier_boost`` and
+``amplifier_sense`` are not listed, so the command exits 1.
 
 - **Boost.** It falls at -40 °C (``ss`` 1.70, ``fs`` 2.54, ``tt`` 5.06), reaches 4.8 to 9.6 at
   27 °C, and meets the row at 125 °C. At 0.95 V and cold there is no room for the boosted tails:
   the PMOS inputs' V_SG and the NMOS inputs' V_GS together leave the tails too little voltage.
-- **Sense at ``ss``.** The sink's current droops from 4.5 µA to about 3.5 µA at -40 °C as ``vx``
-  goes from 6 mV to 60 mV below ``vref``: ``gate`` falls from 0.94 V to 0.90 V. It does not turn
-  back towards the other rail. The figure counts this as a miss, since the sink ends under 4 µA.
+- **Sense at ``ss``.** At -40 °C the output turns back. As ``vx`` rises through the crossings,
+  ``gate`` falls to 0 V, but from 9 mV to 15 mV above ``vref`` it returns to 0.88 V to 0.93 V and
+  the sink carries 19.8 µA to 23.4 µA, where it must be off. From 19 mV up the sink is off again.
+  In that range ``comp`` falls to about 0.37 V and ``vref`` rises by up to 3.8 mV. Below the
+  crossings the sink carries 21.0 µA to 23.9 µA all the way to 60 mV below ``vref``, so it does
+  not droop. At 27 °C and 125 °C the sink stays off above its crossings. These figures come from
+  the crossings deck of ``ss`` on 0.95 V of the run on commit dc3ddf3, with its control block
+  replaced by one DC sweep of ``vd`` from -60 mV to 60 mV in 1 mV steps at each of the three
+  temperatures (a scratch run beside the kit's ``.spiceinit``, not kept).
 
 The regulator holds ``vout`` at 1.05 V, and 0.95 V is the edge of the rail range of the reference's
 rail row.
@@ -260,30 +292,37 @@ Single-stage attempts
 ---------------------
 
 Before the second stage, ``benches/studies/amplifier_topology.py`` measured eight single-stage
-variants on the committed reference, sweeping ``vx`` by ±10 mV at each process at -40 °C and
-125 °C. Its figures are those of the study's last commit. The attempts, in order:
+variants on the committed reference, sweeping ``vx`` by ±10 mV at ``tt`` and 27 °C and at each
+process at -40 °C and 125 °C. The figures below are from ``python
+benches/studies/amplifier_topology.py --cases
+tt:27,tt:-40,tt:125,ss:-40,ss:125,ff:-40,ff:125,sf:-40,sf:125,fs:-40,fs:125`` on commit dc3ddf3,
+where the study and the reference are those of the study's last commit, 7773c4b. The attempts, in
+order:
 
-#. **The paper's load** (diode and cross-coupled inverters, inner at 0.9 of outer): gain 0.2 at tt.
-   To set the common mode, the diodes must carry the difference between the two tail currents,
-   and that conductance takes the gain.
+#. **The paper's load** (diode and cross-coupled inverters, inner at 0.9 of outer): gain 0.2 at
+   ``tt`` and 27 °C. To set the common mode, the diodes must carry the difference between the two
+   tail currents, and that conductance takes the gain. Two more variants keep this load, one with
+   weaker devices (0.15/40 µm, inner at 0.97) and one beside PMOS feedback halves. They reached at
+   most 28.4 dB at -40 °C and under 10 dB at 125 °C.
 #. **Common-mode feedback, single stage.** PMOS halves on the outputs gave 31.5 dB. A loop on an
    HV NMOS tail (``common_mode_loop``) held the outputs near ``vref`` but gave 21.9 dB to 37.0 dB.
    The LV NMOS input's g_m/g_ds of 23 to 89 sets the gain near 35 dB.
 #. **Self-cascoded NMOS inputs** (0.15/64 µm, upper device 40 times wider): 51 dB to 60 dB at every
-   cold corner and at ``ss`` and 125 °C, but 42.3 dB (``ff``), 48.2 dB (``sf``) and 40.5 dB
-   (``fs``) at 125 °C. An operating point at ``fs`` and 125 °C, run by hand and not kept, showed the
-   upper device out of saturation there. A search by hand over lengths,
-   ratios, tail currents and the loop's level, not kept as a script, gained about 1 dB at the
-   worst corner.
+   cold corner and at ``ss`` and 125 °C, but 49.2 dB (``tt``), 42.3 dB (``ff``), 48.2 dB (``sf``)
+   and 40.5 dB (``fs``) at 125 °C. An operating point of the study's deck at ``fs`` and 125 °C (a
+   scratch run on commit dc3ddf3, not kept) puts the upper device out of saturation there, with a
+   V_DS of 0.12 V against its V_DS,sat of 0.14 V. A search by hand over lengths, ratios, tail
+   currents and the loop's level was not kept, and it did not bring the worst corner to 50 dB.
 
 A single inverter stage does not reach 50 dB at 125 °C in the fast corners on a 1.05 V rail. So
 the design was given a second stage. A first trial with a common-source second stage needed the
-first stage's output level at that stage's V_GS. In scratch sweeps (not kept) that level was
-0.1 V to 0.33 V for an LV NMOS stage, below what the NMOS inputs need. A PMOS stage left the PMOS tail in triode at -40 °C. The
-differential second stage takes the first stage at whatever level the loop holds.
+first stage's output level at that stage's V_GS. For an LV NMOS stage that level lay below what
+the NMOS inputs need, and a PMOS stage left the PMOS tail in triode at -40 °C (scratch sweeps, not
+kept). The differential second stage takes the first stage at whatever level the loop holds.
 
 The adaptive bias was first a follower on the lower of the two first-stage outputs. In scratch
-sweeps (not kept) it latched at -40 °C with both outputs low and the booster on, so it was replaced by the sensing pair.
+sweeps (not kept) it latched at -40 °C with both outputs low and the booster on, so it was replaced
+by the sensing pair.
 
 Layout
 ------
@@ -295,13 +334,19 @@ stand side by side in one row, in the netlist's order, so each matched pair (``m
 group upright when its gates are longer than 12 µm, and mirrors no device. PMOS rows share one
 n-well for each well net, with its taps. The input PMOS have theirs on ``sp``. NMOS rows lie
 between substrate tie strips, and the pins are on metal. The area is 3627 µm² (the sign-off's
-``amplifier.area_um2``), against 345 µm² of gate area. DRC, LVS and extraction pass in the
-sign-off run above.
+``amplifier.area_um2``), against 345 µm² of gate area (``gate_area_um2`` in ``sizes.toml``). DRC,
+LVS and extraction pass in the sign-off run of `Results`_.
 
 What is not done
 ----------------
 
-- The 300-sample figures are of the extracted cell at ``tt`` and 27 °C. No Monte Carlo run was made
-  at the other processes.
-- The transient behaviour (slewing, settling after a step) is not run. The boost is a DC figure.
-- The phase and the compensation are left to the regulator issue (R9).
+- No Monte Carlo run was made at the other processes.
+- The transient behaviour (slewing, settling after a step) is not run by our benches. The boost is
+  a DC figure.
+- The design review's stand-in loop (Review of the amplifier and the loop) found that the loop
+  around this amplifier does not close. Its slow nodes lie under the unity-gain frequency, and a
+  capacitor from ``vout`` to ``comp`` moved the phase margin by under 5°. With ``vx`` held off
+  balance, ``vref`` oscillated through the amplifier's inputs, which the ``amp`` bench cannot see
+  with ``vx`` at balance. In a 20 mV step the adaptive bias raised the tails only after the sink
+  had settled. The compensation, the off-balance case and the load step are left to the open issue
+  "The regulator loop at schematic level", which keeps this amplifier or replaces it.
