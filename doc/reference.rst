@@ -23,24 +23,28 @@ port         direction  notes
 Circuit
 -------
 
-A self-biased source sets one unit current I, about 20 nA at 27 °C, and HV PMOS mirrors copy it
-into every branch. The CTAT node ``b`` and ``vref`` then follow from four gate-source voltages::
+A self-biased source sets one unit current I, about 17 nA at 27 °C, and HV PMOS mirrors copy it
+into every branch. A 0.3/20 µm LV NMOS tail on ``nbias`` with its drain at 0.5 V carries 15 nA to
+18 nA over the five processes at 27 °C (an operating point of the schematic, a scratch run on
+commit dc3ddf3 that was not kept). The CTAT node ``b`` and ``vref`` then follow from four
+gate-source voltages::
 
     b = |V_GS(mh)| - |V_GS(ml)|,   vref = b + |V_GS(mf)| - |V_GS(mr)|
 
 ``mh`` is an ``sg13_hv_pmos`` with its gate and drain on ``vss`` and its source on node ``a``,
 ``ml`` an ``sg13_lv_pmos`` from ``a`` down to ``b``. The HV threshold falls by about 0.54 mV/K
-more than the LV one, so ``b`` falls with temperature. ``mf`` is a follower from ``b`` up to node
-``c``, and K units ``mr`` lead from ``c`` down to ``vref``. All four have their n-wells on their
-sources. ``mf`` runs at K = 18 times the current density of ``mr`` and ``mh`` at K' = 18 times
-that of ``ml``, and the PTAT term n U_T ln K cancels the CTAT slope. The sizing chooses K and K'
-(below).
+more than the LV one (the survey in `Sizing`_), so ``b`` falls with temperature. ``mf`` is a
+follower from ``b`` up to node ``c``, and K units ``mr`` lead from ``c`` down to ``vref``. All
+four have their n-wells on their sources. ``mf`` runs at K = 18 times the current density of
+``mr`` and ``mh`` at K' = 18 times that of ``ml``, and the PTAT term n U_T ln K cancels the CTAT
+slope. The sizing chooses K and K' (below).
 
 ``ml`` and ``mr`` are the sparse devices of their pairs. As plain diodes they would have only
 their own V_GS across them, which falls under 4 U_T at 125 °C in the fast PMOS corners. Each
 therefore feeds an HV NMOS sink, and an LV PMOS follower (``mxl``, ``mxr``) from that sink node
 drives its gate. The loop holds the device at the sink's current with its drain well below its
-gate, so every pair device keeps at least 1.3 times 4 U_T at every corner.
+gate, so every pair device keeps at least 1.3 times 4 U_T at every corner (``least_vds_margin``
+in ``sizes.toml``).
 
 The bias source is a pair of HV NMOS (``mb3`` and four units ``mb4``) over the resistor ``mres``,
 four LV NMOS of 0.15/21 µm in series with their gates on ``c``. ``mb4``'s source sits U_T ln 4
@@ -51,13 +55,15 @@ pulls node ``q`` up, and the HV NMOS ``msk`` then pulls ``pbias`` down. Four det
 ``msd``, mirrors of the loop's diode ``mb3``, hold ``q`` low once the source runs, so ``msk`` sits
 at V_GS of a few millivolts and carries picoamperes. No node is biased by leakage.
 
-The sinks are HV NMOS (4/4 µm) because the LV NMOS leaks and its current moves by 20 % to 40 %
-per volt of V_DS in weak inversion. The mirrors are HV PMOS for the same reason. The whole cell
-runs from ``vf``, behind an RC filter of an LV PMOS in triode (0.5/2 µm, gate on ``vss``) and
-three HV NMOS capacitors of 6/6 µm. Without it, the rail's ripple reaches the start-up node ``q``
-and the loop node ``nl`` through drain capacitances and is rectified there. Exploration runs before
-the sizing code showed shifts of the mean of ``vref`` over the row's 0.3 mV; their scripts were not
-kept, so no figure is given. With the filter, ``refripple`` gives under 1 µV (results below).
+The sinks are HV NMOS (4/4 µm) because the LV NMOS leaks and its current moves strongly with V_DS in
+weak inversion. A 4/4 µm LV NMOS mirrored from a diode at 20 nA gains 58 % to 64 % of its current
+per volt from 0.3 V to 1.05 V at 27 °C over the five processes (a scratch run on commit dc3ddf3, not
+kept). The mirrors are HV PMOS for the same reason. The whole cell runs from ``vf``, behind an RC
+filter of an LV PMOS in triode (0.5/2 µm, gate on ``vss``) and three HV NMOS capacitors of 6/6 µm.
+Without it, the rail's ripple reaches the start-up node ``q`` and the loop node ``nl`` through drain
+capacitances and is rectified there. Exploration runs before the sizing code showed shifts of the
+mean of ``vref`` over the row's 0.3 mV; their scripts were not kept, so no figure is given. With the
+filter, ``refripple`` gives under 1 µV (results below).
 
 The averaging capacitors ``mab`` (two units, ``vref`` to ``b``) and ``mac`` (one unit, ``vref`` to
 ``c``) are LV PMOS of 2/2 µm in the ratio that puts the capacitive average of ``b`` and ``c`` at
@@ -76,9 +82,10 @@ the sign-off's benches), ``solve.py`` (survey, grid, choice and checks) and ``cr
 #. A survey measures each of the four flavours as a diode of W/L = 1 at 30 nA over -40 °C to
    125 °C at the five corners, and takes the pair whose level moves least over the corners among
    those that fall by at least 0.25 mV/K at every corner. The table below is the ``[design]``
-   table of the committed ``sizes.toml``. The two NMOS flavours differ by too little, and each
-   NMOS-PMOS pair moves by about 100 mV over the corners, so the survey takes HV PMOS against LV
-   PMOS, which is the pair the circuit is built on. The sizing fails when the two disagree.
+   table of the committed ``sizes.toml``, which ``make sizing-reference`` wrote on commit
+   ``e13b6ce``. The two NMOS flavours differ by too little, and each NMOS-PMOS pair moves by about
+   100 mV over the corners, so the survey takes HV PMOS against LV PMOS, which is the pair the
+   circuit is built on. The sizing fails when the two disagree.
 
    =========================  ==========  ===========  ===========  ============
    pair                       level mV    spread mV    slope µV/K   spread µV/K
@@ -106,12 +113,13 @@ the sign-off's benches), ``solve.py`` (survey, grid, choice and checks) and ``cr
    40 ppm/°C.
 
 The chosen sizing is K = 18 (nine ``mr`` units) and K' = 18 (``mh`` 1/9 µm). Its schematic figures
-are in the ``[design]`` table of ``sizes.toml``: at the corners they agree with the extracted
-figures below except settling, which the layout's capacitance lengthens by 24 % to 34 %. Over the
-sizing's 100 schematic samples the TC has a mean of 37.9 ppm/°C and a sigma of 20.1 ppm/°C (worst
-99.8, mean plus 4 sigma 118.4), and ``vref`` a sigma of 11.7 mV. Over the corners ``vref`` spreads
-by 8.0 mV. The samples follow the order of the devices in the netlist: the same seeds gave a
-sigma of 20.6 ppm/°C before the mirror's units were regrouped for the layout.
+are in the ``[design]`` table of the same ``sizes.toml``. At the corners they agree with the
+extracted figures of `Results`_ except settling, which the layout's capacitance lengthens by 24 % to
+33 %. Over the sizing's 100 schematic samples the TC has a mean of 37.9 ppm/°C and a sigma of 20.1
+ppm/°C (worst 99.8, mean plus 4 sigma 118.4), and ``vref`` a sigma of 11.7 mV. Over the corners
+``vref`` spreads by 8.0 mV. The samples follow the order of the devices in the netlist. The same
+seeds gave a sigma of 20.6 ppm/°C before the mirror's units were regrouped for the layout
+(``sizes.toml`` as ``make sizing-reference`` wrote it on commit ``716616f``).
 
 Benches
 -------
@@ -156,10 +164,11 @@ corner             vref      TC ppm/°C   drift mV  settle µs  rail mV/V  rippl
 limit                        150         3.2       20         10         300        2
 =================  ========  ==========  ========  =========  =========  =========  ============
 
-The supply current is 142 nA to 172 nA at 27 °C and 87 nA to 117 nA at 125 °C, so the stretch row
-``reference_current`` (100 nA) is missed. The K = 1 fault was caught by ``spec:reference_tc`` at
-868.7 ppm/°C (``ss_low_hot``) in the same run. The 40 samples of that run gave TC 96.8 ppm/°C at
-worst, settling 11.2 µs at worst, and 36 of them miss ``reference_drift_mc`` (worst 9.18 mV).
+In that run the supply current is 142 nA to 172 nA at 27 °C and 87 nA to 117 nA at 125 °C, so the
+stretch row ``reference_current`` (100 nA) is missed. The K = 1 fault was caught by
+``spec:reference_tc`` at 868.7 ppm/°C (``ss_low_hot``) in the same run. The 40 samples of that run
+gave TC 96.8 ppm/°C at worst, settling 11.2 µs at worst, and 36 of them miss ``reference_drift_mc``
+(worst 9.18 mV).
 
 300 samples, ``signoff sim signoff/regulator.toml reftemp --samples 300`` on commit ``e13b6ce``
 (extracted, ``tt``), read by ``benches/studies/reference_results.py``:
@@ -200,7 +209,9 @@ channel, substrate tie strips, gates over 12 µm upright). It is clean in the si
 and extraction (run above) and takes 4270 µm², against the aim of 1500 µm². The device cells
 alone take 1533 µm² and the taps 249 µm², so the aim cannot be met at these device sizes; the
 HV PMOS mirror units (6/1.5 µm), the HV NMOS sinks and loop pair (4/4 µm) and the three 6/6 µm
-filter capacitors take most of it.
+filter capacitors take most of it. The device and tap areas are the bounding boxes of the top
+cell's instances, summed over the layout built on commit dc3ddf3 (a KLayout scratch script, not
+kept).
 
 Each group of the circuit stands in its own rows, and every device of a group has one
 orientation, so units of one mirror (same model, size and gate) never differ in orientation
@@ -225,13 +236,15 @@ to 52 µV/K, and the one that moves least (HV NMOS against LV PMOS) spreads its 
 which would take ``vref`` under 0.35 V at ``fs_high_hot``.
 
 The attempts at the row, each with what changed and what it gave (worst corner, at ``vout``). The
-last three are ``benches/studies/reference_drift_attempts.py``, which runs the sizing's grid and
-choice for each variant, schematic, on commit ``6a5cac9``:
+first is the design review's figure for the first design (`First design`_). The last three are
+``python benches/studies/reference_drift_attempts.py``, which runs the sizing's grid and choice for
+each variant, schematic, on commit ``6a5cac9``:
 
 ===================  ===============================================  ================================
 attempt              change                                           worst drift at ``vout``
 ===================  ===============================================  ================================
-first design         NMOS pair on ``vin_low``, leakage bias           11 mV at ``fs_high_hot`` (R28)
+first design         NMOS pair on ``vin_low``, leakage bias           11 mV at ``fs_high_hot``
+                                                                      (design review)
 rework (committed)   PMOS pair of the survey, self-biased source,     6.62 mV at ``ss_low_hot``
                      drift as the grid's objective; K = 18, K' = 18
 larger mirrors       mirror units 8/2 µm instead of 6/1.5 µm          6.81 mV at ``sf_low_cold``
@@ -260,12 +273,14 @@ First design
 
 The first reference ran from ``vin_low`` and biased its CTAT branch with the leakage of an
 ``sg13_lv_nmos`` at V_GS = 0 feeding a diode-connected ``sg13_hv_nmos``. It passed
-``reference_tc`` after extraction (48 to 91 ppm/°C on commit ``8316170``), but simulated alone at
-each corner's own temperature it could not serve the regulator (design review, Review of the
-first reference). The leakage fell to 0.39 pA at ``sf_low_cold``, so ``vref`` needed 2.2 ms at
-``tt`` and 0.26 s at ``sf_low_cold`` to settle to 1 mV after its rail ramped up (R26). On
-``vin_low`` it moved by up to 53 mV/V of the rail at -40 °C and its mean shifted by up to 10 mV
-under the rail's ripple (R27). It drifted 11 mV at ``vout`` from its 27 °C value at
-``fs_high_hot`` (R28), and 300 samples of the extracted cell reached 167 ppm/°C (R29). The rework
-keeps its parts and replaces the leakage bias by the self-biased source, the rail by ``vout`` and
-the NMOS pair by the PMOS pair of the survey.
+``reference_tc`` after extraction (48 to 91 ppm/°C in ``signoff run signoff/regulator.toml`` on
+commit ``8316170``, the first design's last commit), but simulated alone at each corner's own
+temperature it could not serve the regulator. The figures that follow are the design review's
+(Review of the first reference), from its own runs, which are not kept in this repository. The
+leakage fell to 0.39 pA at ``sf_low_cold``, so ``vref`` needed 2.2 ms at ``tt`` and 0.26 s at
+``sf_low_cold`` to settle to 1 mV after its rail ramped up. On ``vin_low`` it moved by up to
+53 mV/V of the rail at -40 °C and its mean shifted by up to 10 mV under the rail's ripple. It
+drifted 11 mV at ``vout`` from its 27 °C value at ``fs_high_hot``, and 300 samples of the extracted
+cell reached 167 ppm/°C (``signoff sim signoff/regulator.toml reftemp --samples 300`` on commit
+``8316170`` would repeat that draw). The rework keeps its parts and replaces the leakage bias by
+the self-biased source, the rail by ``vout`` and the NMOS pair by the PMOS pair of the survey.
