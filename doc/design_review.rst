@@ -1,11 +1,13 @@
 Design review
 =============
 
-The reviews of the regulator plan, before any design work and after the first reference, and the
-review of the first reference itself raised the findings below. Each has a row with its failing
-case, severity, fix, and the test or run that covers it. Where the block
-is not built yet, the row names the block that will cover it, and its specification rows stay
-in ``signoff/pending``.
+The reviews of the regulator plan, before any design work and after the first reference, the
+review of the first reference itself and the review of the amplifier and the loop raised the
+findings below. Each has a row with its failing case, severity, fix, and the test or run that
+covers it. Where the block is not built yet, the row names the block or the open issue that will
+cover it, and its specification rows stay in ``signoff/pending``. Unless a row names its own run,
+the failing cases quote the reviews' figures, from runs that the design review describes and this
+repository does not keep.
 
 Findings of the plan's review
 -----------------------------
@@ -72,9 +74,10 @@ Findings of the plan's review
      - Pole-splitting compensation sized at that load.
      - The amplifier has the port ``comp``, the ``vref`` inverter's output, for the capacitor from
        ``vout``; the path from ``comp`` to ``vout`` inverts. The ``amp`` bench prints the
-       amplifier's own UGF with 1 pF on ``comp`` (1.30 MHz to 1.55 MHz, extracted, commit
-       ``2af39cd``), with no row. The capacitor and ``phase_margin`` wait for the regulator issue
-       (pending).
+       amplifier's own UGF with 1 pF on ``comp`` (1.30 MHz to 1.55 MHz, extracted, ``signoff run
+       signoff/regulator.toml`` on commit ``2af39cd``), with no row. In the review of the amplifier
+       such a capacitor moved the stand-in loop's margin by under 5° (R34), so the compensation and
+       ``phase_margin`` (pending) pass to the issue "The regulator loop at schematic level".
    * - R10
      - The ripple window ends before the loop settles.
      - medium
@@ -133,8 +136,9 @@ Findings of the plan's review
        corner, extracted, find every sink current; the 2 µA point lies 6.7 µV to 7.6 µV from
        ``vref`` at 27 °C.
        ``amplifier_sense`` also holds the sink on and off on either side over ±60 mV. On a 0.95 V
-       rail at ``ss`` and -40 °C the sink droops to about 3.5 µA far below the 4 µA point, a listed
-       crossing miss (the amplifier's design notes, section Crossings).
+       rail at ``ss`` and -40 °C the output turns back, and the sink carries about 20 µA with
+       ``vx`` 9 mV to 15 mV above ``vref``, a crossing miss named in the crossings row of
+       ``signoff/pending`` (R41, and the amplifier's design notes, section Crossings).
    * - R19
      - The over-voltage path must be fast.
      - medium
@@ -181,8 +185,9 @@ in the reason of the pending row that the block will close.
      - The ``dc`` bench holds the trimmed code and includes 5 µA and 100 µA loads in
        ``vout_min_v`` and ``vout_max_v``; the amplifier's DC gain target is 50 dB.
      - ``amplifier_gain`` (at least 50 dB at 0.2 µA, 2 µA and 4 µA of sink, -40 °C to 125 °C),
-       extracted, commit ``2af39cd``: 52.7 dB at worst (``ff_high_cold`` at 125 °C, 0.2 µA), 62.1
-       dB to 77.2 dB elsewhere at 125 °C and above 80 dB when cold. ``vout_low`` and
+       extracted, ``signoff run signoff/regulator.toml`` on commit ``2af39cd``: 52.7 dB at worst
+       (``ff_high_cold`` at 125 °C, 0.2 µA), 62.1 dB to 77.2 dB elsewhere at 125 °C and above
+       80 dB when cold. ``vout_low`` and
        ``vout_high`` wait for the regulator issue (pending).
    * - R23
      - A probe in series with the one ``vout`` port of the extracted regulator measures an
@@ -214,10 +219,13 @@ Review of the first reference
 The first reference was simulated alone at each corner's own temperature, and its code and tests
 were read. R26 to R30 are answered by the reference rework. Its figures below are from
 ``signoff run signoff/regulator.toml`` on commit ``e13b6ce`` (extracted, every corner at its own
-temperature, 40 samples) and from 300 samples of ``signoff sim signoff/regulator.toml reftemp
---samples 300`` on the same commit. R31 to R33 are answered by the repairs below, and the figures of the
-first reference in the sign-off report did not change with them (the same seven figures in
-``report.json`` before and after, and the same 60 values in ``spec/values.csv``).
+temperature, 40 samples), from 300 samples of ``signoff sim signoff/regulator.toml reftemp
+--samples 300`` on the same commit, and from the committed ``sizes.toml`` that ``make
+sizing-reference`` wrote on that commit. R31 to R33 are answered by the repairs below, and the
+figures of the first reference in the sign-off report did not change with them (the same seven
+figures in ``report.json`` before and after, and the same 60 values in ``spec/values.csv``). Those
+two sign-off runs were not kept. ``signoff run signoff/regulator.toml`` on commits ``3744963`` and
+``fa02156``, before and after the repairs, would repeat them.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +254,8 @@ first reference in the sign-off report did not change with them (the same seven 
      - ``reference_rail`` (at most 10 mV/V from 0.95 V to 1.15 V at -40 °C, 27 °C and 125 °C):
        2.4 to 6.5 mV/V; ``reference_ripple`` (at most 0.3 mV): 0.1 µV to 0.8 µV at the bench's
        50 ps step. The amplifier's offset moves 0.1 µV/V to 4.9 µV/V over the same rail range,
-       as the ``amp`` bench prints without a row (extracted, commit ``2af39cd``).
+       as the ``amp`` bench prints without a row (extracted, ``signoff run
+       signoff/regulator.toml`` on commit ``2af39cd``).
    * - R28
      - ``vref`` moves 1.67 mV from its 27 °C value at ``fs_high_hot``, about 11 mV at ``vout``
        against the 3.2 mV budget term.
@@ -300,11 +309,11 @@ first reference in the sign-off report did not change with them (the same seven 
        range.
      - ``tests/test_spice.py`` (``test_hung_run_becomes_an_error``, a 10 ms transient at a 1 ps
        step against a 1 s time-out), ``tests/test_reference_solve.py``, ``tests/test_measure.py``,
-       ``tests/test_fit.py``, ``tests/test_kit.py``, ``tests/test_layout_*.py``. The spice tests
-       were run once with ``PDK_ROOT`` unset (8 failed, each on ``PDK_ROOT is not set``; the
-       thread-limit test passed, since that check comes first) and once with ngspice off the
-       path (7 failed, each on ``ngspice not found on PATH``; the thread-limit and kit tests
-       passed).
+       ``tests/test_fit.py``, ``tests/test_kit.py``, ``tests/test_layout_*.py``. On commit
+       ``dc3ddf3``, ``env -u PDK_ROOT .venv/bin/pytest tests/test_spice.py`` failed 8 of its 16
+       cases, each on ``PDK_ROOT is not set`` (the thread-limit test passed, since that check
+       comes first). The same with ngspice off ``PATH`` failed 7, each on ``ngspice not found on
+       PATH``, and the thread-limit and kit tests passed.
    * - R33
      - Five ``reference_*`` modules sat in the library package, corners were copied into code,
        and the generic writers imported the reference's sizing.
@@ -316,6 +325,146 @@ first reference in the sign-off report did not change with them (the same seven 
        0.295 µm and 0.30 µm), ``tests/test_spec.py``, ``tests/test_netlist.py``; ``.ci/run``
        regenerates the files of every block in ``CELLS`` and compares them with the committed
        ones.
+
+Review of the amplifier and the loop
+------------------------------------
+
+The third review read the reworked reference and the first amplifier, drew 150 new Monte Carlo
+samples of both extracted cells with another seed, and built a stand-in loop around the two
+signed-off cells. That loop held the signed-off reference and amplifier, a 1/4 µm LV NMOS sink, a
+2/0.45 µm HV PMOS diode mirrored 25 times into the pass device, a 2 MΩ divider, 4 pF and a
+current-sink load. Most of the findings are left to open issues, cited below by the head of their
+titles: "The regulator loop at schematic level" (the loop issue), "Driver and pass device to a
+signed-off layout" (the driver issue) and "The trim budget" (the trim budget issue). Their new rows
+(``loop_gain_margin``, ``amplifier_kickback``, ``load_step_settle``, ``dip_recovery`` and
+``reference_sigma``) are on the locked pending list and enter the specification with their issues.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R34
+     - The stand-in loop, broken at the sink's gate by voltage and current injection, had phase
+       margins of -114° (``tt``, 5 µA) to -14° (``ss`` and 125 °C, 100 µA) under 87 dB to 117 dB
+       of loop gain. Four or five poles lie between 15 kHz and 40 kHz, and capacitors of 0.5 pF to
+       5 pF from ``vout`` to ``comp`` moved the margin by under 5°.
+     - high
+     - The loop is designed as one piece at schematic level before the driver is laid out, with
+       one dominant pole and every nanoampere node either dominant or made fast. The paper's
+       single-stage amplifier is its first recorded attempt.
+     - The loop issue: ``phase_margin`` (pending) and ``loop_gain_margin`` at 5 µA and 100 µA,
+       resistive and sink, at every corner on the regulator's schematic, and a pole table in the
+       loop's notes. Nothing in the repository covers it yet.
+   * - R35
+     - With the probe at ``vx`` the loop gain came out inverted (-224 at DC) at both loads and
+       every capacitor. ``vout`` also feeds the reference and the amplifier, and the loop through
+       their supplies, which that probe leaves closed, has a gain above 1.
+     - high
+     - The regulator has an output port ``vout`` and a sense port ``vsense`` that feeds everything
+       else, joined at the load, and the ``loop`` bench probes that joint.
+     - The loop issue: the ``loop`` bench, and a test that its loop gain at DC and its phase margin
+       agree with a break at the sink's gate on the schematic at ``tt`` and 5 µA (same sign,
+       within 3 dB and 5°). Not covered yet.
+   * - R36
+     - At ``tt`` on a 1.05 V rail, with ``vx`` held 10 % below ``vref``, ``vref`` oscillated at
+       3.9 MHz between 0.49 V and 0.62 V through the amplifier's input devices on ``vref``. It
+       also appears in a 20 mV down step. The ``amp`` bench ties ``vx`` to balance and cannot see
+       it.
+     - high
+     - The amplifier's bench holds ``vx`` 100 mV off balance on either side with the reference in
+       place, and ``vref`` may move by at most 1 mV.
+     - The loop issue: ``amplifier_kickback`` on the amplifier that the loop keeps, at -40 °C,
+       27 °C and 125 °C. Not covered yet.
+   * - R37
+     - In a ±20 mV step of ``vx`` the sink settled in 0.2 µs to 1.9 µs, and the tails doubled only
+       10 µs to 21 µs later. The second stage's tail, which slews ``gate``, is never raised.
+     - medium
+     - The loop's load step bounds what a user sees.
+     - The loop issue: ``load_step_settle``, ``vout`` back within 2 % of its final value 50 µs
+       after each 1 µs edge of a step from 5 µA to 100 µA and back. The bench prints the peak
+       excursion for the datasheet, without a row. If the step collapses ``vout`` before soft
+       start exists, the row passes to the driver issue. Not covered yet.
+   * - R38
+     - Without its start-up helper the stand-in loop fell to 0 V and stayed there, and on a 0.6 V
+       rail the reference took 69 µs (``tt``) to 391 µs (``sf``, -40 °C) to start.
+     - high
+     - Soft start acts whenever ``vsense`` or ``vref`` is out of range and holds ``vout`` near
+       0.95 V until the loop takes over.
+     - The driver issue: the ``startup`` bench drops ``vin_high`` to 0.9 V for 10 µs after the
+       regulator has settled, and ``dip_recovery`` needs ``vout`` back within 2 % of 1.05 V
+       50 µs after ``vin_high`` returns. Not covered yet.
+   * - R39
+     - 150 new samples gave a ``vref`` sigma of 13.2 mV (11.7 mV over the 300 samples of the
+       reference's notes) and an offset sigma of 2.14 mV. At a gain of 1.96 the untrimmed
+       ``vout`` sigma is about 26 mV, and the corner spread plus 4 sigma on either side is about
+       226 mV, against 195 mV for fifteen steps of 13 mV.
+     - high
+     - The reference's pairs grow until the ``vref`` sigma is at most 9 mV.
+     - The trim budget issue: ``reference_sigma`` over the 40 samples, and a budget script under
+       ``benches/studies/`` that fails, naming the term, when the span needs a step over 13 mV or
+       the budget does not close. Not covered yet.
+   * - R40
+     - At its ZTC density the LV NMOS diode needs 0.430 V (``ff``) to 0.515 V (``ss``) at 27 °C
+       of the 0.515 V between ``vout`` and ``vx``, and its 85 mV corner spread would add to the
+       trim's span.
+     - high
+     - The upper resistor is a MOS resistor of the same isolated device as R2. The diode stays
+       listed as a named part not built, and the placements tried are recorded as attempts.
+     - ``cuecells:part:divider_diode`` in ``signoff/pending``, whose reason gives the diode's
+       headroom. The divider's notes with the placements tried come with the divider (the plan's
+       build step Divider with trim), for which no issue is open yet.
+   * - R41
+     - In the crossings deck at ``ss``, 0.95 V and -40 °C, ``gate`` returns to 0.92 V (sink about
+       22 µA) with ``vx`` 9 mV to 15 mV above ``vref``, where the sink must be off. The pending
+       row blamed a droop of the sink below the full-load point instead.
+     - medium
+     - The kept amplifier's sense figure is judged at the crossings, and its notes and the pending
+       row state the cause that the run shows.
+     - The amplifier's design notes (section Crossings) and the reason of
+       ``cuecells:study:crossings`` in ``signoff/pending`` give the cause, from ``python -m
+       cuecells.blocks.amplifier.crossings --jobs 2`` on commit ``dc3ddf3`` and a sweep of its
+       ``ss`` deck on 0.95 V at -40 °C. From 9 mV to 15 mV above ``vref``, ``gate`` sits at
+       0.88 V to 0.93 V and the sink carries 19.8 µA to 23.4 µA, and below the crossings the sink
+       carries 21 µA to 24 µA, so it does not droop. The loop issue judges ``amplifier_sense`` at
+       the crossings on the amplifier that it keeps.
+   * - R42
+     - The reworked reference's sizing picks K and K' from a 25-point ngspice grid alone.
+       ``cuecells/fit.py`` is imported by its test and nothing else, so sizing from the
+       subthreshold relations, the statement of work's first deliverable, is no longer done.
+     - high
+     - The fitted laws solve K and K' first, the grid is placed around that solution, and the
+       report prints the solved and the chosen values with the predicted and simulated TC.
+     - ``tests/test_reference_laws.py``, which moves a fitted threshold slope and checks that the
+       solved K moves the way the PTAT relation says, and the reference's sizing report from
+       ``cuecells/blocks/reference/laws.py``, which prints the solved and the chosen K and K' and
+       the predicted and simulated TC per corner. Both come with the repairs of this review.
+   * - R43
+     - Mutations that passed the whole suite. The ``amp`` bench's boost picker took the last
+       temperature and its current picker kept the first value (four crossings misses vanish).
+       The gain formula was halved in the bench, which the hand check cannot see because it
+       builds its own copy of the measurement. The settling time was doubled at bench level, and
+       the hand check accepts ratios from 0.5 to 2.0. The amplifier sizing's margin, goal and
+       width search were changed. A bound spelled ``maximum`` in ``spec.Target`` was judged as a
+       minimum.
+     - medium
+     - Pickers computed in Python from the figures the deck prints and tested on unequal values in
+       both orders, hand checks run through the bench with a band that a factor of 2 leaves, a
+       made-up-runs fixture for the amplifier sizing, and a garbled bound that raises.
+     - The reference's settling: ``tests/test_reference_settle_estimate.py``, with a band that a
+       doubled or halved settling time leaves and a test that doubles the bench's figure. The
+       bound: ``tests/test_spec.py``, where a bound that is neither ``min`` nor ``max`` raises.
+       Both come with the repairs of this review. The amplifier's parts are left to the loop
+       issue, on the amplifier that it keeps: the pickers (least gain, least boost, largest
+       current) taken in Python from the figures the deck prints per current and temperature and
+       tested on unequal values in both orders, the gain hand check run through the bench, the
+       sizing's made-up-runs fixture for its margin, goal and width search, and a case just past
+       each threshold of the sense figure. Until then those mutations of the amplifier's bench
+       and sizing still pass the suite.
 
 CI time
 -------
