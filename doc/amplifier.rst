@@ -11,7 +11,10 @@ NMOS sink. It runs on ``vout`` (1.05 V) and takes every bias from the reference'
 - **Common-mode loop.** Nothing in the core sets the level of the two outputs, so a loop does. Two
   halves gated by ``comp`` and ``xo``, against two devices gated by ``vref``, share a loop current
   on ``cs``. The halves' share is mirrored (``cd`` to ``cn``) into the HV NMOS mirror that forms the
-  whole NMOS tail, so the outputs settle a few tens of millivolts below ``vref`` at every corner.
+  whole NMOS tail, so the outputs settle a few millivolts above ``vref``. At the 2 µA point their
+  mean lies 5.6 mV to 8.7 mV above ``vref`` over the five processes at -40 °C, 27 °C and 125 °C
+  (operating points of the schematic in the ``amp`` bench, a scratch run on commit dc3ddf3, not
+  kept).
 - **Second stage.** A PMOS pair on ``comp`` and ``xo``, with its tail on ``pbias`` and an HV NMOS
   mirror load. Its output is ``gate``, which falls when ``vx`` rises.
 - **Adaptive bias.** A sensing pair of its own on ``vref`` and ``vx`` gives branch currents ``qa``
@@ -202,8 +205,8 @@ fs_high_hot    1      0.020       0.289         12.50  7.6         3.2         1
 =============  =====  ==========  ============  =====  ==========  ==========  =======  =======
 
 The current is largest at -40 °C. At 125 °C it is 0.10 µA to 0.15 µA. The boost is least at
-125 °C, where the sensing pair splits its current only 3 to 1 for 50 mV, and at -40 °C it is 12.2
-to 26.5. The phase is that of the amplifier alone with 1 pF from ``comp`` to ground. Two poles lie
+125 °C, where the sensing pair splits its current only 3 to 1 for 50 mV (by hand, exp(50 mV /
+n U_T) with n about 1.3 and U_T = 34 mV), and at -40 °C it is 12.2 to 26.5. The phase is that of the amplifier alone with 1 pF from ``comp`` to ground. Two poles lie
 under the unity-gain frequency, so the amplifier alone is not stable with that load. No phase
 figure of the amplifier is a row, and the loop's compensation is open (`What is not done`_).
 
@@ -272,8 +275,9 @@ Every case holds the gain, the drift and the current. On the 0.95 V rail the boo
 The crossings row of ``signoff/pending`` names them, but the rows ``amplifier_boost`` and
 ``amplifier_sense`` are not listed, so the command exits 1.
 
-- **Boost.** It falls at -40 °C (``ss`` 1.70, ``fs`` 2.54, ``tt`` 5.06), reaches 4.8 to 9.6 at
-  27 °C, and meets the row at 125 °C. At 0.95 V and cold there is no room for the boosted tails:
+- **Boost.** It falls at -40 °C (``ss`` 1.70, ``fs`` 2.54, ``tt`` 5.06, ``sf`` 9.59), reaches
+  4.8 to 9.6 at 27 °C (13.6 at ``sf``), and meets the row at 125 °C. The figures per temperature
+  are the ``boost_cold``, ``boost_room`` and ``boost_hot`` lines of each case's log. At 0.95 V and cold there is no room for the boosted tails:
   the PMOS inputs' V_SG and the NMOS inputs' V_GS together leave the tails too little voltage.
 - **Sense at ``ss``.** At -40 °C the output turns back. As ``vx`` rises through the crossings,
   ``gate`` falls to 0 V, but from 9 mV to 15 mV above ``vref`` it returns to 0.88 V to 0.93 V and

@@ -47,13 +47,14 @@ gate, so every pair device keeps at least 1.3 times 4 U_T at every corner (``lea
 in ``sizes.toml``).
 
 The bias source is a pair of HV NMOS (``mb3`` and four units ``mb4``) over the resistor ``mres``,
-four LV NMOS of 0.15/21 µm in series with their gates on ``c``. ``mb4``'s source sits U_T ln 4
-above ground, and the resistor sets the current. The HV NMOS ``mb5``, gated from ``c``, cascodes
-``mb4`` against the rail, whose swing would otherwise reach the loop through ``pbias``. The
-source has a zero-current state. The HV PMOS chain ``msp`` (four of 0.3/20 µm, gate on ``vss``)
-pulls node ``q`` up, and the HV NMOS ``msk`` then pulls ``pbias`` down. Four detector units
-``msd``, mirrors of the loop's diode ``mb3``, hold ``q`` low once the source runs, so ``msk`` sits
-at V_GS of a few millivolts and carries picoamperes. No node is biased by leakage.
+four LV NMOS of 0.15/21 µm in series with their gates on ``c``. ``mb4``'s source sits U_T ln 4 above
+ground, and the resistor sets the current. The HV NMOS ``mb5``, gated from ``c``, cascodes ``mb4``
+against the rail, whose swing would otherwise reach the loop through ``pbias``. The source has a
+zero-current state. The HV PMOS chain ``msp`` (four of 0.3/20 µm, gate on ``vss``) pulls node ``q``
+up, and the HV NMOS ``msk`` then pulls ``pbias`` down. Four detector units ``msd``, mirrors of the
+loop's diode ``mb3``, hold ``q`` low once the source runs, so ``msk`` sits at a V_GS of 3 mV to 22
+mV and carries at most 6 pA over the five processes from -40 °C to 125 °C (operating points of the
+schematic, a scratch run on commit dc3ddf3, not kept). No node is biased by leakage.
 
 The sinks are HV NMOS (4/4 µm) because the LV NMOS leaks and its current moves strongly with V_DS in
 weak inversion. A 4/4 µm LV NMOS mirrored from a diode at 20 nA gains 58 % to 64 % of its current
