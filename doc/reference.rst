@@ -97,10 +97,23 @@ the sign-off's benches), ``solve.py`` (survey, grid, choice and checks) and ``cr
    HV NMOS - LV PMOS          234.2       97.0         -220         33
    =========================  ==========  ===========  ===========  ============
 
-#. The sign-off's own bench ``benches/reftemp.sp`` runs over a grid of K (6 to 10 ``mr`` units)
-   and K' (``mh`` 8 µm to 12 µm long) at the five corners, each at its own temperature. Among the
-   sizings that keep every pair device at 4 U_T, the one with the smallest drift at its worst
-   corner is kept, then the smaller mean drift, then the earlier sizing.
+#. The subthreshold laws solve K and K' (``laws.py``). ``cuecells/fit.py`` fits its charge-based
+   law to ngspice gate sweeps of ``mh`` (HV PMOS 1/10 µm) and of the LV PMOS 2/1 µm unit that
+   ``ml``, ``mf`` and ``mr`` share, at each process over -40 °C to 125 °C. Bench runs of the base
+   sizing (eight ``mr`` units) with 0 V sources in the pair devices' drains give each device's
+   current and V_SD over temperature. They are made at five lengths of ``mh`` (3 µm to 20 µm),
+   because the resistor of the bias source takes its gate from ``c``, so the unit current follows
+   K'. The law of each device then gives its V_GS at its current less the leakage floor of its
+   sweeps, which counts for the sparse ``mr`` units at 125 °C, with V_SD held inside the fitted
+   0.08 V to 0.5 V. ``mh`` follows its length as W/L. K and K' are solved for
+   the least drift at the worst corner, on a grid of half units and half micrometres and then a
+   finer one.
+#. The sign-off's own bench ``benches/reftemp.sp`` runs over a grid around that solution, K in
+   steps of two (``mr`` units two either side) and ``mh`` 2 µm shorter to 2 µm longer in steps of
+   1 µm, at the five corners, each at its own temperature. Among the sizings that keep every pair
+   device at 4 U_T, the one with the smallest drift at its worst corner is kept, then the smaller
+   mean drift, then the earlier sizing. A sizing whose bench run fails is passed over and named in
+   the report.
 #. The chosen sizing is run again through ``benches/refripple.sp`` at the five corners and over
    100 Monte Carlo samples of the typical corner (schematic, seeds 1 to 100).
 #. Every target of the plan is judged on these runs: the rows ``reference_tc``,
