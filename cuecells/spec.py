@@ -26,6 +26,10 @@ class Target:
     bound: str               # "max" or "min"
     limit: float
 
+    def __post_init__(self):
+        if self.bound not in ("min", "max"):
+            raise SpecError(f"target {self.name}: a bound is min or max, not {self.bound!r}")
+
     def missed(self, value: float) -> bool:
         if not math.isfinite(value):
             return True

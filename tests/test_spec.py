@@ -28,6 +28,12 @@ def test_bad_limit_requests_fail(row, bound, message):
         spec.load().limit(row, bound)
 
 
+@pytest.mark.parametrize("bound", ["maximum", "Max", "", None])
+def test_target_with_a_garbled_bound_fails(bound):
+    with pytest.raises(spec.SpecError, match=f"target gain: a bound is min or max, not {bound!r}"):
+        spec.Target("gain", "amplifier_gain", bound, 50.0)
+
+
 def write(tmp_path, text):
     path = tmp_path / "project.toml"
     path.write_text(text)
