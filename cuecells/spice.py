@@ -1,4 +1,4 @@
-"""Batch ngspice runs for benches and sizing, and the one reader of their wrdata files.
+"""Batch ngspice runs for benches and sizing, and the readers of their wrdata files and printed values.
 
 Every deck runs in its own folder beside a copy of the kit's .spiceinit, with
 PDK set and one thread. A run fails loudly: a non-zero exit, an error line in
@@ -87,6 +87,24 @@ def read_rows(path) -> list[list[float]]:
     if not rows:
         raise SpiceError(f"output file empty: {path}")
     return rows
+
+
+def read_deck_value(path, name: str) -> float:
+    """The value of one `name = number` line that a deck wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"deck value file missing: {path}")
+    values = []
+    for line in path.read_text().splitlines():
+        key, sep, value = line.partition("=")
+        if sep and key.strip() == name:
+            try:
+                values.append(float(value))
+            except ValueError:
+                raise SpiceError(f"{path}: {name} is not a number: {value.strip()!r}") from None
+    if len(values) != 1:
+        raise SpiceError(f"{path}: expected one {name} line, found {len(values)}")
+    return values[0]
 
 
 def read_wrdata(path):

@@ -299,8 +299,9 @@ first reference in the sign-off report did not change with them (the same seven 
        own targets; ``run_deck`` has a 1800 s time-out; every interpolation raises outside its
        range.
      - ``tests/test_spice.py`` (``test_hung_run_becomes_an_error``, a 10 ms transient at a 1 ps
-       step against a 1 s time-out), ``tests/test_reference_solve.py``, ``tests/test_measure.py``,
-       ``tests/test_fit.py``, ``tests/test_kit.py``, ``tests/test_layout_*.py``. The spice tests
+       step against a 1 s time-out), ``tests/test_reference_solve.py``,
+       ``tests/test_reference_measure.py``, ``tests/test_fit.py``, ``tests/test_kit.py``,
+       ``tests/test_layout_*.py``. The spice tests
        were run once with ``PDK_ROOT`` unset (8 failed, each on ``PDK_ROOT is not set``; the
        thread-limit test passed, since that check comes first) and once with ngspice off the
        path (7 failed, each on ``ngspice not found on PATH``; the thread-limit and kit tests

@@ -123,11 +123,11 @@ on ``{vdd}``, and the sign-off runs them at each corner's own temperature.
 bench               what it runs
 ==================  ==============================================================================
 ``reftemp``         a 1 µs ramp of the rail from zero and 40 µs of transient (``settle_us``, found
-                    by ``python3 -m cuecells.measure reftemp`` against the DC value at the run's
-                    temperature); a temperature sweep from 125 °C to -40 °C (TC, drift, cold bias
-                    into a 0.3/20 µm LV NMOS tail on ``nbias``, supply current, and the DC value
-                    for the settling); rail sweeps from 1.15 V to 0.95 V at -40 °C, 27 °C and
-                    125 °C (rail sensitivity)
+                    by ``python3 -m cuecells.blocks.reference.measure reftemp`` against the DC
+                    value at the run's temperature); a temperature sweep from 125 °C to -40 °C
+                    (TC, drift, cold bias into a 0.3/20 µm LV NMOS tail on ``nbias``, supply
+                    current, and the DC value for the settling); rail sweeps from 1.15 V to
+                    0.95 V at -40 °C, 27 °C and 125 °C (rail sensitivity)
 ``refripple``       10 mV amplitude at 960 MHz on the rail for 3 µs at a 50 ps step; the shift of the
                     mean over the last microsecond from the DC value, printed only when it moved
                     by less than 0.03 mV from the microsecond before

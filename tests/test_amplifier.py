@@ -6,8 +6,7 @@ import pytest
 from cuecells import blocks, netlist
 from cuecells.blocks.amplifier import circuit, simulation, solve
 from cuecells.blocks.amplifier.circuit import AmplifierSizing
-from cuecells.measure import MeasureError
-from cuecells.spice import LOG_NAME
+from cuecells.spice import LOG_NAME, SpiceError
 
 NMOS = ("sg13_lv_nmos", "sg13_hv_nmos")
 PAIRS = (("mpa", "mpb"), ("mna", "mnb"), ("mqa", "mqb"), ("m2a", "m2b"))
@@ -197,21 +196,21 @@ def test_simulate_reads_every_printed_figure(printed):
 
 
 def test_simulate_without_a_printed_figure_fails(printed):
-    with pytest.raises(MeasureError, match="expected one boost line, found 0"):
+    with pytest.raises(SpiceError, match="expected one boost line, found 0"):
         printed({name: value for name, value in PRINTED.items() if name != "boost"})
 
 
 def test_simulate_with_a_garbled_figure_fails(printed):
-    with pytest.raises(MeasureError, match="boost is not a number: 'abc'"):
+    with pytest.raises(SpiceError, match="boost is not a number: 'abc'"):
         printed(dict(PRINTED, boost="abc"))
 
 
 def test_simulate_with_a_figure_printed_twice_fails(printed):
-    with pytest.raises(MeasureError, match="expected one boost line, found 2"):
+    with pytest.raises(SpiceError, match="expected one boost line, found 2"):
         printed(PRINTED, extra="boost = 3\n")
 
 
 def test_simulate_without_a_log_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(simulation, "run_many", lambda jobs, workers: [{} for _ in jobs])
-    with pytest.raises(MeasureError, match="deck value file missing"):
+    with pytest.raises(SpiceError, match="deck value file missing"):
         simulation.simulate(AmplifierSizing(), tmp_path, 1, {"tt": simulation.Case("tt")})

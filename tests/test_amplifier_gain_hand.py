@@ -17,8 +17,8 @@ loads no node that moves and is left out. With the bench's gain taken as -d gate
 
 import pytest
 
-from cuecells import blocks, measure
-from cuecells.spice import LOG_NAME, run_deck
+from cuecells import blocks
+from cuecells.spice import LOG_NAME, read_deck_value, run_deck
 
 SINK_A = 2e-6
 TOLERANCE = 1.5
@@ -81,7 +81,7 @@ def test_gain_at_tt_against_the_hand_calculation(tmp_path):
     log = tmp_path / LOG_NAME
 
     def value(name):
-        number = measure.read_deck_value(log, name)
+        number = read_deck_value(log, name)
         assert number > 0, f"{name} is {number}"
         return number
 

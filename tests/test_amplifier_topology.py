@@ -64,7 +64,7 @@ def test_intrinsic_gain_without_output_conductance_fails(tmp_path):
 def test_intrinsic_gain_with_a_missing_line_fails(tmp_path):
     log = tmp_path / "ngspice.log"
     log.write_text("@n.xamp.xmna.nsg13_lv_nmos[gm] = 4e-7\n")
-    with pytest.raises(study.MeasureError, match="expected one"):
+    with pytest.raises(study.SpiceError, match="expected one"):
         study.intrinsic_gains(log)
 
 

@@ -69,6 +69,26 @@ def test_bad_wrdata_raises(name, message):
         spice.read_wrdata(CASES / name)
 
 
+def test_deck_value_read_by_its_whole_name(tmp_path):
+    path = tmp_path / "ngspice.log"
+    path.write_text("gain_db_cold = 40\ngain_db = 61.5\nnote: gain_db is printed below\n")
+    assert spice.read_deck_value(path, "gain_db") == 61.5
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "deck value file missing"),
+    ("gain_db = lots\n", "gain_db is not a number: 'lots'"),
+    ("gain_db = 1\ngain_db = 2\n", "expected one gain_db line, found 2"),
+    ("offset_mv = 1\n", "expected one gain_db line, found 0"),
+])
+def test_missing_or_garbled_deck_value_raises(tmp_path, text, message):
+    path = tmp_path / "ngspice.log"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_deck_value(path, "gain_db")
+
+
 def test_run_many(tmp_path):
     jobs = [spice.Job(deck("divider.sp"), tmp_path / str(index), ("out.txt",)) for index in range(3)]
     results = spice.run_many(jobs, workers=2)

@@ -19,8 +19,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cuecells import blocks, kit  # noqa: E402
-from cuecells.measure import MeasureError, read_deck_value  # noqa: E402
-from cuecells.spice import LOG_NAME, SpiceError, run_deck  # noqa: E402
+from cuecells.spice import LOG_NAME, SpiceError, read_deck_value, run_deck  # noqa: E402
 
 FOLDER = Path("build/studies/amplifier_topology")
 LV_N, LV_P, HV_N, HV_P = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"
@@ -216,7 +215,7 @@ def main(argv=None) -> int:
                 table = run_deck(deck(lines, process, temp), folder, (SWEEP,))[SWEEP]
                 values = balance(table)
                 intrinsic = intrinsic_gains(folder / LOG_NAME)
-            except (SpiceError, ValueError, MeasureError) as error:
+            except (SpiceError, ValueError) as error:
                 print(f"error: {name} at {process}, {temp:g} C: {error}", file=sys.stderr)
                 return 1
             gain = values["gain"]

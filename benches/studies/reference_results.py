@@ -2,8 +2,9 @@
 
     python3 benches/studies/reference_results.py [build/signoff/regulator/spec/reftemp]
 
-reads run.log (the deck's figures) and post.log (python3 -m cuecells.measure reftemp) of each
-corner's run folder and of each Monte Carlo sample's folder tt_sample_<n>, and prints
+reads run.log (the deck's figures) and post.log (python3 -m cuecells.blocks.reference.measure
+reftemp) of each corner's run folder and of each Monte Carlo sample's folder tt_sample_<n>, and
+prints
 
 - the corner table: vref at 27 C, box TC, drift at vout, settling, rail sensitivity, cold bias
   and supply current at 27 C and 125 C, one line for each corner of the specification;
@@ -26,7 +27,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cuecells import spec  # noqa: E402
-from cuecells.measure import MeasureError, read_deck_value  # noqa: E402
+from cuecells.spice import SpiceError, read_deck_value  # noqa: E402
 
 BENCH = "reftemp"
 LOGS = {
@@ -133,7 +134,7 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         print(report(Path(arguments.folder)))
-    except (ResultsError, MeasureError, spec.SpecError) as error:
+    except (ResultsError, SpiceError, spec.SpecError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -14,10 +14,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from cuecells import blocks, measure, sizes_file, spec  # noqa: E402
+from cuecells import blocks, sizes_file, spec  # noqa: E402
 from cuecells.blocks.reference import simulation  # noqa: E402
 from cuecells.blocks.reference.circuit import ReferenceSizing  # noqa: E402
-from cuecells.spice import Job, SpiceError, run_many  # noqa: E402
+from cuecells.spice import Job, SpiceError, read_deck_value, run_many  # noqa: E402
 
 STEP_LINE = "tran 50p 3u 0 50p"
 FOLDER = Path("build/studies/ripple_step")
@@ -59,9 +59,9 @@ def main(argv=None) -> int:
             name, runs = arguments.corner, decks(arguments.corner)
         jobs = [Job(text, FOLDER / f"{name}_{index}") for index, text in enumerate(runs.values())]
         run_many(jobs, 2)
-        figures = {step: measure.read_deck_value(job.folder / "ngspice.log", simulation.RIPPLE_FIGURE)
+        figures = {step: read_deck_value(job.folder / "ngspice.log", simulation.RIPPLE_FIGURE)
                    for step, job in zip(runs, jobs)}
-    except (ValueError, SpiceError, measure.MeasureError) as error:
+    except (ValueError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for step, value in figures.items():

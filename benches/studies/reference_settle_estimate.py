@@ -23,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from cuecells import blocks, sizes_file  # noqa: E402
 from cuecells.blocks.reference import simulation  # noqa: E402
 from cuecells.blocks.reference.circuit import PORTS, ReferenceSizing, devices  # noqa: E402
-from cuecells.measure import SETTLE_BAND_V, MeasureError, bench_settle_s  # noqa: E402
+from cuecells.blocks.reference.measure import SETTLE_BAND_V, MeasureError, bench_settle_s  # noqa: E402
 from cuecells.spice import LOG_NAME, SpiceError, run_deck  # noqa: E402
 
 RUN_DIR = blocks.ROOT / "build" / "studies" / "settle_estimate"

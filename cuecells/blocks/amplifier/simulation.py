@@ -8,11 +8,11 @@ own, and reads the figures that the deck prints. The deck sets its own temperatu
 from dataclasses import dataclass
 from pathlib import Path
 
-from cuecells import blocks, kit, measure
+from cuecells import blocks, kit
 from cuecells.blocks import ROOT
 from cuecells.blocks.amplifier.circuit import GROUPS, NAME, PORTS, AmplifierSizing, devices
 from cuecells.netlist import subcircuit
-from cuecells.spice import Job, LOG_NAME, replace_once, run_many
+from cuecells.spice import Job, LOG_NAME, read_deck_value, replace_once, run_many
 
 BENCH = ROOT / "benches" / "amp.sp"
 INCLUDE_LINE = ".include ../cells/amplifier/amplifier.spice"
@@ -55,10 +55,10 @@ def deck(sizing: AmplifierSizing, case: Case, bench: Path = BENCH) -> str:
 
 
 def simulate(sizing: AmplifierSizing, run_dir, workers: int, cases=None) -> dict:
-    """The printed figures of each case by name; a figure not printed raises MeasureError."""
+    """The printed figures of each case by name; a figure not printed raises SpiceError."""
     run_dir = Path(run_dir)
     cases = corner_cases() if cases is None else cases
     jobs = [Job(deck(sizing, case), run_dir / name) for name, case in cases.items()]
     run_many(jobs, workers)
-    return {name: {figure: measure.read_deck_value(job.folder / LOG_NAME, figure) for figure in FIGURES + EXTRAS}
+    return {name: {figure: read_deck_value(job.folder / LOG_NAME, figure) for figure in FIGURES + EXTRAS}
             for name, job in zip(cases, jobs)}

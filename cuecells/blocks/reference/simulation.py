@@ -11,11 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from cuecells import kit, measure, physics, spec
+from cuecells import kit, physics, spec
 from cuecells.blocks import ROOT
+from cuecells.blocks.reference import measure
 from cuecells.blocks.reference.circuit import GROUPS, NAME, PAIR_NODES, PORTS, ReferenceSizing, devices
 from cuecells.netlist import subcircuit
-from cuecells.spice import Job, replace_once, run_many
+from cuecells.spice import Job, read_deck_value, replace_once, run_many
 
 BENCH = ROOT / "benches" / "reftemp.sp"
 RIPPLE_BENCH = ROOT / "benches" / "refripple.sp"
@@ -107,7 +108,7 @@ class CornerRun:
 
 
 def _figures(folder: Path, names) -> dict:
-    return {name: measure.read_deck_value(folder / LOG, name) for name in names}
+    return {name: read_deck_value(folder / LOG, name) for name in names}
 
 
 def simulate(sizings, run_dir, workers: int, cases=None) -> list[dict]:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from cuecells import measure
+from cuecells.blocks.reference import measure
 
 CASES = Path(__file__).parent / "cases" / "measure"
 ROOT = Path(__file__).parent.parent
@@ -97,7 +97,7 @@ def test_deck_value_just_inside_limit_passes(offset):
 
 def _command(*arguments):
     return subprocess.run(
-        [sys.executable, "-m", "cuecells.measure", "tc", *arguments],
+        [sys.executable, "-m", "cuecells.blocks.reference.measure", "tc", *arguments],
         cwd=ROOT,
         capture_output=True,
         text=True,
@@ -260,9 +260,17 @@ def test_bench_command_without_a_folder_fails(monkeypatch):
     assert measure.main(["reftemp"]) == 1
 
 
+def test_post_step_imports_the_standard_library_only():
+    code = ("import sys, cuecells.blocks.reference.measure; "
+            "print(sorted(m for m in sys.modules if m.split('.')[0] in ('numpy', 'scipy')))")
+    run = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "[]"
+
+
 def _post_step(folder):
     return subprocess.run(
-        [sys.executable, "-m", "cuecells.measure", "reftemp"],
+        [sys.executable, "-m", "cuecells.blocks.reference.measure", "reftemp"],
         cwd=ROOT,
         env={**os.environ, "SIGNOFF_DIR": str(folder)},
         capture_output=True,

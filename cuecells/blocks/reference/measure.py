@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from cuecells import spec
-from cuecells.spice import SpiceError, read_rows
+from cuecells.spice import SpiceError, read_deck_value, read_rows
 
 AGREEMENT_ROW = "reference_tc_recomputed"
 
@@ -179,29 +179,18 @@ def check_tc(deck_ppm: float, recomputed_ppm: float) -> None:
         )
 
 
-def read_deck_value(path, name: str) -> float:
-    """The value of one `name = number` line that a deck wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"deck value file missing: {path}")
-    values = []
-    for line in path.read_text().splitlines():
-        key, sep, value = line.partition("=")
-        if sep and key.strip() == name:
-            try:
-                values.append(float(value))
-            except ValueError:
-                raise MeasureError(f"{path}: {name} is not a number: {value.strip()!r}") from None
-    if len(values) != 1:
-        raise MeasureError(f"{path}: expected one {name} line, found {len(values)}")
-    return values[0]
+def _deck_value(path, name: str) -> float:
+    try:
+        return read_deck_value(path, name)
+    except SpiceError as error:
+        raise MeasureError(str(error)) from None
 
 
 def bench_check(folder) -> tuple[float, float]:
     """The deck's tc_ppm of a reftemp run folder and the TC recomputed from its sweep."""
     folder = Path(folder)
     recomputed = box_tc_ppm(read_sweep(folder / "reftemp_tc.dat"))
-    deck = read_deck_value(folder / "reftemp_tc.txt", "tc_ppm")
+    deck = _deck_value(folder / "reftemp_tc.txt", "tc_ppm")
     if not math.isfinite(deck):
         raise MeasureError(f"deck tc_ppm is {deck}")
     return deck, recomputed
@@ -211,11 +200,11 @@ def bench_settle_s(folder) -> float:
     """The settling time of a reftemp run folder, from its start-up transient and DC value."""
     folder = Path(folder)
     rows = read_transient(folder / "reftemp_settle.dat")
-    return settling_time_s(rows, read_deck_value(folder / "reftemp_settle.txt", "vref_dc_v"))
+    return settling_time_s(rows, _deck_value(folder / "reftemp_settle.txt", "vref_dc_v"))
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m cuecells.measure")
+    parser = argparse.ArgumentParser(prog="python3 -m cuecells.blocks.reference.measure")
     commands = parser.add_subparsers(dest="command", required=True)
     tc = commands.add_parser("tc", help="recompute the box TC of a temperature sweep")
     tc.add_argument("file")

@@ -14,8 +14,8 @@ it, are in `doc/design_review.rst`.
 
 | folder | holds |
 |---|---|
-| `cuecells/` | the library that every block uses: kit facts and the device table (`kit.py`), the specification's corners and limits (`spec.py`), the ngspice runner and wrdata reader (`spice.py`), measurements, device-law fits, the netlist-line writer and the layout library (`layout/`) |
-| `cuecells/blocks/BLOCK/` | a block's design code: circuit, simulation, solve and crossings |
+| `cuecells/` | the library that every block uses: kit facts and the device table (`kit.py`), the specification's corners and limits (`spec.py`), the ngspice runner and the readers of its wrdata files and printed values (`spice.py`), device-law fits, the netlist-line writer and the layout library (`layout/`) |
+| `cuecells/blocks/BLOCK/` | a block's design code: circuit, simulation, solve and crossings; the reference also holds the post step of its `reftemp` bench (`measure.py`) |
 | `cells/BLOCK/` | a block's data and generated outputs: `sizes.toml` and the netlist `BLOCK.spice` |
 | `benches/` | sign-off benches; `benches/studies/` holds the decks and scripts behind figures in `doc/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
