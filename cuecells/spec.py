@@ -36,6 +36,12 @@ class Target:
         return value > self.limit if self.bound == "max" else value < self.limit
 
 
+def row_targets(table: dict) -> dict:
+    """Targets by figure from {figure: (row, bound, name)}, each at its row's limit."""
+    limits = load()
+    return {figure: Target(name, row, bound, limits.limit(row, bound)) for figure, (row, bound, name) in table.items()}
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str

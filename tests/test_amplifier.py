@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from cuecells import blocks, netlist
+from cuecells import blocks, netlist, spec
 from cuecells.blocks.amplifier import circuit, simulation, solve
 from cuecells.blocks.amplifier.circuit import AmplifierSizing
 from cuecells.spice import LOG_NAME, SpiceError
@@ -75,11 +75,11 @@ def test_booster_ratio_and_dead_zone_by_hand():
     ("min", 50.0, math.nan, True), ("max", 1.0, math.nan, True),
 ])
 def test_target_just_past_its_bound(bound, limit, value, missed):
-    assert solve.Target("x", "row", bound, limit).missed(value) is missed
+    assert spec.Target("x", "row", bound, limit).missed(value) is missed
 
 
-GAIN = solve.Target("gain", "amplifier_gain", "min", 50.0)
-BOOST = solve.Target("boost", "amplifier_boost", "min", 10.0)
+GAIN = spec.Target("gain", "amplifier_gain", "min", 50.0)
+BOOST = spec.Target("boost", "amplifier_boost", "min", 10.0)
 
 
 @pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])

@@ -34,6 +34,18 @@ def test_target_with_a_garbled_bound_fails(bound):
         spec.Target("gain", "amplifier_gain", bound, 50.0)
 
 
+def test_row_targets_take_each_rows_limit():
+    found = spec.row_targets({"tc_ppm": ("reference_tc", "max", "box TC"),
+                              "bias_cold_na": ("reference_bias_cold", "min", "cold bias")})
+    assert found == {"tc_ppm": spec.Target("box TC", "reference_tc", "max", 150.0),
+                     "bias_cold_na": spec.Target("cold bias", "reference_bias_cold", "min", 2.0)}
+
+
+def test_row_target_with_a_bound_its_row_lacks_fails():
+    with pytest.raises(spec.SpecError, match="row reference_tc has no min"):
+        spec.row_targets({"tc_ppm": ("reference_tc", "min", "box TC")})
+
+
 def write(tmp_path, text):
     path = tmp_path / "project.toml"
     path.write_text(text)

@@ -15,7 +15,6 @@ from pathlib import Path
 from cuecells import sizes_file, spec
 from cuecells.blocks.amplifier import simulation
 from cuecells.blocks.amplifier.circuit import AmplifierSizing, devices
-from cuecells.spec import Target
 
 GENERATOR = "python -m cuecells.sizing amplifier"
 BOOSTER_WIDTHS_UM = (6.0, 8.0, 10.0, 12.0, 14.0)
@@ -24,17 +23,13 @@ BOOST_MARGIN = 1.15
 
 def targets() -> dict:
     """The sign-off rows' limits by figure."""
-    limits = spec.load()
-
-    def row(name, bound, words):
-        return Target(words, name, bound, limits.limit(name, bound))
-    return {
-        "gain_db": row("amplifier_gain", "min", "gain"),
-        "sense": row("amplifier_sense", "min", "sense"),
-        "offset_drift_mv": row("amplifier_offset_drift", "max", "offset drift"),
-        "current_ua": row("amplifier_current", "max", "supply current"),
-        "boost": row("amplifier_boost", "min", "boost"),
-    }
+    return spec.row_targets({
+        "gain_db": ("amplifier_gain", "min", "gain"),
+        "sense": ("amplifier_sense", "min", "sense"),
+        "offset_drift_mv": ("amplifier_offset_drift", "max", "offset drift"),
+        "current_ua": ("amplifier_current", "max", "supply current"),
+        "boost": ("amplifier_boost", "min", "boost"),
+    })
 
 
 def boost_goal() -> float:

@@ -44,16 +44,14 @@ SURVEY_PAIRS = (("sg13_hv_pmos", "sg13_lv_pmos"), ("sg13_hv_nmos", "sg13_lv_nmos
 
 def targets() -> dict:
     """The plan's targets at each corner, with the sign-off rows' limits."""
-    limits = spec.load()
-    def row(name, bound, figure):
-        return Target(figure, name, bound, limits.limit(name, bound))
-    return {
-        "tc_ppm": row("reference_tc", "max", "box TC"),
-        "drift_mv": row("reference_drift", "max", "drift at vout"),
-        "settle_us": row("reference_settle", "max", "settling"),
-        "rail_mv_per_v": row("reference_rail", "max", "rail sensitivity"),
-        "ripple_mv": row("reference_ripple", "max", "ripple shift"),
-        "bias_cold_na": row("reference_bias_cold", "min", "cold bias"),
+    return spec.row_targets({
+        "tc_ppm": ("reference_tc", "max", "box TC"),
+        "drift_mv": ("reference_drift", "max", "drift at vout"),
+        "settle_us": ("reference_settle", "max", "settling"),
+        "rail_mv_per_v": ("reference_rail", "max", "rail sensitivity"),
+        "ripple_mv": ("reference_ripple", "max", "ripple shift"),
+        "bias_cold_na": ("reference_bias_cold", "min", "cold bias"),
+    }) | {
         "supply_hot_na": Target("supply at 125 C", None, "max", SUPPLY_HOT_MAX_NA),
         "vref_low_v": Target("vref", None, "min", VREF_RANGE_V[0]),
         "vref_high_v": Target("vref", None, "max", VREF_RANGE_V[1]),
