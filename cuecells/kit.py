@@ -36,10 +36,12 @@ DEVICES = {
     )
 }
 
-# model sections of the corner libraries
-PROCESS_SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+# process corners and the model sections of the corner libraries
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PROCESS_SECTIONS = tuple(f"mos_{process}" for process in PROCESSES)
 MISMATCH_SECTION = "mos_tt_mismatch"
 SECTIONS = PROCESS_SECTIONS + (MISMATCH_SECTION,)
+LIBRARIES = tuple(sorted({kind.library for kind in DEVICES.values()}))
 
 
 def device_type(model):

@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from cuecells.kit import NAME as PDK
+from cuecells.kit import LIBRARIES, NAME as PDK, check_section
 
 DECK_NAME = "deck.sp"
 LOG_NAME = "ngspice.log"
@@ -183,3 +183,10 @@ def replace_once(text: str, old: str, new: str) -> str:
     if text.count(old) != 1:
         raise ValueError(f"the bench must hold the line {old!r} exactly once")
     return text.replace(old, new)
+
+
+def with_section(text: str, section: str) -> str:
+    """A bench's text with the typical section of each corner library replaced by section."""
+    for library in LIBRARIES:
+        text = replace_once(text, f".lib {library} mos_tt", f".lib {library} {check_section(section)}")
+    return text

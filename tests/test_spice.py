@@ -89,6 +89,23 @@ def test_missing_or_garbled_deck_value_raises(tmp_path, text, message):
         spice.read_deck_value(path, "gain_db")
 
 
+MODELS = "* bench\n.lib cornerMOSlv.lib mos_tt\n.lib cornerMOShv.lib mos_tt\n"
+
+
+def test_with_section_replaces_each_corner_library():
+    assert spice.with_section(MODELS, "mos_ss") == "* bench\n.lib cornerMOSlv.lib mos_ss\n.lib cornerMOShv.lib mos_ss\n"
+
+
+@pytest.mark.parametrize("text, section, message", [
+    ("* bench\n.lib cornerMOSlv.lib mos_tt\n", "mos_ss", "'.lib cornerMOShv.lib mos_tt' exactly once"),
+    (MODELS + ".lib cornerMOSlv.lib mos_tt\n", "mos_ss", "'.lib cornerMOSlv.lib mos_tt' exactly once"),
+    (MODELS, "mos_xx", "unknown model section 'mos_xx'"),
+])
+def test_with_section_on_a_bench_without_its_lines_or_with_an_unknown_section_fails(text, section, message):
+    with pytest.raises(ValueError, match=message):
+        spice.with_section(text, section)
+
+
 def test_run_many(tmp_path):
     jobs = [spice.Job(deck("divider.sp"), tmp_path / str(index), ("out.txt",)) for index in range(3)]
     results = spice.run_many(jobs, workers=2)

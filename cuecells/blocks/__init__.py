@@ -1,8 +1,11 @@
 """The design code of each block, one package a block; its data and outputs live in cells/BLOCK/."""
 
+import argparse
 import importlib
 import pkgutil
 from pathlib import Path
+
+from cuecells import spec
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -37,3 +40,21 @@ def netlist_path(block: str) -> Path:
 
 class SizingError(RuntimeError):
     """A sizing that finds nothing to write."""
+
+
+def report_misses(misses) -> int:
+    """Print each (row, line) miss, those whose row signoff/pending lists first; 1 when any other is left."""
+    listed = spec.pending_rows()
+    failed = [line for row, line in misses if row not in listed]
+    for line in (line for row, line in misses if row in listed):
+        print(f"missed, listed in signoff/pending: {line}")
+    for line in failed:
+        print(f"missed: {line}")
+    return 1 if failed else 0
+
+
+def crossings_main(block: str, committed, argv=None) -> int:
+    """The command line of a block's crossings, which runs committed(jobs)."""
+    parser = argparse.ArgumentParser(prog=f"python -m cuecells.blocks.{block}.crossings")
+    parser.add_argument("--jobs", type=int, default=2)
+    return committed(parser.parse_args(argv).jobs)

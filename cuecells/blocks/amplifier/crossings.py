@@ -5,43 +5,33 @@ bench, which sweeps -40 C to 125 C itself, and exits non-zero when a case misses
 signoff/pending does not list.
 """
 
-import argparse
 import sys
 from pathlib import Path
 
-from cuecells import blocks, sizes_file, spec
+from cuecells import blocks, kit, sizes_file
 from cuecells.blocks.amplifier import solve
 from cuecells.blocks.amplifier.circuit import AmplifierSizing
-from cuecells.blocks.amplifier.simulation import PROCESSES, Case, simulate
+from cuecells.blocks.amplifier.simulation import Case, simulate
 
 RAILS_V = (0.95, 1.15)
 
 
 def cases() -> dict:
-    return {f"{process}_{round(rail * 100)}": Case(process, rail_v=rail) for process in PROCESSES for rail in RAILS_V}
+    return {f"{process}_{round(rail * 100)}": Case(process, rail_v=rail) for process in kit.PROCESSES for rail in RAILS_V}
 
 
 def committed(jobs: int) -> int:
     sizing = AmplifierSizing(**sizes_file.read(blocks.sizes_path("amplifier"))["sizing"])
     figures = simulate(sizing, Path("build/crossings/amplifier"), jobs, cases())
-    listed = spec.pending_rows()
     print("case       gain dB  sense  drift mV  current uA   boost  offset mV")
     for name, f in figures.items():
         print(f"{name:<10} {f['gain_db']:7.2f} {f['sense']:6.0f} {f['offset_drift_mv']:9.4f} {f['current_ua']:11.3f} "
               f"{f['boost']:7.2f} {f['offset_mv']:10.4f}")
-    failed = []
-    for row, line in solve.misses(figures, solve.targets()):
-        print(f"missed{', listed in signoff/pending' if row in listed else ''}: {line}")
-        if row not in listed:
-            failed.append(line)
-    return 1 if failed else 0
+    return blocks.report_misses(solve.misses(figures, solve.targets()))
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m cuecells.blocks.amplifier.crossings")
-    parser.add_argument("--jobs", type=int, default=2)
-    arguments = parser.parse_args(argv)
-    return committed(arguments.jobs)
+    return blocks.crossings_main("amplifier", committed, argv)
 
 
 if __name__ == "__main__":

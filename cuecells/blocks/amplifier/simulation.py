@@ -12,13 +12,12 @@ from cuecells import blocks, kit
 from cuecells.blocks import ROOT
 from cuecells.blocks.amplifier.circuit import GROUPS, NAME, PORTS, AmplifierSizing, devices
 from cuecells.netlist import subcircuit
-from cuecells.spice import Job, LOG_NAME, read_deck_value, replace_once, run_many
+from cuecells.spice import Job, LOG_NAME, read_deck_value, replace_once, run_many, with_section
 
 BENCH = ROOT / "benches" / "amp.sp"
 INCLUDE_LINE = ".include ../cells/amplifier/amplifier.spice"
 REFERENCE_LINE = ".include ../cells/reference/reference.spice"
 RAIL_LINE = ".param vrail=1.05"
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 # the rows' figures, then those printed without a row
 FIGURES = ("gain_db", "sense", "offset_drift_mv", "current_ua", "boost")
@@ -37,14 +36,12 @@ class Case:
 
 
 def corner_cases() -> dict:
-    return {process: Case(process) for process in PROCESSES}
+    return {process: Case(process) for process in kit.PROCESSES}
 
 
 def deck(sizing: AmplifierSizing, case: Case, bench: Path = BENCH) -> str:
     """The bench with the candidate's netlist, the committed reference and the case's models."""
-    text = bench.read_text()
-    for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
-        text = replace_once(text, f".lib {library} mos_tt", f".lib {library} {case.section}")
+    text = with_section(bench.read_text(), case.section)
     text = replace_once(text, INCLUDE_LINE, subcircuit(devices(sizing), NAME, PORTS, GROUPS).rstrip())
     text = replace_once(text, REFERENCE_LINE, f".include {blocks.netlist_path('reference')}")
     text = replace_once(text, RAIL_LINE, f".param vrail={case.rail_v:g}")

@@ -4,16 +4,14 @@ python -m cuecells.blocks.reference.crossings runs the committed sizing through 
 reftemp bench and exits non-zero when a case misses a row that signoff/pending does not list.
 """
 
-import argparse
 import sys
 from pathlib import Path
 
-from cuecells import blocks, sizes_file, spec
+from cuecells import blocks, kit, sizes_file, spec
 from cuecells.blocks.reference import solve
 from cuecells.blocks.reference.circuit import ReferenceSizing
 from cuecells.blocks.reference.simulation import Case, simulate
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RAILS_V = (0.95, 1.15)
 
 # figure of each run: its target in solve.targets()
@@ -24,15 +22,14 @@ def cases() -> dict:
     """Each process at 0.95 V and 1.15 V on the rail, at the coldest and hottest temperature."""
     low, high = spec.load().temperature_range()
     return {f"{process}_{round(rail * 100)}_{'cold' if temp == low else 'hot'}": Case(process, temp, rail)
-            for process in PROCESSES for rail in RAILS_V for temp in (low, high)}
+            for process in kit.PROCESSES for rail in RAILS_V for temp in (low, high)}
 
 
 def committed(jobs: int) -> int:
     sizing = ReferenceSizing(**sizes_file.read(blocks.sizes_path("reference"))["sizing"])
     runs = simulate([sizing], Path("build/crossings/reference"), jobs, cases())[0]
-    goals, listed = solve.targets(), spec.pending_rows()
+    goals, misses = solve.targets(), []
 
-    failed, open_rows = [], []
     print("case            vref mV  TC ppm/C  drift mV  settle us  rail mV/V  bias -40C nA  least margin")
     for name, run in runs.items():
         values = run.values()
@@ -42,21 +39,14 @@ def committed(jobs: int) -> int:
         for key in CHECKED:
             target = goals[key]
             if target.missed(values[key]):
-                (open_rows if target.row in listed else failed).append(f"{name} {target.name} {values[key]:.4g} ({target.row})")
+                misses.append((target.row, f"{name} {target.name} {values[key]:.4g} ({target.row})"))
         if margin < 1.0:
-            failed.append(f"{name} pair device under 4 U_T")
-    for line in open_rows:
-        print(f"missed, listed in signoff/pending: {line}")
-    for line in failed:
-        print(f"missed: {line}")
-    return 1 if failed else 0
+            misses.append((None, f"{name} pair device under 4 U_T"))
+    return blocks.report_misses(misses)
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m cuecells.blocks.reference.crossings")
-    parser.add_argument("--jobs", type=int, default=2)
-    arguments = parser.parse_args(argv)
-    return committed(arguments.jobs)
+    return blocks.crossings_main("reference", committed, argv)
 
 
 if __name__ == "__main__":

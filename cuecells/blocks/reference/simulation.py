@@ -16,7 +16,7 @@ from cuecells.blocks import ROOT
 from cuecells.blocks.reference import measure
 from cuecells.blocks.reference.circuit import GROUPS, NAME, PAIR_NODES, PORTS, ReferenceSizing, devices
 from cuecells.netlist import subcircuit
-from cuecells.spice import Job, read_deck_value, replace_once, run_many
+from cuecells.spice import Job, read_deck_value, replace_once, run_many, with_section
 
 BENCH = ROOT / "benches" / "reftemp.sp"
 RIPPLE_BENCH = ROOT / "benches" / "refripple.sp"
@@ -56,9 +56,7 @@ def sample_cases(count: int) -> dict:
 
 def deck(sizing: ReferenceSizing, case: Case, bench: Path = BENCH) -> str:
     """The bench with the candidate's netlist, the case's models, temperature, rail and seed."""
-    text = bench.read_text()
-    for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
-        text = replace_once(text, f".lib {library} mos_tt", f".lib {library} {case.section}")
+    text = with_section(bench.read_text(), case.section)
     text = replace_once(text, INCLUDE_LINE, subcircuit(devices(sizing), NAME, PORTS, GROUPS).rstrip())
     text = replace_once(text, RAIL_LINE, f".param vrail={case.rail_v:g}")
     title, rest = text.split("\n", 1)
