@@ -184,10 +184,18 @@ Checks of the figures against a second calculation:
   (commit ``6a5cac9``) the figure at ``ff_high_cold`` was 24.7 µV at 50 ps and 6.0 µV at
   12.5 ps, so the bench's step can overstate the shift by a factor of 4, and no understatement
   was seen. Both stay under 10 % of the 0.3 mV row.
-- Settling. ``benches/studies/reference_settle_estimate.py`` estimates the settling at ``tt`` from
-  the node capacitances and branch currents of the schematic as 8.25 µs against the schematic
-  bench's 7.46 µs (ratio 1.11). The start-up delay and the tail's log factor in that estimate are each off by
-  about a factor of 2 in opposite directions, so it catches a gross error only.
+- Settling. ``python3 benches/studies/reference_settle_estimate.py`` on commit ``ef9f5f3``
+  estimates the settling of the schematic at ``tt`` from its operating point as 8.73 µs, against
+  the schematic bench's 7.46 µs (ratio 1.17). The start-up delay has two terms. After the rail's
+  ramp the pull-up chain must fill the channels of its three upper units before its lowest unit
+  conducts, which takes their Elmore delay (each unit's 1/gds into its node's capacitance,
+  0.74 µs). The pull-up's 10.0 nA then charges ``q`` (12.6 fF, the detector's channel left out)
+  to the kick device's threshold of 0.63 V in 0.79 µs. The kick leaves the bias current far above
+  its final value, and we take the slowest mode of the circuit linearized at its operating point
+  (2.19 µs) to start there with an excess equal to the current itself. In that mode ``vref``
+  moves 26.8 mV per unit relative change of the current, so the tail takes
+  2.19 µs × ln(26.8 mV / 1 mV) = 7.20 µs. The script fails when the ratio leaves 0.7 to 1.4, so a
+  bench figure doubled (ratio 0.58) or halved (2.34) is caught.
 - Drift. The post script recomputes the drift from the swept data, and at every corner it agreed
   with the deck's figure to 0.0001 mV (``drift_recomputed_mv`` in each corner's ``post.log``).
 
