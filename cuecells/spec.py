@@ -26,10 +26,20 @@ class Target:
     bound: str               # "max" or "min"
     limit: float
 
+    def __post_init__(self):
+        if self.bound not in ("min", "max"):
+            raise SpecError(f"target {self.name}: a bound is min or max, not {self.bound!r}")
+
     def missed(self, value: float) -> bool:
         if not math.isfinite(value):
             return True
         return value > self.limit if self.bound == "max" else value < self.limit
+
+
+def row_targets(table: dict) -> dict:
+    """Targets by figure from {figure: (row, bound, name)}, each at its row's limit."""
+    limits = load()
+    return {figure: Target(name, row, bound, limits.limit(row, bound)) for figure, (row, bound, name) in table.items()}
 
 
 @dataclass(frozen=True)

@@ -1,4 +1,4 @@
-"""Batch ngspice runs for benches and sizing, and the one reader of their wrdata files.
+"""Batch ngspice runs for benches and sizing, and the readers of their wrdata files and printed values.
 
 Every deck runs in its own folder beside a copy of the kit's .spiceinit, with
 PDK set and one thread. A run fails loudly: a non-zero exit, an error line in
@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from cuecells.kit import NAME as PDK
+from cuecells.kit import LIBRARIES, NAME as PDK, check_section
 
 DECK_NAME = "deck.sp"
 LOG_NAME = "ngspice.log"
@@ -87,6 +87,24 @@ def read_rows(path) -> list[list[float]]:
     if not rows:
         raise SpiceError(f"output file empty: {path}")
     return rows
+
+
+def read_deck_value(path, name: str) -> float:
+    """The value of one `name = number` line that a deck wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"deck value file missing: {path}")
+    values = []
+    for line in path.read_text().splitlines():
+        key, sep, value = line.partition("=")
+        if sep and key.strip() == name:
+            try:
+                values.append(float(value))
+            except ValueError:
+                raise SpiceError(f"{path}: {name} is not a number: {value.strip()!r}") from None
+    if len(values) != 1:
+        raise SpiceError(f"{path}: expected one {name} line, found {len(values)}")
+    return values[0]
 
 
 def read_wrdata(path):
@@ -165,3 +183,10 @@ def replace_once(text: str, old: str, new: str) -> str:
     if text.count(old) != 1:
         raise ValueError(f"the bench must hold the line {old!r} exactly once")
     return text.replace(old, new)
+
+
+def with_section(text: str, section: str) -> str:
+    """A bench's text with the typical section of each corner library replaced by section."""
+    for library in LIBRARIES:
+        text = replace_once(text, f".lib {library} mos_tt", f".lib {library} {check_section(section)}")
+    return text

@@ -308,12 +308,13 @@ two sign-off runs were not kept. ``signoff run signoff/regulator.toml`` on commi
        own targets; ``run_deck`` has a 1800 s time-out; every interpolation raises outside its
        range.
      - ``tests/test_spice.py`` (``test_hung_run_becomes_an_error``, a 10 ms transient at a 1 ps
-       step against a 1 s time-out), ``tests/test_reference_solve.py``, ``tests/test_measure.py``,
-       ``tests/test_fit.py``, ``tests/test_kit.py``, ``tests/test_layout_*.py``. On commit
-       ``dc3ddf3``, ``env -u PDK_ROOT .venv/bin/pytest tests/test_spice.py`` failed 8 of its 16
-       cases, each on ``PDK_ROOT is not set`` (the thread-limit test passed, since that check
-       comes first). The same with ngspice off ``PATH`` failed 7, each on ``ngspice not found on
-       PATH``, and the thread-limit and kit tests passed.
+       step against a 1 s time-out), ``tests/test_reference_solve.py``,
+       ``tests/test_reference_measure.py``, ``tests/test_fit.py``, ``tests/test_kit.py``,
+       ``tests/test_layout_*.py``. On commit ``dc3ddf3``, ``env -u PDK_ROOT .venv/bin/pytest
+       tests/test_spice.py`` failed 8 of its 16 cases, each on ``PDK_ROOT is not set`` (the
+       thread-limit test passed, since that check comes first). The same with ngspice off
+       ``PATH`` failed 7, each on ``ngspice not found on PATH``, and the thread-limit and kit
+       tests passed.
    * - R33
      - Five ``reference_*`` modules sat in the library package, corners were copied into code,
        and the generic writers imported the reference's sizing.
