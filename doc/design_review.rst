@@ -440,10 +440,13 @@ signed-off layout" (the driver issue) and "The trim budget" (the trim budget iss
      - high
      - The fitted laws solve K and K' first, the grid is placed around that solution, and the
        report prints the solved and the chosen values with the predicted and simulated TC.
-     - ``tests/test_reference_laws.py``, which moves a fitted threshold slope and checks that the
-       solved K moves the way the PTAT relation says, and the reference's sizing report from
-       ``cuecells/blocks/reference/laws.py``, which prints the solved and the chosen K and K' and
-       the predicted and simulated TC per corner. Both come with the repairs of this review.
+     - ``tests/test_reference_laws.py``, which moves a made-up law's threshold slope both ways and
+       checks that ln K moves by the shift over eta k/q, and checks the laws' vref, TC and drift
+       against the hand calculation. The reference's sizing report (``make sizing-reference``)
+       prints the solved K = 20.0 and K' = 16.7, the chosen K = 18 and K' = 18 from the grid
+       around them, and the laws' TC and drift beside the bench's at each corner. A sizing whose
+       laws stray more than 2 mV of drift from the bench fails (``tests/test_reference_solve.py``).
+       The figures are the reference's design notes', section Sizing, with their run.
    * - R43
      - Mutations that passed the whole suite. The ``amp`` bench's boost picker took the last
        temperature and its current picker kept the first value (four crossings misses vanish).

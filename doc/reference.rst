@@ -23,7 +23,8 @@ port         direction  notes
 Circuit
 -------
 
-A self-biased source sets one unit current I, about 17 nA at 27 °C, and HV PMOS mirrors copy it
+A self-biased source sets one unit current I, 11 nA to 14 nA at 27 °C over the processes (the
+laws' table in `Sizing`_), and HV PMOS mirrors copy it
 into every branch. A 0.3/20 µm LV NMOS tail on ``nbias`` with its drain at 0.5 V carries 15 nA to
 18 nA over the five processes at 27 °C (an operating point of the schematic, a scratch run on
 commit dc3ddf3 that was not kept). The CTAT node ``b`` and ``vref`` then follow from four
@@ -78,7 +79,9 @@ Sizing
 ``python -m cuecells.netlist reference`` writes the schematic and
 ``klayout -zz -rd cell=reference -r cuecells/layout/build_cell.py`` the layout. The design code
 is in ``cuecells/blocks/reference/``: ``circuit.py`` (device list), ``simulation.py`` (runs of
-the sign-off's benches), ``solve.py`` (survey, grid, choice and checks) and ``crossings.py``.
+the sign-off's benches), ``laws.py`` (the pair devices' laws and their solve of K and K'),
+``solve.py`` (survey, grid, choice and checks), ``measure.py`` (the ``reftemp`` post step) and
+``crossings.py``.
 
 #. A survey measures each of the four flavours as a diode of W/L = 1 at 30 nA over -40 °C to
    125 °C at the five corners, and takes the pair whose level moves least over the corners among
@@ -125,6 +128,29 @@ the sign-off's benches), ``solve.py`` (survey, grid, choice and checks) and ``cr
    behind it is listed in ``signoff/pending``. ``sizes.toml`` is written only when nothing fails.
 #. The code recomputes the paper's figure, 0.34 mV over -40 °C to 130 °C on 50 mV, as
    40 ppm/°C.
+
+The laws solve K = 20.0 and K' = 16.7 (10.0 ``mr`` units, ``mh`` 1/8.35 µm) with a worst drift
+of 6.76 mV, so the grid spans 8 to 12 units and ``mh`` 6 µm to 10 µm. The table gives the laws'
+figures at the chosen sizing beside the bench's, from ``make sizing-reference`` on commit
+``7837d01``. The laws read the drift 0.6 mV to 0.9 mV high and the TC 0.1 ppm/°C to 3.2 ppm/°C
+high and ``vref`` about 1.4 mV high, and they rank the corners as the bench does. The unit
+current is the drain current of ``mh`` in the bias runs at the chosen length.
+
+=================  ===============  ===============  ==================  =============
+corner             TC ppm/°C        drift mV         vref at 27 °C mV    unit current
+                   laws / bench     laws / bench     laws / bench        at 27 °C nA
+=================  ===============  ===============  ==================  =============
+``tt``             33.9 / 32.8      5.16 / 4.23      538.42 / 536.98     12.85
+``ss_low_hot``     46.4 / 43.2      7.25 / 6.62      541.48 / 540.07     12.29
+``ff_high_cold``   62.0 / 61.1      6.28 / 5.59      535.57 / 534.22     12.94
+``sf_low_cold``    38.1 / 38.0      6.53 / 5.81      533.79 / 532.47     11.05
+``fs_high_hot``    25.0 / 22.3      4.07 / 3.49      541.93 / 540.48     14.07
+=================  ===============  ===============  ==================  =============
+
+In the same run the grid sizing of nine units and ``mh`` 1/7 µm (K' = 14) is passed over: at
+``sf_low_cold`` ngspice stopped the start-up transient at 2.61 µs with a time step too small at
+``vf``, so its settling could not be read. We have not looked into it further, since the sizing is
+not chosen; the bench of the chosen sizing runs at every corner.
 
 The chosen sizing is K = 18 (nine ``mr`` units) and K' = 18 (``mh`` 1/9 µm). Its schematic figures
 are in the ``[design]`` table of the same ``sizes.toml``. At the corners they agree with the

@@ -16,7 +16,7 @@ it, are in `doc/design_review.rst`.
 |---|---|
 | `cuecells/` | the library that every block uses: kit facts, the device table and the process corners (`kit.py`), the specification's corners, limits and targets (`spec.py`), the ngspice runner, the model sections of a bench and the readers of wrdata files and printed values (`spice.py`), device-law fits (`fit.py`), physical constants and the weak-inversion saturation rule (`physics.py`), the `sizes.toml` reader and writer (`sizes_file.py`), the sizing and netlist entries (`sizing.py`, `netlist.py`) and the layout library (`layout/`) |
 | `cuecells/blocks/` | one package a block, with what they share: the lookup of a block's modules and files, and the crossings' command line and report |
-| `cuecells/blocks/BLOCK/` | a block's design code: circuit, simulation, solve and crossings; the reference also holds the post step of its `reftemp` bench (`measure.py`) |
+| `cuecells/blocks/BLOCK/` | a block's design code: circuit, simulation, solve and crossings; the reference also holds the subthreshold laws that solve K and K' (`laws.py`) and the post step of its `reftemp` bench (`measure.py`) |
 | `cells/BLOCK/` | a block's data and generated outputs: `sizes.toml` and the netlist `BLOCK.spice` |
 | `benches/` | sign-off benches; `benches/studies/` holds the decks and scripts behind figures in `doc/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
