@@ -459,10 +459,12 @@ signed-off layout" (the driver issue) and "The trim budget" (the trim budget iss
      - Pickers computed in Python from the figures the deck prints and tested on unequal values in
        both orders, hand checks run through the bench with a band that a factor of 2 leaves, a
        made-up-runs fixture for the amplifier sizing, and a garbled bound that raises.
-     - The reference's settling: ``tests/test_reference_settle_estimate.py``, with a band that a
-       doubled or halved settling time leaves and a test that doubles the bench's figure. The
-       bound: ``tests/test_spec.py``, where a bound that is neither ``min`` nor ``max`` raises.
-       Both come with the repairs of this review. The amplifier's parts are left to the loop
+     - The reference's settling: ``tests/test_reference_settle_estimate.py``, where the mended
+       estimate (start-up delay from the pull-up chain's fill and the kick, tail from the slowest
+       pole of the linearized circuit) reads the bench's 7.46 µs at ``tt`` as 8.73 µs, a ratio of
+       1.17 inside the band of 0.7 to 1.4, and the bench's figure doubled or halved fails. The
+       bound: ``tests/test_spec.py``, where a bound that is neither ``min`` nor ``max`` raises
+       (``maximum``, ``Max``, empty, none). The amplifier's parts are left to the loop
        issue, on the amplifier that it keeps: the pickers (least gain, least boost, largest
        current) taken in Python from the figures the deck prints per current and temperature and
        tested on unequal values in both orders, the gain hand check run through the bench, the
