@@ -475,24 +475,24 @@ signed-off layout" (the driver issue) and "The trim budget" (the trim budget iss
 CI time
 -------
 
-``.ci/run`` was timed on two clean clones of commit ``b6c9262`` with an empty HOME, run at the same
+``.ci/run`` was timed on two clean clones of commit ``912d19c`` with an empty HOME, run at the same
 time on one machine: one held to six cores with ``taskset -c 2-7`` and ``JOBS=6``, one to the other
-two with ``taskset -c 0,1`` and ``JOBS=2``. The steps' times come from the sign-off's own report
-and pytest; the build is the rest.
+two with ``taskset -c 0,1`` and ``JOBS=2``. Both passed. The steps' times come from the sign-off's
+own report and pytest; the build is the rest.
 
 =================================================================  ==========  ==========
 step                                                               6 cores     2 cores
 =================================================================  ==========  ==========
-venv, sizing (reference: survey, grid, ripple, 100 samples;        273 s       580 s
+venv, sizing (reference: survey, laws, grid, ripple, 100 samples;  169 s       376 s
 amplifier: three booster widths at five processes), netlist and
 layout
-unit tests                                                         69 s        69 s
-sign-off: DRC, LVS, extraction of the reference and the amplifier  9 s         14 s
-sign-off: ``reftemp``, ``refripple`` and ``amp`` at five corners,  214 s       594 s
+unit tests                                                         46 s        50 s
+sign-off: DRC, LVS, extraction of the reference and the amplifier  4 s         9 s
+sign-off: ``reftemp``, ``refripple`` and ``amp`` at five corners,  136 s       384 s
 40 samples
-sign-off: the ``k_equals_one`` fault (netlist and layout)          16 s        24 s
-total                                                              581 s       1281 s
+sign-off: the ``k_equals_one`` fault (netlist and layout)          14 s        14 s
+total                                                              369 s       833 s
 =================================================================  ==========  ==========
 
-The 60-minute limit on two cores leaves about 38 minutes for the blocks to come. The ``amp``
-bench's 45 runs and the sizing's 15 are the largest new parts.
+The 60-minute limit on two cores leaves about 46 minutes for the blocks to come. The ``amp``
+bench's 45 runs and the sizing's grid are the largest parts.
