@@ -55,7 +55,9 @@ def _control_block(deck: str) -> str:
 
 
 def _error_lines(text: str) -> list[str]:
-    return [line for line in text.splitlines() if "Error" in line or "error:" in line]
+    # An analysis that ngspice gives up on (time step too small) prints no error line of its own,
+    # and the control block goes on with the truncated vectors.
+    return [line for line in text.splitlines() if "Error" in line or "error:" in line or "simulation(s) aborted" in line]
 
 
 def _text(output) -> str:
@@ -158,8 +160,12 @@ def run_deck(deck: str, folder, outputs=(), timeout_s: float = TIMEOUT_S) -> dic
     return {name: read_wrdata(folder / name) for name in outputs}
 
 
-def run_many(jobs, workers: int) -> list[dict]:
-    """Run jobs with at most `workers` ngspice processes at a time, results in job order."""
+def run_many(jobs, workers: int, failures: dict | None = None) -> list[dict | None]:
+    """Run jobs with at most `workers` ngspice processes at a time, results in job order.
+
+    A failed run raises, unless failures is given: then its result is None and failures[index]
+    holds the error.
+    """
     jobs = list(jobs)
     if workers < 1:
         raise ValueError(f"workers must be at least 1, got {workers}")
@@ -171,7 +177,16 @@ def run_many(jobs, workers: int) -> list[dict]:
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_deck, job.deck, job.folder, job.outputs, job.timeout_s) for job in jobs]
         try:
-            return [future.result() for future in futures]
+            results = []
+            for index, future in enumerate(futures):
+                try:
+                    results.append(future.result())
+                except SpiceError as error:
+                    if failures is None:
+                        raise
+                    failures[index] = str(error)
+                    results.append(None)
+            return results
         except BaseException:
             for future in futures:
                 future.cancel()

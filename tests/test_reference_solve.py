@@ -342,7 +342,7 @@ def test_simulate_clears_a_stale_dc_value_before_the_runs(tmp_path, monkeypatch)
     stale.write_text("vref_dc_v = 0.5\n")
     seen = []
 
-    def run_many(jobs, workers):
+    def run_many(jobs, workers, failures=None):
         seen.append(stale.exists())
         raise RuntimeError("stop before ngspice")
 
@@ -350,3 +350,19 @@ def test_simulate_clears_a_stale_dc_value_before_the_runs(tmp_path, monkeypatch)
     with pytest.raises(RuntimeError, match="stop before ngspice"):
         simulation.simulate([ReferenceSizing()], tmp_path, 1, {"tt": simulation.Case("tt", 27)})
     assert seen == [False]
+
+
+def test_simulate_drops_a_sizing_only_for_a_failed_run(tmp_path, monkeypatch):
+    sizings = [ReferenceSizing(), ReferenceSizing(ptat_units=9)]
+    cases = {"tt": simulation.Case("tt", 27)}
+
+    def run_many(jobs, workers, failures=None):
+        failures[0] = "ngspice reported errors: tran simulation(s) aborted"
+        return [None, {"reftemp_tc.dat": np.zeros((3, 2)), "reftemp_nodes.dat": np.zeros((3, 3))}]
+
+    monkeypatch.setattr(simulation, "run_many", run_many)
+    dropped = {}
+    # the second sizing's run is garbled (a node column short), which stays an error
+    with pytest.raises(ValueError, match="unexpected shape"):
+        simulation.simulate(sizings, tmp_path, 1, cases, dropped=dropped)
+    assert dropped == {0: "tt: ngspice reported errors: tran simulation(s) aborted"}

@@ -115,6 +115,23 @@ def test_run_many(tmp_path):
         spice.run_many(jobs[:1] + [spice.Job(deck("missing_vector.sp"), tmp_path / "bad", ("out.txt",))], workers=2)
 
 
+def test_an_aborted_analysis_is_an_error():
+    # a stretch of the log of a reference grid run whose start-up transient ngspice gave up on
+    log = (CASES / "aborted_tran.log").read_text()
+    assert "Error" not in log
+    assert spice._error_lines(log) == ["tran simulation(s) aborted"]
+
+
+def test_run_many_keeps_failures_apart_when_asked(tmp_path):
+    jobs = [spice.Job(deck("divider.sp"), tmp_path / "good", ("out.txt",)),
+            spice.Job(deck("missing_vector.sp"), tmp_path / "bad", ("out.txt",))]
+    failures = {}
+    results = spice.run_many(jobs, workers=2, failures=failures)
+    assert results[0]["out.txt"][-1, 1] == pytest.approx(0.5)
+    assert results[1] is None
+    assert list(failures) == [1] and "nonexistent" in failures[1]
+
+
 def test_run_many_arguments(tmp_path):
     job = spice.Job(deck("divider.sp"), tmp_path, ("out.txt",))
     with pytest.raises(ValueError, match="its own folder"):

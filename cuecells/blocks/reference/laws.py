@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RegularGridInterpolator, interp1d
 
 from cuecells import fit, kit, spec
 from cuecells.blocks import SizingError
@@ -57,20 +58,10 @@ class Floor:
             raise ValueError("floor table has a missing value")
 
     def at(self, vds, temp_c) -> np.ndarray:
-        """Floor current at each (V_DS, temperature) pair, bilinear in ln I and clamped to the table's range."""
+        """Floor current at each (V_DS, temperature) pair, bilinear in ln I and held at the table's edges."""
         vds, temp_c = np.broadcast_arrays(np.asarray(vds, dtype=float), np.asarray(temp_c, dtype=float))
-
-        def place(axis, value):
-            upper = np.clip(np.searchsorted(axis, value), 1, len(axis) - 1)
-            weight = np.clip((value - axis[upper - 1]) / (axis[upper] - axis[upper - 1]), 0.0, 1.0)
-            return upper, weight
-
-        row, row_weight = place(self.temps, temp_c)
-        column, column_weight = place(self.vds, vds)
-        table = self.log_current
-        low = table[row - 1, column - 1] * (1 - column_weight) + table[row - 1, column] * column_weight
-        high = table[row, column - 1] * (1 - column_weight) + table[row, column] * column_weight
-        return np.exp(low * (1 - row_weight) + high * row_weight)
+        points = np.stack([np.clip(temp_c, self.temps[0], self.temps[-1]), np.clip(vds, self.vds[0], self.vds[-1])], axis=-1)
+        return np.exp(RegularGridInterpolator((self.temps, self.vds), self.log_current)(points))
 
     @classmethod
     def from_sweeps(cls, sweeps) -> "Floor":
@@ -175,17 +166,13 @@ class Corner:
             return ({d: np.broadcast_to(v, shape) for d, v in only.current.items()},
                     {d: np.broadcast_to(v, shape) for d, v in only.vsd.items()})
         axis = np.log(np.asarray(self.lengths_um, dtype=float))
-        upper = np.clip(np.searchsorted(axis, np.log(length)), 1, len(axis) - 1)
-        weight = np.clip((np.log(length) - axis[upper - 1]) / (axis[upper] - axis[upper - 1]), 0.0, 1.0)[..., None]
+        place = np.clip(np.log(length), axis[0], axis[-1])
 
-        def between(table, logarithmic):
-            stack = np.array(table)
-            stack = np.log(stack) if logarithmic else stack
-            value = stack[upper - 1] * (1 - weight) + stack[upper] * weight
-            return np.exp(value) if logarithmic else value
+        def between(table):
+            return interp1d(axis, np.array(table), axis=0)(place)
 
-        current = {d: between([bias.current[d] for bias in self.biases], True) for d in TERMS}
-        vsd = {d: between([bias.vsd[d] for bias in self.biases], False) for d in TERMS}
+        current = {d: np.exp(between([np.log(bias.current[d]) for bias in self.biases])) for d in TERMS}
+        vsd = {d: between([bias.vsd[d] for bias in self.biases]) for d in TERMS}
         return current, vsd
 
     def terms(self, units, length_um) -> dict:
@@ -301,11 +288,9 @@ def bias_deck(sizing: ReferenceSizing, case: Case) -> str:
         entry = entries[name]
         if entry["d"] != net:
             raise SizingError(f"{name} drains to {entry['d']}, the bias probe expects {net}")
-        if name in ("mh", "mf"):
-            cut, source = dict(entry, d=probe), f"v{probe} {probe} {net} 0"
-        else:
-            cut, source = dict(entry, d=probe), f"v{probe} {net} {probe} 0"
-        text = replace_once(text, instance_line(entry), f"{instance_line(cut)}\n{source}")
+        # each source carries the pair device's drain current from its + to its - node
+        upstream, downstream = (probe, net) if name in ("mh", "mf") else (net, probe)
+        text = replace_once(text, instance_line(entry), f"{instance_line(dict(entry, d=probe))}\nv{probe} {upstream} {downstream} 0")
     currents = " ".join(f"i(v.xdut.v{probe})" for _, _, probe in PROBES)
     return replace_once(text, SWEEP_LINE, f"{SWEEP_LINE}\nwrdata {CURRENT_FILE} {currents} v(xdut.b)")
 

@@ -112,7 +112,7 @@ def _figures(folder: Path, names) -> dict:
 def simulate(sizings, run_dir, workers: int, cases=None, dropped: dict | None = None) -> list[dict | None]:
     """One CornerRun per case for each sizing, in the order given; cases default to the corners.
 
-    Without dropped, a run whose figures cannot be read is an error. With it, such a sizing gets None
+    Without dropped, a failed ngspice run is an error. With it, a sizing with a failed run gets None
     and dropped[index] says which case failed and why, so that a grid can pass over it.
     """
     run_dir = Path(run_dir)
@@ -126,14 +126,13 @@ def simulate(sizings, run_dir, workers: int, cases=None, dropped: dict | None = 
             jobs.append(Job(deck(sizing, case), folder, ("reftemp_tc.dat", "reftemp_nodes.dat", "reftemp_settle.dat")))
             keys.append((index, name, case, folder))
 
+    failures = None if dropped is None else {}
     results = [dict() for _ in sizings]
-    for (index, name, case, folder), output in zip(keys, run_many(jobs, workers)):
-        try:
+    for job_index, ((index, name, case, folder), output) in enumerate(zip(keys, run_many(jobs, workers, failures))):
+        if output is None:
+            dropped.setdefault(index, f"{name}: {failures[job_index]}")
+        elif index not in (dropped or {}):
             results[index][name] = _corner_run(name, case, folder, output, sizings[index])
-        except ValueError as error:
-            if dropped is None:
-                raise
-            dropped.setdefault(index, f"{name}: {error}")
     return [None if index in (dropped or {}) else runs for index, runs in enumerate(results)]
 
 

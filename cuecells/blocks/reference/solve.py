@@ -318,8 +318,8 @@ class Solution:
         lines.append(f"  chosen: {' - '.join(self.survey.choice())}")
         if self.solved is not None:
             units, length, drift = self.solved
-            solved_sizing = replace(s, ctat_l_um=length)
-            lines += ["", f"subthreshold laws: solved K = {(s.ptat_feed_units - 1) * units:.1f}, "
+            solved_sizing = replace(s, ptat_units=units, ctat_l_um=length)
+            lines += ["", f"subthreshold laws: solved K = {solved_sizing.k:.1f}, "
                           f"K' = {solved_sizing.k_prime:.1f} ({units:.2f} mr units, mh {s.ctat_hv_w_um:g}/{length:.2f} um), "
                           f"worst drift {drift:.2f} mV; chosen K = {s.k:g}, K' = {s.k_prime:.4g}"]
         if self.prediction is not None:
