@@ -117,7 +117,7 @@ def test_run_many(tmp_path):
 
 def test_an_aborted_analysis_is_an_error():
     # a stretch of the log of a reference grid run whose start-up transient ngspice gave up on
-    log = (CASES / "aborted_tran.log").read_text()
+    log = (CASES / "aborted_tran.txt").read_text()
     assert "Error" not in log
     assert spice._error_lines(log) == ["tran simulation(s) aborted"]
 
