@@ -16,12 +16,12 @@ export OPENBLAS_NUM_THREADS := 1
 CELLS := reference amplifier regulator
 LAYOUT_CELLS := reference amplifier
 
-.PHONY: all build venv cells sizing netlists layout signoff test pending crossings clean \
+.PHONY: all build venv cells sizing netlists layout extract signoff test pending crossings clean \
 	$(CELLS:%=sizing-%) $(CELLS:%=netlist-%) $(LAYOUT_CELLS:%=layout-%)
 
 all: build signoff
 
-build: sizing netlists layout
+build: sizing netlists layout extract
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -47,6 +47,10 @@ layout: $(LAYOUT_CELLS:%=layout-%)
 $(LAYOUT_CELLS:%=layout-%): layout-%:
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -rd cell=$* -r cuecells/layout/build_cell.py
+
+# extracted reference and amplifier for the loop_extracted bench; the regulator has no layout yet
+extract: layout
+	signoff extract signoff/regulator.toml $(LAYOUT_CELLS)
 
 signoff:
 	signoff run signoff/regulator.toml

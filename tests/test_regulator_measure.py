@@ -249,3 +249,17 @@ def test_the_step_windows_are_the_decks_edges():
     assert times[1] == pytest.approx(rise) and times[3] == pytest.approx(rise_end)
     assert times[4] == pytest.approx(fall) and times[5] == pytest.approx(fall_end)
     assert f"tran 0.1u {points[-2]}" in deck
+
+
+@pytest.mark.parametrize("pm, gm, expected", [
+    (0.01, 0.01, 1), (-0.01, 0.01, 0), (0.01, -0.01, 0), (-0.01, -0.01, 0),
+    (60.0, -0.2, 0), (-1.3, 12.0, 0), (0.0, 5.0, 0), (5.0, 0.0, 0),
+])
+def test_stable_needs_both_margins_positive(pm, gm, expected):
+    assert measure.stable(pm, gm) == expected
+
+
+@pytest.mark.parametrize("pm, gm", [(float("nan"), 10.0), (45.0, float("inf"))])
+def test_stable_refuses_a_margin_that_is_not_finite(pm, gm):
+    with pytest.raises(measure.MeasureError):
+        measure.stable(pm, gm)

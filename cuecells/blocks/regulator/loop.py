@@ -35,6 +35,9 @@ REGULATING_MV = 5.0
 # points between are tried in turn
 NODESET_FRACTIONS = (0.0, 1.0, 0.25, 0.75)
 
+# the cells that the loop_extracted bench takes from their layouts; the regulator has none yet
+EXTRACTED_CELLS = ("reference", "amplifier")
+
 _SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -58,10 +61,14 @@ def header(corner_name: str, iload: str, sink: int) -> str:
     corners = spec.load().corners
     if corner_name not in corners:
         raise measure.MeasureError(f"unknown corner {corner_name!r}; the corners are {', '.join(corners)}")
+    return corner_header(corners[corner_name], iload, sink)
+
+
+def corner_header(corner: spec.Corner, iload: str, sink: int) -> str:
+    """header() for a corner of any process, temperature, tap and passives."""
     spice_value(iload)
     if sink not in (0, 1):
         raise measure.MeasureError(f"sink is 0 (resistive) or 1 (current sink), not {sink}")
-    corner = corners[corner_name]
     lines = model_lines(corner) + [f".param vdd={corner.vdd:g}"]
     lines += [f".param {name}={value}" for name, value in corner.params.items()]
     lines += [f".param iload={iload}", f".param sink={sink}"]
@@ -71,6 +78,31 @@ def header(corner_name: str, iload: str, sink: int) -> str:
 def committed_cells() -> str:
     """The committed netlists of the reference, the amplifier and the regulator."""
     return "".join(blocks.netlist_path(name).read_text() for name in ("reference", "amplifier", "regulator"))
+
+
+def extracted_cells(cells: str, folder, names=EXTRACTED_CELLS) -> str:
+    """The cells with each named subcircuit replaced by its extracted netlist, folder/NAME.spice, which
+    must be newer than the cell's layout."""
+    folder = Path(folder)
+    for name in names:
+        path = folder / f"{name}.spice"
+        if not path.is_file():
+            raise measure.MeasureError(f"no extracted netlist {path}; run make extract")
+        layout = ROOT / "build" / "gds" / f"{name}.gds"
+        if layout.is_file() and layout.stat().st_mtime > path.stat().st_mtime:
+            raise measure.MeasureError(f"{path} is older than {layout}; run make extract")
+        extracted = path.read_text()
+        body = re.search(rf"^\.subckt {name} .*?^\.ends {name}\s*$", extracted, flags=re.S | re.M)
+        if body is None:
+            raise measure.MeasureError(f"{path} holds no subcircuit {name}")
+        pattern = re.compile(rf"^\.subckt {name} .*?^\.ends {name}\s*$", flags=re.S | re.M)
+        found = pattern.findall(cells)
+        if len(found) != 1:
+            raise measure.MeasureError(f"the cells hold {len(found)} subcircuits {name}, not one")
+        if found[0].splitlines()[0].split() != body.group(0).splitlines()[0].split():
+            raise measure.MeasureError(f"the ports of the extracted {name} differ from the schematic's")
+        cells = pattern.sub(lambda _: body.group(0), cells)
+    return cells
 
 
 def _compose(header: str, cells: str, deck: Path) -> str:
@@ -257,6 +289,7 @@ def run(folder, header: str, cells: str, step: bool = True) -> dict:
                "vx_minus_vref_mv": spice.read_deck_value(log, "vx_minus_vref_mv")}
     result = measure.margins(loop_rows(loop_folder))
     figures.update({key: result[key] for key in ("loop_gain_db", "ugf_hz", "pm_deg", "gain_margin_db")})
+    figures["stable"] = measure.stable(result["pm_deg"], result["gain_margin_db"])
     if step:
         figures["start_aid_ua"] = spice.read_deck_value(log, "start_aid_ua")
         figures.update(step_figures(loop_folder, figures["start_aid_ua"]))
@@ -308,6 +341,9 @@ def main(argv=None) -> int:
     parser.add_argument("--folder", help="default $SIGNOFF_DIR")
     parser.add_argument("--header", help="default $SIGNOFF_HEADER")
     parser.add_argument("--cells", help="default $SIGNOFF_NETLIST")
+    parser.add_argument("--extracted", metavar="FOLDER",
+                        help="take the reference and the amplifier from FOLDER/NAME.spice (make extract)")
+    parser.add_argument("--no-step", action="store_true", help="margins only, at every load")
     arguments = parser.parse_args(argv)
     try:
         paths = {}
@@ -318,9 +354,11 @@ def main(argv=None) -> int:
         load = os.environ.get("SIGNOFF_ILOAD")
         if load is None:
             raise measure.MeasureError("SIGNOFF_ILOAD is not set")
-        step = math.isclose(spice_value(load), STEP_LOAD_A, rel_tol=1e-6)
-        figures = run(Path(paths["folder"]) / "loop_bench", Path(paths["header"]).read_text(),
-                      Path(paths["cells"]).read_text(), step)
+        step = math.isclose(spice_value(load), STEP_LOAD_A, rel_tol=1e-6) and not arguments.no_step
+        cells = Path(paths["cells"]).read_text()
+        if arguments.extracted:
+            cells = extracted_cells(cells, ROOT / arguments.extracted)
+        figures = run(Path(paths["folder"]) / "loop_bench", Path(paths["header"]).read_text(), cells, step)
     except (measure.MeasureError, spice.SpiceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -114,6 +114,14 @@ def margins(rows) -> dict:
     }
 
 
+def stable(pm_deg: float, gain_margin_db: float) -> int:
+    """1 when both margins are positive, else 0."""
+    for value in (pm_deg, gain_margin_db):
+        if not math.isfinite(value):
+            raise MeasureError(f"a margin is not finite: {value}")
+    return int(pm_deg > 0 and gain_margin_db > 0)
+
+
 def settling_time_s(rows, start_s: float, end_s: float, band: float) -> float:
     """Time from start_s until the value stays within band (a fraction) of its value at end_s.
 

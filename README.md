@@ -33,7 +33,8 @@ it, are in `doc/design_review.rst`.
 
 Both install the Python packages they need into `.venv` from `pyproject.toml`. Other targets are
 `sizing`, `netlists`, `layout` (each over every block in `CELLS`, or one block as `sizing-BLOCK`,
-`netlist-BLOCK`, `layout-BLOCK`), `signoff`, `pending` (prints the open rows) and `crossings` (the
+`netlist-BLOCK`, `layout-BLOCK`), `extract` (the laid-out cells' extracted netlists in
+`build/extracted`, which the `loop_extracted` bench reads), `signoff`, `pending` (prints the open rows) and `crossings` (the
 corner crossings that CI does not run). `JOBS=N` sets how many ngspice and fit processes the
 sizing runs at once. The entries behind them take the block's name:
 
