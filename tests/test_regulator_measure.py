@@ -263,3 +263,57 @@ def test_stable_needs_both_margins_positive(pm, gm, expected):
 def test_stable_refuses_a_margin_that_is_not_finite(pm, gm):
     with pytest.raises(measure.MeasureError):
         measure.stable(pm, gm)
+
+
+def _fake_sweeps(monkeypatch, failing_starts, aborted_starts=()):
+    """run_deck stand-in: fails without data at failing_starts, fails after a coarse sweep with no root
+    at aborted_starts, else writes RAW as both sweeps."""
+    starts = []
+
+    def run_deck(deck, folder):
+        line = next(line for line in deck.splitlines() if line.startswith("dc vforce ") and " 1.3 2m" in line)
+        start = float(line.split()[2])
+        starts.append(start)
+        if start in failing_starts:
+            raise loop.spice.SpiceError("ngspice exited with 1: Transient op failed")
+        if start in aborted_starts:
+            (folder / "open_coarse.raw").write_text(RAW.replace("\t1e-6\n", "\t-1e-6\n").replace("\t5e-6\n", "\t-5e-6\n"))
+            raise loop.spice.SpiceError("ngspice exited with 1: Timestep too small")
+        for name in ("open_coarse.raw", "open_sweep.raw"):
+            (folder / name).write_text(RAW)
+
+    monkeypatch.setattr(loop.spice, "run_deck", run_deck)
+    return starts
+
+
+def test_the_open_sweep_starts_higher_where_its_first_point_fails(tmp_path, monkeypatch):
+    starts = _fake_sweeps(monkeypatch, {0.8})
+    candidates = loop.open_root("* header", "* cells", tmp_path)
+    assert starts == [0.8, 0.85]
+    assert candidates[0]["vout"] == pytest.approx(1.075)
+
+
+def test_the_open_sweep_fails_when_every_start_fails(tmp_path, monkeypatch):
+    starts = _fake_sweeps(monkeypatch, set(loop.OPEN_STARTS_V))
+    with pytest.raises(loop.spice.SpiceError):
+        loop.open_root("* header", "* cells", tmp_path)
+    assert starts == list(loop.OPEN_STARTS_V)
+
+
+def test_an_open_deck_without_its_sweep_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "OPEN_SWEEP", "dc vforce 0.7 1.3 2m")
+    with pytest.raises(measure.MeasureError, match="no 'dc vforce"):
+        loop.open_root("* header", "* cells", tmp_path)
+
+
+def test_the_open_sweep_starts_higher_where_its_coarse_sweep_stops_short(tmp_path, monkeypatch):
+    starts = _fake_sweeps(monkeypatch, set(), aborted_starts={0.8, 0.85})
+    candidates = loop.open_root("* header", "* cells", tmp_path)
+    assert starts == [0.8, 0.85, 0.9]
+    assert candidates[0]["vout"] == pytest.approx(1.075)
+
+
+def test_a_coarse_sweep_without_a_root_at_every_start_fails(tmp_path, monkeypatch):
+    _fake_sweeps(monkeypatch, set(), aborted_starts=set(loop.OPEN_STARTS_V))
+    with pytest.raises(measure.MeasureError, match="no operating point"):
+        loop.open_root("* header", "* cells", tmp_path)

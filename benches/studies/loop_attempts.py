@@ -23,22 +23,27 @@ from cuecells.blocks.regulator import circuit as regulator, loop  # noqa: E402
 FOLDER = ROOT / "build" / "studies" / "loop_attempts"
 LOADS = {"5u_sink": ("5u", 1), "5u_res": ("5u", 0), "100u_sink": ("100u", 1), "100u_res": ("100u", 0)}
 
+# the Miller network's resistor before it was lengthened for sf at 125 C, which every variant but
+# the kept design undoes
+MILLER_BEFORE = {"miller_resistor_l_um": 200.0}
+
 # the feasibility run's compensation on the signed-off amplifier, as the study began
 FEASIBILITY = {"amplifier": {"second_units": 32},
                "regulator": {"sink_l_um": 4.0, "cascode_gate": "vsense", "mirror_w_um": 2.0,
-                             "output_cap_units": 40, "minimum_load_l_um": 0.0}}
+                             "output_cap_units": 40, "minimum_load_l_um": 0.0, **MILLER_BEFORE}}
 
 # name: (amplifier changes, regulator changes), each from the committed sizes
 VARIANTS = {
     "feasibility": (FEASIBILITY["amplifier"], FEASIBILITY["regulator"]),
     "cascode_on_vin_high": ({"second_units": 32}, {"sink_l_um": 4.0, "mirror_w_um": 2.0, "output_cap_units": 40,
-                                                   "minimum_load_l_um": 0.0}),
+                                                   "minimum_load_l_um": 0.0, **MILLER_BEFORE}),
     "plain_miller": ({"second_units": 32}, {"sink_w_um": 4.0, "sink_l_um": 4.0, "degeneration_l_um": 10.0,
                                             "miller_resistor_l_um": 0.0, "shunt_resistor_l_um": 0.0,
                                             "output_cap_units": 0, "minimum_load_l_um": 65.0}),
-    "no_xo_network": ({"second_units": 32}, {"shunt_cap_units": 0}),
-    "eight_units": ({"second_units": 8}, {}),
-    "twelve_units": ({"second_units": 12}, {}),
+    "no_xo_network": ({"second_units": 32}, {"shunt_cap_units": 0, **MILLER_BEFORE}),
+    "eight_units": ({"second_units": 8}, MILLER_BEFORE),
+    "twelve_units": ({"second_units": 12}, MILLER_BEFORE),
+    "miller_200": ({}, MILLER_BEFORE),
     "kept": ({}, {}),
 }
 

@@ -56,7 +56,7 @@ xcmiller13 gate miller_rc cap_cmim w=25u l=25u
 xcmiller14 gate miller_rc cap_cmim w=25u l=25u
 xcmiller15 gate miller_rc cap_cmim w=25u l=25u
 xcmiller16 gate miller_rc cap_cmim w=25u l=25u
-xrmiller miller_rc comp vss rhigh w=0.5u l=200u
+xrmiller miller_rc comp vss rhigh w=0.5u l=400u
 * compensation: xo to ground
 xcshunt1 xo shunt_rc cap_cmim w=25u l=25u
 xcshunt2 xo shunt_rc cap_cmim w=25u l=25u

@@ -56,10 +56,11 @@ class RegulatorSizing:
 
     # compensation: each network a cap_cmim of cap_units squares in series with an rhigh
     miller_cap_units: int = 16
-    miller_resistor_l_um: float = 200.0
+    miller_resistor_l_um: float = 400.0
     shunt_cap_units: int = 16
     shunt_resistor_l_um: float = 154.0
     cap_unit_um: float = 25.0         # side of one cap_cmim square
+    network_resistor: str = "rhigh"   # kit model of both networks' resistors
     resistor_w_um: float = 0.5
     minimum_load_l_um: float = 40.0   # rhigh from vout to ground, 0.5 um wide; 0 for none
     output_cap_units: int = 160       # HV NMOS gate capacitors on vout
@@ -112,8 +113,8 @@ def _network(result, prefix, sizing, top, bottom):
         result.append(netlist.capacitor(f"c{prefix}{index + 1}", sizing.cap_unit_um, sizing.cap_unit_um,
                                         top, middle, prefix))
     if length:
-        result.append(netlist.resistor(f"r{prefix}", "rhigh", sizing.resistor_w_um, length, middle, bottom,
-                                       "vss", prefix))
+        result.append(netlist.resistor(f"r{prefix}", sizing.network_resistor, sizing.resistor_w_um, length, middle,
+                                       bottom, "vss", prefix))
 
 
 def devices(sizing: RegulatorSizing, amplifier_ports=None) -> list[dict]:

@@ -31,6 +31,11 @@ AID_LIMIT_UA = 1.0
 # the amplifier's input at a regulating operating point; tens of millivolts mean a saturated loop
 REGULATING_MV = 5.0
 
+# the coarse sweep's first point; where ngspice finds no operating point there (fs, 1.3 V, -40 C),
+# the sweep starts higher, still well under the root near 1.05 V
+OPEN_SWEEP = "dc vforce 0.8 1.3 2m"
+OPEN_STARTS_V = (0.8, 0.85, 0.9)
+
 # where Newton strays from the root's nodeset (into ngspice's transient op), the step's ends and
 # points between are tried in turn
 NODESET_FRACTIONS = (0.0, 1.0, 0.25, 0.75)
@@ -231,18 +236,30 @@ def step_figures(folder, aid_ua: float) -> dict:
 def open_root(header: str, cells: str, open_folder: Path) -> list:
     """Nodesets to try, best first: every node at the open-loop root, then at the two ends of the
     sweep step that holds it and between; the fine sweep's, or the coarse one's where the fine
-    stalls."""
-    for name in ("open_coarse.raw", "open_sweep.raw"):
-        (open_folder / name).unlink(missing_ok=True)
-    try:
-        spice.run_deck(_compose(header, cells, OPEN_DECK), open_folder)
-        sweep = "open_sweep.raw"
-    except spice.SpiceError:
-        if not (open_folder / "open_coarse.raw").is_file():
-            raise
-        sweep = "open_coarse.raw"
-    vectors = read_raw(open_folder / sweep)
-    return [root_nodes(vectors)] + [root_nodes(vectors, fraction) for fraction in NODESET_FRACTIONS]
+    stalls, from a higher start where the sweep yields no root."""
+    deck = _compose(header, cells, OPEN_DECK)
+    if OPEN_SWEEP not in deck:
+        raise measure.MeasureError(f"the open-loop deck has no {OPEN_SWEEP!r}")
+    for start in OPEN_STARTS_V:
+        last = start == OPEN_STARTS_V[-1]
+        for name in ("open_coarse.raw", "open_sweep.raw"):
+            (open_folder / name).unlink(missing_ok=True)
+        try:
+            spice.run_deck(deck.replace(OPEN_SWEEP, f"dc vforce {start:g} 1.3 2m"), open_folder)
+            sweep = "open_sweep.raw"
+        except spice.SpiceError:
+            if not (open_folder / "open_coarse.raw").is_file():
+                if last:
+                    raise
+                continue
+            sweep = "open_coarse.raw"
+        # a coarse sweep that ngspice gave up on early holds no root either
+        try:
+            vectors = read_raw(open_folder / sweep)
+            return [root_nodes(vectors)] + [root_nodes(vectors, fraction) for fraction in NODESET_FRACTIONS]
+        except measure.MeasureError:
+            if last:
+                raise
 
 
 def closed_loop(folder: Path, deck: str, candidates: list) -> Path:
