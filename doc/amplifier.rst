@@ -50,7 +50,7 @@ port        direction  notes
                        tail and the sensing pair's tail
 ``gate``    output     to the driver's LV NMOS sink
 ``comp``    internal   the ``vref`` inverter's output; the regulator's Miller network (15 pF in
-                       series with about 650 kΩ) runs from ``gate`` to it
+                       series with about 1.3 MΩ) runs from ``gate`` to it
 ``xo``      internal   the ``vx`` inverter's output; the regulator's matching network (15 pF in
                        series with about 500 kΩ) runs from it to ground
 ``vss``     ground     substrate

@@ -360,9 +360,9 @@ signed-off layout" (the driver issue) and "The trim budget" (the trim budget iss
        single-stage amplifier is its first recorded attempt.
      - The ``loop`` bench (``cuecells.blocks.regulator.loop``) on the regulator's schematic, rows
        ``phase_margin`` and ``loop_gain_margin`` at 5 µA and 100 µA, resistive and sink, at every
-       corner. In the sign-off run of commit 0809e0b both hold at all 20 points, worst 47.3° and
-       16.9 dB (``fs_high_hot``, 100 µA into a sink). Both stay listed until the regulator is laid
-       out. The loop's design notes give the three attempts, the variants of the kept design and
+       corner. In the sign-off run of commit 16b274e both hold at all 20 points, worst 73.6°
+       (``ff_high_cold``) and 11.5 dB (``sf_low_cold``), 100 µA into a sink. Both stay listed until
+       the regulator is laid out. The loop's design notes give the three attempts, the variants of the kept design and
        the pole table at ``tt`` (``benches/studies/loop_poles.py``).
    * - R35
      - With the probe at ``vx`` the loop gain came out inverted (-224 at DC) at both loads and
@@ -548,7 +548,26 @@ Review of the changed plan
        again and keeps every figure that was met.
      - ``loop`` runs in every sign-off, on the schematic while the regulator has no layout; the
        reasons of ``phase_margin`` and ``loop_gain_margin`` in ``signoff/pending`` give the
-       figures met (47.3° and 16.9 dB at worst). ``startup`` comes with the driver issue.
+       figures met (73.6° and 11.5 dB at worst). ``startup`` comes with the driver issue.
+
+Findings after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - ``sf``, 125 °C, 1.7 V, 100 µA sink: -1.3°, -0.2 dB, extracted cells.
+     - high
+     - Miller resistor 650 kΩ to 1.3 MΩ.
+     - Row ``loop_stability``; ``loop_grid.py``, 120 points, all stable (the loop's design notes,
+       Beyond the corners).
 
 CI time
 -------

@@ -10,10 +10,12 @@ divider of kit ``rhigh`` resistors puts ``vx`` at ``vref`` with ``vout`` at 1.05
 and the loops through the supplies of the reference and the amplifier at once.
 
 The loop holds 45° of phase margin and 10 dB of gain margin at every corner, at 5 µA and 100 µA,
-resistive and into a current sink (`Results`_). It does so with a dominant pole at the
-amplifier, near 2 Hz, set by a Miller network from ``gate`` to ``comp`` and a matching network from
-``xo`` to ground. The series resistor of each network adds a zero near 16 Hz, so that above it the
-loop falls on the output pole alone, and the amplifier's other signal nodes and the pass gate lie
+resistive and into a current sink, with the reference and the amplifier as schematics and as
+extracted layouts (`Results`_). Over every process of the corner libraries at -40 °C and 125 °C
+on the 1.3 V, 1.5 V and 1.7 V taps both margins stay positive (`Beyond the corners`_). It does so
+with a dominant pole at the amplifier, near 2 Hz, set by a Miller network from ``gate`` to
+``comp`` and a matching network from ``xo`` to ground. The series resistors of the networks add
+zeros near 8 Hz and 21 Hz, so that above them the loop falls on the output pole alone, and the amplifier's other signal nodes and the pass gate lie
 above the unity-gain frequency. A minimum load of about 8 µA and HV NMOS capacitance on ``vout``
 place that output pole, 21 kHz to 42 kHz at ``tt`` (`Nodes at tt`_). The capacitors take about
 36,000 µm², against the 30,000 µm² of the feasibility run and the regulator's 5,000 µm² stretch
@@ -61,7 +63,7 @@ diode and pass device        HV PMOS 4 / 0.45 µm, 1 and 25
 stand-in divider             ``rhigh`` 0.5 µm wide,           about 1 MΩ each
                              301.675 µm over 315.77 µm
 Miller network               16 ``cap_cmim`` of 25 × 25 µm    15 pF, ``gate`` to ``comp``
-                             and ``rhigh`` 0.5 / 200 µm       (about 650 kΩ)
+                             and ``rhigh`` 0.5 / 400 µm       (about 1.3 MΩ)
 ``xo`` network               16 ``cap_cmim`` of 25 × 25 µm    15 pF, ``xo`` to ground
                              and ``rhigh`` 0.5 / 154 µm       (about 500 kΩ)
 minimum load                 ``rhigh`` 0.5 / 40 µm            about 130 kΩ, 8 µA at 1.05 V
@@ -76,6 +78,15 @@ Miller network                10,000
 output capacitance            16,000
 total                         36,000
 ============================  ============
+
+The Miller network's resistor is 1.3 MΩ. At ``sf`` and 125 °C with 100 µA into a sink the sink
+needs its gate near the top of the amplifier's range, where the second stage's gain falls. With
+650 kΩ the loop on the extracted cells had -1.3° and -0.2 dB there on the 1.7 V tap, and with
+1.3 MΩ it has 42.6° and 9.6 dB. A longer resistor raises that point further and lowers the gain
+margin at -40 °C with 100 µA into a sink, which 1.3 MΩ keeps above 10 dB at ``ss``. Lengthening
+the ``xo`` network's resistor as well cost that cold margin and gained nothing at 125 °C, so it
+keeps 500 kΩ. (``benches/studies/loop_grid.py --set miller_resistor_l_um=L`` on the extracted
+cells; the commit that set 400 µm lists the variants.)
 
 The cascode's gate is on ``vin_high``. With it on ``vsense`` the sink's drain sat only about
 0.15 V above ground at ``ss_low_hot`` with 100 µA, the sink fell into triode, and the cascode's
@@ -129,49 +140,86 @@ same probe, inside the regulator) at ``tt`` and 5 µA into a sink: the loop gain
 Results
 -------
 
-All figures below are from ``signoff run signoff/regulator.toml`` on commit 0809e0b, on the
-regulator's schematic (the reference and the amplifier as their netlists, not extracted), which is
-what the sign-off judges until the regulator is laid out. T0 is the loop gain at DC.
+The figures below are from ``signoff run signoff/regulator.toml`` on commit 16b274e, on the
+regulator's schematic with the reference and the amplifier as their netlists, which is what the
+sign-off judges until the regulator is laid out; the last two columns are from
+``python benches/studies/loop_grid.py --cells extracted --corners`` on the same commit, with the
+reference and the amplifier as their extracted layouts. T0 is the loop gain at DC.
 
-==============  =============  ======  =========  =======  =======
-corner          load           T0 dB   UGF (kHz)  PM (°)   GM (dB)
-==============  =============  ======  =========  =======  =======
-limit                                             ≥ 45     ≥ 10
-tt              5 µA sink      92.2    52.5       72.9     28.8
-tt              5 µA res.      89.3    48.5       82.0     28.8
-tt              100 µA sink    95.0    125        80.0     20.8
-tt              100 µA res.    80.7    21.6       113.4    21.8
-ss_low_hot      5 µA sink      86.8    17.3       63.0     25.5
-ss_low_hot      5 µA res.      84.0    13.6       74.5     25.9
-ss_low_hot      100 µA sink    53.9    8.5        83.4     18.1
-ss_low_hot      100 µA res.    45.3    3.2        88.4     22.1
-ff_high_cold    5 µA sink      94.4    113        75.3     27.8
-ff_high_cold    5 µA res.      91.7    111        80.1     27.9
-ff_high_cold    100 µA sink    99.8    276        73.8     20.5
-ff_high_cold    100 µA res.    84.6    163        121.6    21.0
-sf_low_cold     5 µA sink      94.9    119        80.8     26.2
-sf_low_cold     5 µA res.      92.0    116        85.8     26.3
-sf_low_cold     100 µA sink    92.9    297        82.8     18.8
-sf_low_cold     100 µA res.    82.3    137        135.3    19.3
-fs_high_hot     5 µA sink      79.7    23.7       49.3     24.2
-fs_high_hot     5 µA res.      76.9    20.0       62.4     24.8
-fs_high_hot     100 µA sink    80.8    41.3       47.3     16.9
-fs_high_hot     100 µA res.    64.9    8.9        88.0     22.3
-==============  =============  ======  =========  =======  =======
+==============  =============  ======  =========  =======  =======  ========  ========
+corner          load           T0 dB   UGF (kHz)  PM (°)   GM (dB)  PM, ext.  GM, ext.
+==============  =============  ======  =========  =======  =======  ========  ========
+limit                                             ≥ 45     ≥ 10     ≥ 45      ≥ 10
+tt              5 µA sink      92.2    100        86.4     26.6     82.4      25.6
+tt              5 µA res.      89.3    97.3       92.4     26.6     88.8      25.6
+tt              100 µA sink    95.0    263        81.6     18.4     73.1      17.0
+tt              100 µA res.    80.7    113        140.1    18.7     140.1     17.4
+ss_low_hot      5 µA sink      86.8    21.7       90.8     32.3     86.8      29.3
+ss_low_hot      5 µA res.      84.0    16.3       98.8     32.3     95.0      29.3
+ss_low_hot      100 µA sink    53.9    9.0        99.6     24.8     96.9      17.2
+ss_low_hot      100 µA res.    45.3    3.3        95.0     25.8     94.1      22.8
+ff_high_cold    5 µA sink      94.4    218        81.2     21.6     76.6      21.5
+ff_high_cold    5 µA res.      91.7    216        83.9     21.6     79.6      21.5
+ff_high_cold    100 µA sink    99.8    528        73.6     13.7     62.9      13.4
+ff_high_cold    100 µA res.    84.6    477        97.1     14.0     90.5      13.7
+sf_low_cold     5 µA sink      94.9    228        81.5     19.5     76.1      19.3
+sf_low_cold     5 µA res.      92.0    226        84.3     19.6     79.1      19.4
+sf_low_cold     100 µA sink    92.9    563        76.0     11.5     58.3      11.1
+sf_low_cold     100 µA res.    82.3    496        100.2    11.9     89.2      11.4
+fs_high_hot     5 µA sink      79.7    28.0       77.7     32.3     73.6      29.5
+fs_high_hot     5 µA res.      76.9    23.3       87.6     32.3     83.6      29.5
+fs_high_hot     100 µA sink    80.8    61.5       85.5     24.2     79.2      21.1
+fs_high_hot     100 µA res.    64.9    9.4        101.3    24.7     99.1      21.6
+==============  =============  ======  =========  =======  =======  ========  ========
 
-The tightest point is ``fs_high_hot`` with 100 µA into a sink, at 47.3°. At ``ss_low_hot`` and
-100 µA the driver needs most of its range, the amplifier sits near the top of its output and the
-loop gain falls to 45 dB to 54 dB, which still leaves ``vx`` within 0.4 mV of ``vref``.
+The tightest point is ``sf_low_cold`` with 100 µA into a sink: 76.0° and 11.5 dB on the
+schematic, 58.3° and 11.1 dB with the extracted cells. The least phase margin on the schematic is
+73.6°, at ``ff_high_cold``. At ``ss_low_hot`` and 100 µA the driver needs most of its range, the
+amplifier sits near the top of its output and the loop gain falls to 45 dB to 54 dB, which still
+leaves ``vx`` within 0.4 mV of ``vref``.
 
-The rows hold on the schematic only. ``phase_margin`` and ``loop_gain_margin`` stay in
-``signoff/pending`` until the regulator is laid out, with the worst figures above as their
-reasons. From here on an issue that changes a block of the loop runs ``loop`` again on the
-schematic and keeps these figures.
+``phase_margin`` and ``loop_gain_margin`` stay in ``signoff/pending`` until the regulator is laid
+out, with the worst figures above as their reasons. From here on an issue that changes a block of
+the loop runs ``loop`` again on the schematic and keeps these figures.
 
 The amplifier in this loop is the cell of the amplifier's design notes: 16 second-stage units, ``xo``
 brought out as a port, and the off-balance repairs. Its own rows hold on its extracted layout except
 ``amplifier_kickback``, which the repairs brought from tens of millivolts down to 1.17 mV to
 2.28 mV (extracted, same run) and which stays listed.
+
+Beyond the corners
+------------------
+
+``python benches/studies/loop_grid.py --cells extracted`` on commit 16b274e runs the loop bench on
+the extracted reference and amplifier with typical passives at every process of the corner
+libraries (``tt``, ``ss``, ``ff``, ``sf``, ``fs``), at -40 °C and 125 °C, on the 1.3 V, 1.5 V and
+1.7 V taps, at 5 µA and 100 µA, resistive and into a sink: 120 points. Every point has a positive
+phase and gain margin. The points under either row's limit, and the worst of each process:
+
+=======  =======  ======  ===========  =========  =======  =======
+process  temp.    tap     load         UGF (kHz)  PM (°)   GM (dB)
+=======  =======  ======  ===========  =========  =======  =======
+``sf``   125 °C   1.7 V   100 µA sink  33.3       42.6     9.6
+``sf``   125 °C   1.5 V   100 µA sink  28.9       45.9     8.3
+``ss``   -40 °C   1.7 V   100 µA sink  540        50.5     10.3
+``ff``   -40 °C   1.7 V   100 µA sink  636        50.8     11.1
+``fs``   -40 °C   1.7 V   100 µA sink  609        52.4     10.9
+``tt``   -40 °C   1.7 V   100 µA sink  609        51.9     10.6
+=======  =======  ======  ===========  =========  =======  =======
+
+The row ``loop_stability`` of the sign-off configuration holds the ``sf``, 125 °C points on the
+1.5 V and 1.7 V taps in every sign-off: its bench ``loop_extracted`` is the loop bench with the
+reference and the amplifier taken from ``build/extracted`` (``make extract``), and its figure is 1
+when both margins are positive.
+
+In time, from the operating point at ``sf``, 125 °C and 100 µA into a sink (scratch runs of the
+loop deck on commit 16b274e, extracted cells), a 0.1 µA step of the sink in 1 µs moves ``vout`` by
+2.2 mV peak to peak between 20 µs and 70 µs and by under 1 µV from 250 µs to 300 µs, on both taps;
+a 2 % step down in 10 ns settles the same way from 30 mV. A 2 % step up, to 102 µA, exceeds the
+driver's range on the 1.5 V tap: ``vout`` falls to the bench's start-up aid near 0.83 V and then
+swings between it and 1.40 V without settling. On 1.7 V it recovers. That is the driver's
+range at a point that is no sign-off corner, not the loop's stability; the sizing checks the range
+only at the five corners.
 
 Load step
 ---------
@@ -179,7 +227,7 @@ Load step
 At 5 µA the bench steps the load to 100 µA and back. With 4 pF and the output capacitance, 95 µA
 drops ``vout`` far faster than the amplifier, whose Miller node runs on tens of nanoamperes, can
 turn the pass device on. At every corner and load ``vout`` fell to the start-up aid's level near
-0.8 V and the aid gave 85 µA to 111 µA, so the bench gives each edge its whole window of 100 µs and
+0.8 V and the aid gave 74 µA to 103 µA, so the bench gives each edge its whole window of 100 µs and
 ``load_step_settle`` stays listed for the driver's issue, whose soft start must hold ``vout``. The
 figures below, from the same run, say what the loop does with the aid's help; they are printed for
 the notes and judged by no row.
@@ -187,16 +235,16 @@ the notes and judged by no row.
 ==============  ======  ==========  ================  ================
 corner          load    peak (mV)   rise, aided (µs)  fall, aided (µs)
 ==============  ======  ==========  ================  ================
-tt              sink    436         76.3              47.3
-tt              res.    434         39.8              46.6
-ss_low_hot      sink    238         over 100          over 99
-ss_low_hot      res.    235         over 100          68.8
-ff_high_cold    sink    643         34.4              32.9
-ff_high_cold    res.    640         22.2              30.1
-sf_low_cold     sink    254         38.5              34.5
-sf_low_cold     res.    253         41.0              32.6
-fs_high_hot     sink    622         over 100          over 99
-fs_high_hot     res.    621         74.0              over 99
+tt              sink    434         35.2              11.2
+tt              res.    433         22.8              19.1
+ss_low_hot      sink    238         over 100          72.5
+ss_low_hot      res.    234         81.5              66.0
+ff_high_cold    sink    626         14.5              5.6
+ff_high_cold    res.    614         13.9              7.3
+sf_low_cold     sink    252         24.0              27.5
+sf_low_cold     res.    251         21.3              27.2
+fs_high_hot     sink    623         61.8              54.4
+fs_high_hot     res.    620         62.7              53.1
 ==============  ======  ==========  ================  ================
 
 The peak is the largest excursion of ``vout`` from its value before the step, over both edges.
@@ -209,7 +257,7 @@ Nodes at tt
 -----------
 
 ``python benches/studies/loop_poles.py --corner tt --iload 5u --sink 1 --ugf loop`` (and
-``--iload 100u``) on commit 0809e0b gives each node's resistance and capacitance to AC ground at the
+``--iload 100u``) on commit 16b274e gives each node's resistance and capacitance to AC ground at the
 operating point, with the loop broken at ``vsense`` (held there by a source, ``vout`` free), from an
 AC current into that node alone. The nodes at or below the unity-gain frequency, and the pass gate:
 
@@ -217,7 +265,7 @@ AC current into that node alone. The nodes at or below the unity-gain frequency,
 node                   R, 5 µA    C, 5 µA    pole        R, 100 µA  C, 100 µA  pole
 =====================  =========  =========  ==========  =========  =========  ==========
 ``gate``               68 MΩ      1.37 nF    1.7 Hz      66 MΩ      1.38 nF    1.7 Hz
-``miller_rc``          26 MΩ      3.55 nF    1.7 Hz      27 MΩ      3.38 nF    1.7 Hz
+``miller_rc``          27 MΩ      3.47 nF    1.7 Hz      28 MΩ      3.30 nF    1.7 Hz
 ``comp``               26 MΩ      3.64 nF    1.7 Hz      26 MΩ      3.46 nF    1.7 Hz
 ``xo``                 27 MΩ      2.87 nF    2.1 Hz      26 MΩ      2.88 nF    2.1 Hz
 amplifier ``d2``       532 kΩ     38 nF      7.8 Hz      455 kΩ     12 nF      30 Hz
@@ -228,14 +276,14 @@ reference ``nl``       5.2 MΩ     0.44 pF    69 kHz      5.2 MΩ     0.44 pF   
 ``pg`` (pass gate)     94 kΩ      0.14 pF    12 MHz      23 kΩ      0.17 pF    40 MHz
 =====================  =========  =========  ==========  =========  =========  ==========
 
-The unity-gain frequency is 52.5 kHz at 5 µA and 125 kHz at 100 µA, and ``reference.nl`` lies
-under it only at 100 µA. ``gate``, ``comp``, ``miller_rc``, ``xo`` and ``d2`` are one pole: each
+The unity-gain frequency is 100 kHz at 5 µA and 263 kHz at 100 µA, and ``pbias`` and
+``reference.nl`` lie under it at both loads. ``gate``, ``comp``, ``miller_rc``, ``xo`` and ``d2`` are one pole: each
 sees the nanofarads of the Miller networks multiplied by the second stage's gain, so the table
 reads the same dominant pole from each of them. ``cs`` is the common-mode loop's tail, which the
 differential signal does not pass. ``pbias`` and ``nl`` are the reference's bias, reached from
-``vsense`` through the supplies. We read the rest as follows: above the networks' zero the
+``vsense`` through the supplies. We read the rest as follows: above the networks' zeros the
 Miller resistor sets a flat gain from ``vx`` to ``gate``, so the loop crosses unity on the slope
-of the output pole (21 kHz and 42 kHz here), with the pass gate two to three decades higher.
+of the output pole (21 kHz and 42 kHz here), with the pass gate two decades higher.
 
 Attempts
 --------
@@ -282,7 +330,10 @@ study pins.
 units and 40 HV NMOS capacitors on ``vout``) was the starting point, and the driver, the output and
 the amplifier's second stage were changed until every point held. Each row below is a variant of
 ``benches/studies/loop_attempts.py``, which takes the kept design and undoes the changes that
-followed it, run on commit 0809e0b over the five corners and four loads:
+followed it, run on commit 0809e0b over the five corners and four loads. Each of them has the
+Miller network's earlier 650 kΩ (200 µm), which the kept design has since doubled (`Circuit and
+sizing`_); ``miller_200`` is the kept design with that resistor, and its row is the sign-off run
+of commit 0809e0b:
 
 =========================  ==============================================  ========  ================  ================
 variant                    differs from the kept design in                 points    worst PM          worst GM
@@ -297,8 +348,10 @@ variant                    differs from the kept design in                 point
                                                                                      µA sink)
 ``no_xo_network``          no network on ``xo``                            18 of 20  3.0° (fs, 100     1.0 dB (same)
                                                                                      µA sink)
-``kept``                   (the sign-off run above)                        0 of 20   47.3° (fs, 100    16.9 dB (same)
+``miller_200``             a Miller resistor of 200 µm (650 kΩ)            0 of 20   47.3° (fs, 100    16.9 dB (same)
                                                                                      µA sink)
+``kept``                   (the sign-off run of `Results`_, commit         0 of 20   73.6° (ff, 100    11.5 dB (sf,
+                           16b274e)                                                  µA sink)          100 µA sink)
 =========================  ==============================================  ========  ================  ================
 
 ``twelve_units`` has a 20th point, ``sf_low_cold`` with 5 µA into a sink, at which the bench's
@@ -316,7 +369,7 @@ of the first stage and both drive the second stage, so with a pole on ``comp`` a
 through ``xo`` keeps its own pole near 20 kHz (about 30 MΩ and 0.3 pF in the review's stand-in),
 under the unity-gain frequency. The
 second stage needs its 16 units so that 1/gm of the second stage stays well under the Miller
-network's 650 kΩ, which keeps the network's zero in the left half plane, and so that ``gate``
+network's resistor, which keeps the network's zero in the left half plane, and so that ``gate``
 stays fast: with 8 or 12 units the light loads at ``fs_high_hot`` lost their margin. More units
 cost supply current (0.60 µA at worst with 16, against the 1 µA row) and gain at the 0.2 µA point,
 which the 1/7 µm sink restores.
@@ -331,5 +384,5 @@ the light and sink loads. We did not trace the path that keeps the gain up there
 stayed, at 8 µA, in the kept design, where it raises the light-load output pole of attempt 2.
 
 The kept design's capacitors take 36,000 µm², against the 30,000 µm² of the feasibility run, and
-hold at least 47.3° and 16.9 dB where the feasibility run reached 47.8° and 6.1 dB at three
-corners. Its area misses the regulator's 5,000 µm² stretch row by about seven times.
+hold at least 73.6° and 11.5 dB on the schematic where the feasibility run reached 47.8° and
+6.1 dB at three corners. Its area misses the regulator's 5,000 µm² stretch row by about seven times.

@@ -1,13 +1,14 @@
 """The loop bench over processes, temperatures, taps and loads beyond the sign-off's corners.
 
 python benches/studies/loop_grid.py [--cells extracted] [--process sf] [--temp 125] [--tap 1.7]
-    [--load 100u_sink] [--corners] [--set NAME=VALUE] [--jobs N]
+    [--passives bcs] [--load 100u_sink] [--corners] [--set NAME=VALUE] [--jobs N]
 
-runs the loop bench (cuecells.blocks.regulator.loop) with typical passives at every combination of
-the processes, temperatures and high taps given (by default all five processes, -40 C and 125 C,
-1.3 V, 1.5 V and 1.7 V), or with --corners at the sign-off's five corners with their own passives,
-and prints the margins. --cells extracted takes the reference and the amplifier from
-build/extracted (make extract). --set changes one size of the regulator's committed sizing.
+runs the loop bench (cuecells.blocks.regulator.loop) at every combination of the processes,
+temperatures and high taps given (by default all five processes, -40 C and 125 C, 1.3 V, 1.5 V and
+1.7 V) with typical passives or those of --passives, or with --corners at the sign-off's five
+corners with their own passives, and prints the margins. --cells extracted takes the reference and
+the amplifier from build/extracted (make extract). --set changes one size of the regulator's
+committed sizing.
 """
 
 import argparse
@@ -59,8 +60,9 @@ def grid(arguments) -> list:
     for process in arguments.process or PROCESSES:
         for temp in arguments.temp or TEMPERATURES:
             for tap in arguments.tap or TAPS:
-                name = f"{process}_{tap:g}V_{temp:g}C"
-                result.append((name, spec.Corner(name, process, tap, temp, {"vlow": 0.5})))
+                name = f"{process}_{tap:g}V_{temp:g}C" + ("" if arguments.passives == "typ" else f"_{arguments.passives}")
+                result.append((name, spec.Corner(name, process, tap, temp, {"vlow": 0.5}, arguments.passives,
+                                                 arguments.passives)))
     return result
 
 
@@ -70,6 +72,8 @@ def main(argv=None) -> int:
     parser.add_argument("--process", action="append", choices=PROCESSES)
     parser.add_argument("--temp", action="append", type=float)
     parser.add_argument("--tap", action="append", type=float)
+    parser.add_argument("--passives", choices=("typ", "bcs", "wcs"), default="typ",
+                        help="section of the resistor and capacitor libraries, away from --corners")
     parser.add_argument("--corners", action="store_true", help="the sign-off's corners, own passives")
     parser.add_argument("--load", action="append", choices=sorted(LOADS))
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
