@@ -29,7 +29,8 @@ Ports
 port          direction  notes
 ============  =========  ====================================================================
 ``vin_high``  supply     the pass device, its diode and the cascode's gate; HV devices only
-``vin_low``   supply     not connected yet; soft start comes with the driver
+``vin_low``   supply     not connected yet; soft start comes with the driver. With no start-up
+                         path the regulator stays off after the taps rise
 ``vout``      output     the pass device's drain, the minimum load and the output capacitance
 ``vsense``    input      the divider, the supplies of the reference and the amplifier; joined
                          to ``vout`` at the load in every bench but ``loop``
@@ -131,7 +132,11 @@ operating point. The load is the bench's 4 pF and a B-source that is either a re
 load current at 1.05 V or a current sink that runs out of headroom near 0 V. Until the driver's
 soft start exists the bench carries a start-up aid from ``vin_high`` that gives current only while
 ``vout`` is under about 0.8 V. A step in which the aid gave more than 1 µA counts as not settled
-by the loop, and the bench prints the whole window as its settling time.
+by the loop, and the bench prints the whole window as its settling time. Without such a
+path the regulator does not start: with both taps ramped from zero in either order, in 1 µs or
+100 µs, ``vout`` stays under 2 mV at ``tt`` (scratch transients of the committed netlists on
+commit 6c1041d, 4 pF and 5 µA resistive), since the reference and the amplifier run only from
+``vout``.
 
 The test ``tests/test_regulator_loop.py`` compares the bench with a break at the sink's gate (the
 same probe, inside the regulator) at ``tt`` and 5 µA into a sink: the loop gain at DC within
@@ -207,6 +212,15 @@ process  temp.    tap     load         UGF (kHz)  PM (°)   GM (dB)
 ``tt``   -40 °C   1.7 V   100 µA sink  609        51.9     10.6
 =======  =======  ======  ===========  =========  =======  =======
 
+At the crossings of passives against transistors (``--passives``, same netlists) the loop meets
+both rows at ``ss`` with ``bcs`` passives, at -40 °C and 125 °C on every tap and load (49.7° and
+12.1 dB at worst), and misses them at ``ff`` with ``wcs`` passives at -40 °C and 100 µA: 41.5° and
+9.4 dB at worst (1.7 V into a sink), 46.8° and 9.8 dB on 1.3 V. There ``rhigh`` is highest, and the
+Miller resistor's 1.3 MΩ lifts the unity-gain frequency to 0.7 MHz. A resistor of 300 µm or
+350 µm meets both rows there (49.6° and 13.7 dB, 45.4° and 11.4 dB on 1.7 V) and leaves ``sf`` at
+125 °C further under them (22.0° and 3.8 dB, 32.7° and 6.5 dB on 1.7 V); 400 µm misses least at
+either place.
+
 The row ``loop_stability`` of the sign-off configuration holds the ``sf``, 125 °C points on the
 1.5 V and 1.7 V taps in every sign-off: its bench ``loop_extracted`` is the loop bench with the
 reference and the amplifier taken from ``build/extracted`` (``make extract``), and its figure is 1
@@ -230,7 +244,9 @@ turn the pass device on. At every corner and load ``vout`` fell to the start-up 
 0.8 V and the aid gave 74 µA to 103 µA, so the bench gives each edge its whole window of 100 µs and
 ``load_step_settle`` stays listed for the driver's issue, whose soft start must hold ``vout``. The
 figures below, from the same run, say what the loop does with the aid's help; they are printed for
-the notes and judged by no row.
+the notes and judged by no row. Without the aid ``vout`` collapses at the step to 100 µA and
+stays off, at every corner and load (a scratch run of the loop deck with the aid's current set to
+zero, commit 6c1041d).
 
 ==============  ======  ==========  ================  ================
 corner          load    peak (mV)   rise, aided (µs)  fall, aided (µs)
