@@ -29,10 +29,19 @@ def _write(folder, name, ports, body="X0 a b c c sg13_lv_nmos w=1u l=1u"):
 
 
 @pytest.fixture
-def extracted(tmp_path):
-    _write(tmp_path, "reference", "vdd vref pbias nbias vss")
-    _write(tmp_path, "amplifier", "vdd vref vx gate vss")
-    return tmp_path
+def extracted(tmp_path, monkeypatch):
+    """Extracted netlists in tmp_path/extracted, newer than layouts in a project root of tmp_path."""
+    gds = tmp_path / "build" / "gds"
+    gds.mkdir(parents=True)
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for name, ports in (("reference", "vdd vref pbias nbias vss"), ("amplifier", "vdd vref vx gate vss")):
+        (gds / f"{name}.gds").write_bytes(b"")
+        path = _write(folder, name, ports)
+        stamp = (gds / f"{name}.gds").stat().st_mtime
+        os.utime(path, (stamp + 10, stamp + 10))
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    return folder
 
 
 def test_both_cells_are_swapped_and_the_regulator_kept(extracted):
@@ -66,15 +75,16 @@ def test_cells_without_the_subcircuit_fail(extracted):
         loop.extracted_cells(CELLS.replace("amplifier", "other"), extracted)
 
 
-def test_a_netlist_older_than_its_layout_fails(extracted, tmp_path, monkeypatch):
-    root = tmp_path / "root"
-    (root / "build" / "gds").mkdir(parents=True)
-    layout = root / "build" / "gds" / "reference.gds"
-    layout.write_bytes(b"")
+def test_a_netlist_older_than_its_layout_fails(extracted):
     stamp = (extracted / "reference.spice").stat().st_mtime
-    os.utime(layout, (stamp + 10, stamp + 10))
-    monkeypatch.setattr(loop, "ROOT", root)
+    os.utime(loop.ROOT / "build" / "gds" / "reference.gds", (stamp + 10, stamp + 10))
     with pytest.raises(loop.measure.MeasureError, match="older"):
+        loop.extracted_cells(CELLS, extracted)
+
+
+def test_a_missing_layout_fails(extracted):
+    (loop.ROOT / "build" / "gds" / "amplifier.gds").unlink()
+    with pytest.raises(loop.measure.MeasureError, match="amplifier.gds"):
         loop.extracted_cells(CELLS, extracted)
 
 

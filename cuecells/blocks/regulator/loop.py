@@ -91,16 +91,16 @@ def extracted_cells(cells: str, folder, names=EXTRACTED_CELLS) -> str:
     folder = Path(folder)
     for name in names:
         path = folder / f"{name}.spice"
-        if not path.is_file():
-            raise measure.MeasureError(f"no extracted netlist {path}; run make extract")
         layout = ROOT / "build" / "gds" / f"{name}.gds"
-        if layout.is_file() and layout.stat().st_mtime > path.stat().st_mtime:
+        for needed in (path, layout):
+            if not needed.is_file():
+                raise measure.MeasureError(f"no {needed}; run make extract")
+        if layout.stat().st_mtime > path.stat().st_mtime:
             raise measure.MeasureError(f"{path} is older than {layout}; run make extract")
-        extracted = path.read_text()
-        body = re.search(rf"^\.subckt {name} .*?^\.ends {name}\s*$", extracted, flags=re.S | re.M)
+        pattern = re.compile(rf"^\.subckt {name} .*?^\.ends {name}\s*$", flags=re.S | re.M)
+        body = pattern.search(path.read_text())
         if body is None:
             raise measure.MeasureError(f"{path} holds no subcircuit {name}")
-        pattern = re.compile(rf"^\.subckt {name} .*?^\.ends {name}\s*$", flags=re.S | re.M)
         found = pattern.findall(cells)
         if len(found) != 1:
             raise measure.MeasureError(f"the cells hold {len(found)} subcircuits {name}, not one")
