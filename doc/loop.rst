@@ -228,8 +228,8 @@ when both margins are positive.
 
 In time, from the operating point at ``sf``, 125 °C and 100 µA into a sink (scratch runs of the
 loop deck on commit 16b274e, extracted cells), a 0.1 µA step of the sink in 1 µs moves ``vout`` by
-2.2 mV peak to peak between 20 µs and 70 µs and by under 1 µV from 250 µs to 300 µs, on both taps;
-a 2 % step down in 10 ns settles the same way from 30 mV. A 2 % step up, to 102 µA, exceeds the
+2.2 mV peak to peak between 20 µs and 70 µs and by 1 µV or less from 250 µs to 300 µs, on both
+taps; after a 2 % step down in 10 ns the same windows hold 30 mV and 5 µV. A 2 % step up, to 102 µA, exceeds the
 driver's range on the 1.5 V tap: ``vout`` falls to the bench's start-up aid near 0.83 V and then
 swings between it and 1.40 V without settling. On 1.7 V it recovers. That is the driver's
 range at a point that is no sign-off corner, not the loop's stability; the sizing checks the range
