@@ -241,24 +241,21 @@ def open_root(header: str, cells: str, open_folder: Path) -> list:
     if OPEN_SWEEP not in deck:
         raise measure.MeasureError(f"the open-loop deck has no {OPEN_SWEEP!r}")
     for start in OPEN_STARTS_V:
-        last = start == OPEN_STARTS_V[-1]
         for name in ("open_coarse.raw", "open_sweep.raw"):
             (open_folder / name).unlink(missing_ok=True)
+        # no data, or a coarse sweep that ngspice gave up on before the root, tries the next start
         try:
-            spice.run_deck(deck.replace(OPEN_SWEEP, f"dc vforce {start:g} 1.3 2m"), open_folder)
-            sweep = "open_sweep.raw"
-        except spice.SpiceError:
-            if not (open_folder / "open_coarse.raw").is_file():
-                if last:
+            try:
+                spice.run_deck(deck.replace(OPEN_SWEEP, f"dc vforce {start:g} 1.3 2m"), open_folder)
+                sweep = "open_sweep.raw"
+            except spice.SpiceError:
+                if not (open_folder / "open_coarse.raw").is_file():
                     raise
-                continue
-            sweep = "open_coarse.raw"
-        # a coarse sweep that ngspice gave up on early holds no root either
-        try:
+                sweep = "open_coarse.raw"
             vectors = read_raw(open_folder / sweep)
             return [root_nodes(vectors)] + [root_nodes(vectors, fraction) for fraction in NODESET_FRACTIONS]
-        except measure.MeasureError:
-            if last:
+        except (spice.SpiceError, measure.MeasureError):
+            if start == OPEN_STARTS_V[-1]:
                 raise
 
 
