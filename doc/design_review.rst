@@ -412,7 +412,9 @@ signed-off layout" (the driver issue) and "The trim budget" (the trim budget iss
        0.95 V until the loop takes over.
      - The driver issue: the ``startup`` bench drops ``vin_high`` to 0.9 V for 10 µs after the
        regulator has settled, and ``dip_recovery`` needs ``vout`` back within 2 % of 1.05 V
-       50 µs after ``vin_high`` returns. Not covered yet.
+       50 µs after ``vin_high`` returns. Not covered yet; with no start-up path the regulator as
+       built stays off after the taps rise (scratch transients on commit 6c1041d, the loop's
+       design notes, section The loop bench).
    * - R39
      - 150 new samples gave a ``vref`` sigma of 13.2 mV (11.7 mV over the 300 samples of the
        reference's notes) and an offset sigma of 2.14 mV. At a gain of 1.96 the untrimmed
@@ -523,8 +525,8 @@ Review of the changed plan
      - The step has 1 µs edges, and its row judges recovery within 2 % in 50 µs; the peak is
        printed for the datasheet.
      - The ``loop`` bench's step and ``load_step_settle``, listed: ``vout`` falls to the start-up
-       aid at every corner and load (R37). Peaks of 234 mV to 643 mV are in the loop's design
-       notes.
+       aid at every corner and load (R37), and without the aid it collapses and stays off. Peaks
+       of 234 mV to 626 mV (sign-off run of commit 16b274e) are in the loop's design notes.
    * - R46
      - During a dip of ``vin_high`` the amplifier saturates with the sink on, and on the tap's
        return the pass device carries 25 times that current instead of soft start's.
