@@ -570,6 +570,12 @@ Findings after the reviews
      - Miller resistor 650 kΩ to 1.3 MΩ.
      - Row ``loop_stability``; ``loop_grid.py``, 120 points, all stable (the loop's design notes,
        Beyond the corners).
+   * - S2
+     - ``sf``, 125 °C, 100 µA sink, no aid: a step of a few µA up to 100 µA collapses ``vout``
+       (1.5 V, 1.7 V); margins there read with ``rshunt``.
+     - high
+     - None yet; the driver's soft start.
+     - ``load_step_settle``, listed.
 
 CI time
 -------

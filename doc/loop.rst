@@ -83,11 +83,13 @@ total                         36,000
 The Miller network's resistor is 1.3 MΩ. At ``sf`` and 125 °C with 100 µA into a sink the sink
 needs its gate near the top of the amplifier's range, where the second stage's gain falls. With
 650 kΩ the loop on the extracted cells had -1.3° and -0.2 dB there on the 1.7 V tap, and with
-1.3 MΩ it has 42.6° and 9.6 dB. A longer resistor raises that point further and lowers the gain
-margin at -40 °C with 100 µA into a sink, which 1.3 MΩ keeps above 10 dB at ``ss``. Lengthening
-the ``xo`` network's resistor as well cost that cold margin and gained nothing at 125 °C, so it
-keeps 500 kΩ. (``benches/studies/loop_grid.py --set miller_resistor_l_um=L`` on the extracted
-cells; the commit that set 400 µm lists the variants.)
+1.3 MΩ it has 42.6° and 9.6 dB, read with ngspice's ``rshunt`` of 100 GΩ on every node, which at
+this point raises both margins; without it both are lower, still positive. A longer resistor
+raises that point further and lowers the gain margin at -40 °C with 100 µA into a sink, which
+1.3 MΩ keeps above 10 dB at ``ss``. Lengthening the ``xo`` network's resistor as well cost that
+cold margin and gained nothing at 125 °C, so it keeps 500 kΩ.
+(``benches/studies/loop_grid.py --set miller_resistor_l_um=L`` on the extracted cells; the commit
+that set 400 µm lists the variants.)
 
 The cascode's gate is on ``vin_high``. With it on ``vsense`` the sink's drain sat only about
 0.15 V above ground at ``ss_low_hot`` with 100 µA, the sink fell into triode, and the cascode's
@@ -199,7 +201,9 @@ Beyond the corners
 the extracted reference and amplifier with typical passives at every process of the corner
 libraries (``tt``, ``ss``, ``ff``, ``sf``, ``fs``), at -40 °C and 125 °C, on the 1.3 V, 1.5 V and
 1.7 V taps, at 5 µA and 100 µA, resistive and into a sink: 120 points. Every point has a positive
-phase and gain margin. The points under either row's limit, and the worst of each process:
+phase and gain margin. The ``sf`` points at 125 °C are read with ngspice's ``rshunt`` of 100 GΩ
+on every node, which at this point raises both margins; without it both are lower, still
+positive. The points under either row's limit, and the worst of each process:
 
 =======  =======  ======  ===========  =========  =======  =======
 process  temp.    tap     load         UGF (kHz)  PM (°)   GM (dB)
@@ -229,11 +233,10 @@ when both margins are positive.
 In time, from the operating point at ``sf``, 125 °C and 100 µA into a sink (scratch runs of the
 loop deck on commit 16b274e, extracted cells), a 0.1 µA step of the sink in 1 µs moves ``vout`` by
 2.2 mV peak to peak between 20 µs and 70 µs and by 1 µV or less from 250 µs to 300 µs, on both
-taps; after a 2 % step down in 10 ns the same windows hold 30 mV and 5 µV. A 2 % step up, to 102 µA, exceeds the
-driver's range on the 1.5 V tap: ``vout`` falls to the bench's start-up aid near 0.83 V and then
-swings between it and 1.40 V without settling. On 1.7 V it recovers. That is the driver's
-range at a point that is no sign-off corner, not the loop's stability; the sizing checks the range
-only at the five corners.
+taps; after a 2 % step down in 10 ns the same windows hold 30 mV and 5 µV. Without the start-up
+aid, a step of a few microamperes up to 100 µA into a sink collapses ``vout`` on the 1.5 V and
+1.7 V taps, and it stays off. The amplifier runs from ``vout`` and, with the sink's gate near the
+top of its range, loses the sink once ``vout`` has dipped. The driver's DC range is not the cause.
 
 Load step
 ---------
