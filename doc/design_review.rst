@@ -571,11 +571,11 @@ Findings after the reviews
      - Row ``loop_stability``; ``loop_grid.py``, 120 points, all stable (the loop's design notes,
        Beyond the corners).
    * - S2
-     - ``sf``, 125 °C, 100 µA sink, no aid: a step of a few µA up to 100 µA collapses ``vout``
-       (1.5 V, 1.7 V); margins there read with ``rshunt``.
+     - ``sf``, 125 °C, 100 µA sink, no aid: a few-µA step up to 100 µA collapses ``vout`` (1.5 V,
+       1.7 V); margins read with ``rshunt``.
      - high
      - None yet; the driver's soft start.
-     - ``load_step_settle``, listed.
+     - ``load_step_settle``; the loop's design notes, Beyond the corners.
 
 CI time
 -------
